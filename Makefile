@@ -1,8 +1,9 @@
 CELLS := bias preamp cds follower
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist channel test clean
+.PHONY: all netlist channel signoff pytest test cases clean
 
 all: channel
 
@@ -14,6 +15,25 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	rm -f $@
 	$(XSCHEM) -o build/netlist --netlist_filename $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+cases:
+	python3 tests/cases/make_cases.py
+
+channel: netlist
+	signoff sim signoff/altcor.toml channel --corner tt
+
+# SIGNOFF OPEN exits 0 and lists what is pending; FAIL and ERROR stop here
+signoff: netlist
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+pytest:
+	python3 -m pytest -q tests
+
+test: signoff pytest
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+"""Measurement and test-pattern code for the ALTCOR read-out channel."""

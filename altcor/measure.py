@@ -1,0 +1,246 @@
+"""Figures that need more than ngspice's own measures, computed from what a testbench wrote.
+
+Run as a testbench's post script, from the project root, with SIGNOFF_DIR set to the run folder:
+    python3 -m altcor.measure channel tests/cases/pattern40.csv
+Each figure is printed as 'name = value'. A figure that cannot be computed is not printed, and a
+missing or garbled input stops the script with an error.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from altcor.pattern import read_pixels, sample_times
+
+PIXEL_TOLERANCE = 2e-3       # volts off the best-fit line
+GAIN_RANGE = (1.0, 2.0)      # fitted CDS gain outside this fails every pixel
+WAKE_TOLERANCE = 1e-3        # volts against the run without power-down
+START_FRACTION = 0.9
+ALIVE_RANGE = (0.5, 2.0)     # final current as a share of its design value
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# READING
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines")
+    header, rows = lines[0], lines[1:]
+    if len(header) != len(columns):
+        raise MeasureError(f"{path}: header {header} does not have the columns {columns}")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: a line is not numeric ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: ragged or non-finite data")
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def sample(time, values, instants):
+    """Values at the given instants, by linear interpolation; every instant must lie inside the run."""
+    time, instants = np.asarray(time), np.asarray(instants, dtype=float)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError(f"a sample at {instants.max():g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return np.interp(instants, time, values)
+
+
+# LINE FITS
+
+def fit_line(inputs, outputs):
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    if inputs.size != outputs.size or inputs.size < 3 or np.ptp(inputs) == 0:
+        raise MeasureError("a line needs three or more points over a range of inputs")
+    slope, intercept = np.polyfit(inputs, outputs, 1)
+    return slope, intercept, outputs - (slope * inputs + intercept)
+
+
+def pixel_errors(signals, outputs, tolerance=PIXEL_TOLERANCE, gains=GAIN_RANGE):
+    """Pixels off the best-fit line, and the CDS gain. out falls as the signal grows, so the gain is minus the slope."""
+    slope, _, residuals = fit_line(signals, outputs)
+    gain = -slope
+    if not gains[0] <= gain <= gains[1]:
+        return len(residuals), gain
+    return int(np.count_nonzero(np.abs(residuals) > tolerance)), gain
+
+
+def nonlinearity_pct(signals, outputs):
+    """Largest deviation from the best-fit line, as a share of the output span over the input range."""
+    slope, _, residuals = fit_line(signals, outputs)
+    span = abs(slope) * np.ptp(np.asarray(signals, dtype=float))
+    return 100 * float(np.max(np.abs(residuals))) / span
+
+
+# STEPS AND SETTLING
+
+def pedestal_mv(resets, outputs):
+    """The larger output change across a change of reset level, first pixel after against last before."""
+    changes = [abs(outputs[index] - outputs[index - 1]) for index in range(1, len(resets)) if resets[index] != resets[index - 1]]
+    if not changes:
+        raise MeasureError("the pattern has no reset step")
+    return 1e3 * max(changes)
+
+
+def wake_time(instants, woken, reference, release, tolerance=WAKE_TOLERANCE):
+    """Time from release to the first sample after which every sample is within tolerance of the reference.
+
+    None when the last sample is still off, so that a channel that never wakes gives no figure.
+    """
+    instants, woken, reference = (np.asarray(values, dtype=float) for values in (instants, woken, reference))
+    after = instants > release
+    if not np.any(after):
+        raise MeasureError("no sample after the release")
+    instants, off = instants[after], np.abs(woken[after] - reference[after]) > tolerance
+    if off[-1]:
+        return None
+    first = int(np.nonzero(off)[0][-1]) + 1 if np.any(off) else 0
+    return float(instants[first] - release)
+
+
+def start_time(time, current, start, design, fraction=START_FRACTION, alive=ALIVE_RANGE):
+    """Time from start until the current last rose through fraction of its final value, never negative.
+
+    The final value is the mean over the last tenth of the run. None when it is outside alive times
+    the design value, so that a dead core, which meets its own leakage at once, gives no figure.
+    """
+    time, current = np.asarray(time, dtype=float), np.abs(np.asarray(current, dtype=float))
+    final = float(np.mean(current[time >= time[0] + 0.9 * (time[-1] - time[0])]))
+    if not alive[0] * design <= final <= alive[1] * design:
+        return None
+    low = np.nonzero(current < fraction * final)[0]
+    if low.size == 0:
+        return 0.0
+    last = low[-1]
+    if last + 1 >= time.size:
+        return None
+    level = fraction * final
+    crossing = np.interp(level, [current[last], current[last + 1]], [time[last], time[last + 1]])
+    return max(0.0, float(crossing - start))
+
+
+def phase_margin(frequency, loop):
+    """Phase margin in degrees of a loop gain that is positive and large at low frequency; None with no crossover."""
+    frequency, loop = np.asarray(frequency, dtype=float), np.asarray(loop, dtype=complex)
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        return None
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        return None
+    index = below[0]
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    # interpolate the phase at unity gain on a log scale
+    span = np.log10(magnitude[index - 1]) - np.log10(magnitude[index])
+    share = np.log10(magnitude[index - 1]) / span
+    crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return float(180 + crossing)
+
+
+# BENCHES
+
+def _run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def _pattern_outputs(table_name, pattern, column="out"):
+    pixels = read_pixels(pattern)
+    table = read_table(_run_folder() / table_name, ["time", column])
+    return pixels, sample(table["time"], table[column], sample_times(len(pixels)))
+
+
+def channel(arguments):
+    pixels, outputs = _pattern_outputs("channel.txt", arguments.pattern)
+    errors, gain = pixel_errors([pixel.signal for pixel in pixels], outputs)
+    return {"pixel_errors": errors, "cds_gain": gain}
+
+
+def linearity(arguments):
+    pixels, outputs = _pattern_outputs("linearity.txt", arguments.pattern)
+    worst = 0.0
+    for reset in sorted({pixel.reset for pixel in pixels}):
+        chosen = [index for index, pixel in enumerate(pixels) if pixel.reset == reset]
+        worst = max(worst, nonlinearity_pct([pixels[index].signal for index in chosen], outputs[chosen]))
+    return {"nonlinearity_pct": worst}
+
+
+def pedestal(arguments):
+    pixels, outputs = _pattern_outputs("pedestal.txt", arguments.pattern)
+    return {"pedestal_mv": pedestal_mv([pixel.reset for pixel in pixels], outputs)}
+
+
+def offset(arguments):
+    _, outputs = _pattern_outputs("offset.txt", arguments.pattern)
+    return {"dark_out_mv": 1e3 * float(np.mean(outputs))}
+
+
+def wakeup(arguments):
+    pixels = read_pixels(arguments.pattern)
+    table = read_table(_run_folder() / "wakeup.txt", ["time", "reference", "woken"])
+    instants = np.array(sample_times(len(pixels)))
+    reference = sample(table["time"], table["reference"], instants)
+    woken = sample(table["time"], table["woken"], instants)
+    wake = wake_time(instants, woken, reference, arguments.release)
+    return {} if wake is None else {"wake_us": wake * 1e6}
+
+
+def startup(arguments):
+    names = [f"case{index}" for index in range(len(arguments.starts))]
+    table = read_table(_run_folder() / "startup.txt", ["time", *names])
+    times = [start_time(table["time"], table[name], start, arguments.design) for name, start in zip(names, arguments.starts)]
+    figures = {f"start_{name}_us": value * 1e6 for name, value in zip(names, times) if value is not None}
+    if None not in times:
+        figures["start_us"] = max(times) * 1e6
+    return figures
+
+
+def stability(arguments):
+    table = read_table(_run_folder() / "stability.txt", ["frequency", "clamp_re", "clamp_im", "sample_re", "sample_im"])
+    margins = {state: phase_margin(table["frequency"], table[f"{state}_re"] + 1j * table[f"{state}_im"]) for state in ("clamp", "sample")}
+    figures = {f"{state}_margin_deg": value for state, value in margins.items() if value is not None}
+    if None not in margins.values():
+        figures["phase_margin_deg"] = min(margins.values())
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m altcor.measure")
+    benches = parser.add_subparsers(dest="bench", required=True)
+    for name in ("channel", "linearity", "pedestal", "offset"):
+        benches.add_parser(name).add_argument("pattern")
+    waking = benches.add_parser("wakeup")
+    waking.add_argument("pattern")
+    waking.add_argument("--release", type=float, required=True, help="pd release time, s")
+    starting = benches.add_parser("startup")
+    starting.add_argument("--design", type=float, required=True, help="design supply current, A")
+    starting.add_argument("--starts", type=float, nargs="+", required=True, help="start of each case, s")
+    benches.add_parser("stability")
+    arguments = parser.parse_args(argv)
+    try:
+        figures = globals()[arguments.bench](arguments)
+    except (MeasureError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) and math.isfinite(value) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

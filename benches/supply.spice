@@ -1,0 +1,29 @@
+ALTCOR supply current, running and in power-down
+.include ../spice/altcor.spice
+.include ccd_stage.spice
+.include ../tests/cases/pattern40.spice
+
+* RUNNING
+vsupply_on vdd_on 0 {vdd}
+vpd_on pd_on 0 0
+xon vdd_on level pd_on out_on rig
+
+* POWER-DOWN
+* in sits at 1.1 V and clk and the phases keep toggling, the worst case for leakage into the pins
+vsupply_off vdd_off 0 {vdd}
+vpd_off pd_off 0 {vdd}
+vlevel_off level_off 0 1.1
+xoff vdd_off level_off pd_off out_off rig
+
+.control
+set num_threads=1
+save i(vsupply_on) i(vsupply_off)
+tran 1n 4u
+meas tran supply_on avg i(vsupply_on) from=2u to=4u
+meas tran supply_off avg i(vsupply_off) from=2u to=4u
+let active_ma = abs(supply_on) * 1e3
+let pd_ua = abs(supply_off) * 1e6
+echo "active_ma = $&active_ma"
+echo "pd_ua = $&pd_ua"
+.endc
+.end

@@ -1,0 +1,25 @@
+ALTCOR wake-up, the pattern with pd held low and with pd released at 1 us
+.include ../spice/altcor.spice
+.include ccd_stage.spice
+.include ../tests/cases/pattern40.spice
+
+vsupply vdd 0 {vdd}
+vreference_pd reference_pd 0 0
+xreference vdd level reference_pd reference rig
+
+* pd released at the start of the first pattern pixel, 2 ns edge through 50 ohm
+vwoken_pd woken_pd_source 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
+rwoken_pd woken_pd_source woken_pd 50
+xwoken vdd level woken_pd woken rig
+
+.options reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save reference woken
+tran 1n 9.1u
+linearize reference woken
+wrdata wakeup.txt reference woken
+.endc
+.end

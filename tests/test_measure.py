@@ -1,0 +1,209 @@
+import math
+
+import numpy as np
+import pytest
+
+from altcor import measure
+from altcor.pattern import PIXEL, Pixel, read_pixels, sample_times, write_pixels
+
+
+# PIXEL ERRORS
+
+def ideal_channel(signals, gain=1.5, dark=0.85):
+    return dark - gain * np.asarray(signals)
+
+
+def test_pixel_errors_counts_one_outlier():
+    signals = np.linspace(0, 0.3, 40)
+    outputs = ideal_channel(signals)
+    outputs[7] += 3e-3
+    errors, gain = measure.pixel_errors(signals, outputs)
+    assert errors == 1
+    assert gain == pytest.approx(1.5, abs=2e-3)
+
+
+def test_pixel_errors_passes_a_clean_line():
+    signals = np.linspace(0, 0.3, 40)
+    assert measure.pixel_errors(signals, ideal_channel(signals)) == (0, pytest.approx(1.5))
+
+
+def test_pixel_errors_fails_every_pixel_at_twice_the_gain():
+    signals = np.linspace(0, 0.3, 40)
+    errors, gain = measure.pixel_errors(signals, ideal_channel(signals, gain=3.0))
+    assert (errors, gain) == (40, pytest.approx(3.0))
+
+
+def test_pixel_errors_fails_every_pixel_with_a_swapped_sign():
+    signals = np.linspace(0, 0.3, 40)
+    errors, gain = measure.pixel_errors(signals, ideal_channel(signals, gain=-1.5))
+    assert (errors, gain) == (40, pytest.approx(-1.5))
+
+
+def test_pixel_errors_tolerance_edge():
+    signals = np.linspace(0, 0.3, 41)
+    outputs = ideal_channel(signals)
+    outputs[20] += 1.5e-3  # the fit takes a little of it, so it stays inside 2 mV
+    assert measure.pixel_errors(signals, outputs)[0] == 0
+    outputs[20] += 1.0e-3
+    assert measure.pixel_errors(signals, outputs)[0] == 1
+
+
+# NONLINEARITY
+
+def test_nonlinearity_of_a_middle_bump():
+    # Three points with the middle one raised by d: residuals -d/3, 2d/3, -d/3, slope unchanged.
+    bump = 0.9e-3
+    signals = np.array([0.0, 0.15, 0.3])
+    outputs = ideal_channel(signals) + np.array([0, bump, 0])
+    expected = 100 * (2 * bump / 3) / (1.5 * 0.3)
+    assert measure.nonlinearity_pct(signals, outputs) == pytest.approx(expected, rel=1e-9)
+
+
+def test_nonlinearity_is_zero_on_a_line():
+    signals = np.linspace(0, 0.3, 16)
+    assert measure.nonlinearity_pct(signals, ideal_channel(signals)) == pytest.approx(0, abs=1e-9)
+
+
+# PEDESTAL
+
+def test_pedestal_takes_the_larger_step_in_both_orders():
+    resets = [0.95, 0.95, 1.05, 1.05, 0.95]
+    up_small = [0.7, 0.7, 0.7005, 0.7005, 0.6992]
+    up_large = [0.7, 0.7, 0.7013, 0.7013, 0.7008]
+    assert measure.pedestal_mv(resets, up_small) == pytest.approx(1.3)
+    assert measure.pedestal_mv(resets, up_large) == pytest.approx(1.3)
+
+
+def test_pedestal_needs_a_step():
+    with pytest.raises(measure.MeasureError):
+        measure.pedestal_mv([1.0, 1.0, 1.0], [0.7, 0.7, 0.7])
+
+
+# WAKE-UP
+
+def test_wake_time_from_release_to_the_settled_sample():
+    instants = np.arange(10) * PIXEL + 45e-9
+    reference = np.full(10, 0.7)
+    woken = reference + np.array([0.5, 0.5, 0.02, 0.0005, 0.003, 0.0002, 0, 0, 0, 0])
+    # sample 4 is the last one off, so the channel counts as awake from sample 5
+    assert measure.wake_time(instants, woken, reference, release=0.0) == pytest.approx(instants[5])
+
+
+def test_wake_time_ignores_samples_before_release():
+    instants = np.arange(6) * PIXEL + 45e-9
+    reference = np.full(6, 0.7)
+    woken = reference + np.array([0.4, 0.4, 0, 0, 0, 0])
+    assert measure.wake_time(instants, woken, reference, release=instants[1] + 1e-9) == pytest.approx(instants[2] - instants[1] - 1e-9)
+
+
+def test_wake_time_of_a_frozen_output_is_none():
+    instants = np.arange(6) * PIXEL
+    reference = np.linspace(0.5, 0.8, 6)
+    assert measure.wake_time(instants, np.full(6, 0.5), reference, release=0.0) is None
+
+
+# START-UP
+
+def test_start_time_of_an_exponential_rise():
+    time = np.linspace(0, 10e-6, 20001)
+    tau, begin = 0.2e-6, 1e-6
+    current = -1.4e-3 * np.where(time > begin, 1 - np.exp(-(time - begin) / tau), 0)  # a supply current, negative
+    assert measure.start_time(time, current, start=begin, design=1.4e-3) == pytest.approx(tau * math.log(10), rel=1e-3)
+
+
+def test_start_time_counts_from_the_later_start_and_is_never_negative():
+    time = np.linspace(0, 10e-6, 2001)
+    current = np.where(time > 1e-6, 1.4e-3, 0.0)
+    assert measure.start_time(time, current, start=3e-6, design=1.4e-3) == 0.0
+
+
+def test_start_time_of_a_dead_core_is_none():
+    time = np.linspace(0, 10e-6, 2001)
+    leakage = np.full(time.size, 2e-9)
+    assert measure.start_time(time, leakage, start=1e-6, design=1.4e-3) is None
+
+
+def test_start_time_of_a_runaway_core_is_none():
+    time = np.linspace(0, 10e-6, 2001)
+    assert measure.start_time(time, np.full(time.size, 3.0e-3), start=0.0, design=1.4e-3) is None
+
+
+# PHASE MARGIN
+
+def two_pole_loop(frequency, dc_gain, first, second):
+    return dc_gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+@pytest.mark.parametrize("second", [20e6, 60e6])
+def test_phase_margin_of_two_poles(second):
+    frequency = np.logspace(2, 10, 4001)
+    loop = two_pole_loop(frequency, 1e4, 3e3, second)
+    dense = np.logspace(6, 9, 300001)
+    unity = dense[np.argmin(np.abs(np.abs(two_pole_loop(dense, 1e4, 3e3, second)) - 1))]
+    expected = 180 - math.degrees(math.atan(unity / 3e3) + math.atan(unity / second))
+    assert measure.phase_margin(frequency, loop) == pytest.approx(expected, abs=0.1)
+
+
+def test_phase_margin_with_no_crossover_is_none():
+    frequency = np.logspace(2, 6, 100)
+    assert measure.phase_margin(frequency, np.full(100, 10 + 0j)) is None
+    assert measure.phase_margin(frequency, np.full(100, 0.5 + 0j)) is None
+
+
+# INPUTS
+
+def test_read_table_rejects_missing_and_garbled_files(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt", ["time", "out"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time out\n0 0.7\n1e-9 nan\n2e-9 0.7\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(garbled, ["time", "out"])
+    garbled.write_text("time out\n0 0.7\n1e-9 0.7x\n2e-9 0.7\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(garbled, ["time", "out"])
+    garbled.write_text("time\n0\n1e-9\n2e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(garbled, ["time", "out"])
+
+
+def test_sample_refuses_instants_outside_the_run():
+    with pytest.raises(measure.MeasureError):
+        measure.sample([0, 1e-9, 2e-9], [0, 1, 2], [3e-9])
+
+
+def test_read_pixels_rejects_garbled_rows(tmp_path):
+    path = tmp_path / "pattern.csv"
+    path.write_text("pixel,reset_v,signal_v\n0,1.0,0.1\n1,one,0.1\n")
+    with pytest.raises(ValueError):
+        read_pixels(path)
+    path.write_text("pixel,reset_v,signal_v\n0,1.0,0.5\n")
+    with pytest.raises(ValueError):
+        read_pixels(path)
+
+
+# THE POST SCRIPT END TO END
+
+def test_channel_post_script(tmp_path, monkeypatch, capsys):
+    pixels = [Pixel(1.0, signal) for signal in np.linspace(0, 0.3, 12)]
+    write_pixels(tmp_path / "pattern.csv", pixels)
+    outputs = ideal_channel([pixel.signal for pixel in pixels])
+    outputs[4] -= 5e-3
+    instants = sample_times(len(pixels))
+    time = np.arange(0, instants[-1] + 60e-9, 1e-9)
+    # hold each output from 10 ns before its sample instant to 10 ns after it
+    waveform = np.full(time.size, 0.5)
+    for instant, value in zip(instants, outputs):
+        waveform[(time > instant - 10e-9) & (time < instant + 10e-9)] = value
+    np.savetxt(tmp_path / "channel.txt", np.column_stack([time, waveform]), header="time out", comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["channel", str(tmp_path / "pattern.csv")]) == 0
+    printed = capsys.readouterr().out
+    assert "pixel_errors = 1" in printed
+    assert "cds_gain = 1.49" in printed  # the outlier pulls the fit a little
+
+
+def test_post_script_fails_without_its_data(tmp_path, monkeypatch):
+    write_pixels(tmp_path / "pattern.csv", [Pixel(1.0, 0.1)] * 3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["channel", str(tmp_path / "pattern.csv")]) == 1
