@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out
-tran 1n 9.1u
+tran 1n 9.1u 0 0.1n
 linearize out
 wrdata channel.txt out
 .endc

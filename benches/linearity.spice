@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out
-tran 1n 7.5u
+tran 1n 7.5u 0 0.1n
 linearize out
 wrdata linearity.txt out
 .endc

@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save reference woken
-tran 1n 9.1u
+tran 1n 9.1u 0 0.1n
 linearize reference woken
 wrdata wakeup.txt reference woken
 .endc

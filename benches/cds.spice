@@ -1,0 +1,140 @@
+cds bench: switch resistance, driver edges, current and sample-switch charge injection
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddpd vddpd 0 {vdd}
+vddr vddr 0 {vdd}
+
+* BIAS
+* Ideal 10 uA into a unit diode stands in for the bias cell until it exists.
+ibias 0 nbias 10u
+xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* PHASES
+vphc phcs 0 pulse(0 {vdd} 19n 2n 2n 68n 200n)
+vphs phss 0 pulse(0 {vdd} 49n 2n 2n 138n 200n)
+rphc phcs phc 50
+rphs phss phs 50
+
+* DUT, PHASES TOGGLING
+* pre steps by -0.6 (warm-up), 0, -0.3 and -0.6 V after tc, so hold ends near 0.98, 1.45, 1.22 and 0.98 V.
+vpre pre 0 pwl(0 1.0 95n 1.0 100n 0.4 200n 0.4 210n 1.0
++ 495n 1.0 500n 0.7 600n 0.7 610n 1.0
++ 695n 1.0 700n 0.4 800n 0.4 810n 1.0)
+vclamp vclamp 0 1.45
+xdut vdd 0 pre x hold vclamp phc phs 0 nbias cds
+
+* DUT IN POWER-DOWN, PHASES TOGGLING
+* The bias cell holds nbias at vss in power-down.
+vpdpre prepd 0 1.0
+xpd vddpd 0 prepd xpd_x xpd_hold vclamp phc phs vddpd 0 cds
+
+* CLAMP RESISTANCE
+* Both switches closed, 10 uA into x, vclamp at 1.45 and 1.30 V.
+vrpre rpre 0 1.0
+vrc145 rc145_vcl 0 1.45
+vrc130 rc130_vcl 0 1.30
+irc145 0 rc145_x 10u
+irc130 0 rc130_x 10u
+xrc145 vddr 0 rpre rc145_x rc145_hold rc145_vcl vddr vddr 0 nbias cds
+xrc130 vddr 0 rpre rc130_x rc130_hold rc130_vcl vddr vddr 0 nbias cds
+
+* SAMPLE RESISTANCE
+* Sample switch closed, hold held by a source, 10 uA into x.
+vrs098 rs098_hold 0 0.98
+vrs120 rs120_hold 0 1.20
+vrs145 rs145_hold 0 1.45
+irs098 0 rs098_x 10u
+irs120 0 rs120_x 10u
+irs145 0 rs145_x 10u
+xrs098 vddr 0 rpre rs098_x rs098_hold vclamp 0 vddr 0 nbias cds
+xrs120 vddr 0 rpre rs120_x rs120_hold vclamp 0 vddr 0 nbias cds
+xrs145 vddr 0 rpre rs145_x rs145_hold vclamp 0 vddr 0 nbias cds
+
+.ic v(x)=1.45 v(hold)=1.45 v(xpd_x)=1.45 v(xpd_hold)=1.45
+
+.control
+set num_threads=1
+save v(rc145_x) v(rc145_vcl) v(rc130_x) v(rc130_vcl) v(rs098_x) v(rs098_hold) v(rs120_x) v(rs120_hold) v(rs145_x) v(rs145_hold) v(vdd) v(x) v(hold) i(vdd) i(vddpd) v(xdut.xclamp.gn) v(xdut.xsample.gn) v(xdut.xclamp.gp) v(xdut.xsample.gp)
+
+* SWITCH RESISTANCE
+op
+let r_clamp_145 = (v(rc145_x) - v(rc145_vcl)) / 10u
+let r_clamp_130 = (v(rc130_x) - v(rc130_vcl)) / 10u
+let r_clamp_ohm = max(abs(r_clamp_145), abs(r_clamp_130))
+let r_sample_098_ohm = abs(v(rs098_x) - v(rs098_hold)) / 10u
+let r_sample_120_ohm = abs(v(rs120_x) - v(rs120_hold)) / 10u
+let r_sample_145_ohm = abs(v(rs145_x) - v(rs145_hold)) / 10u
+echo "r_clamp_145_ohm = $&r_clamp_145"
+echo "r_clamp_130_ohm = $&r_clamp_130"
+echo "r_clamp_ohm = $&r_clamp_ohm"
+echo "r_sample_098_ohm = $&r_sample_098_ohm"
+echo "r_sample_120_ohm = $&r_sample_120_ohm"
+echo "r_sample_145_ohm = $&r_sample_145_ohm"
+
+* PIXELS
+* The held value moves by a few uV with the integration error, so this run is tighter than the default.
+option reltol=1e-5
+tran 0.05n 820n 0 0.5n
+
+* gate fall of the second pixel, 90 to 10 % of vdd
+meas tran vdd_level find v(vdd) at=1n
+let v90 = 0.9 * vdd_level
+let v10 = 0.1 * vdd_level
+meas tran fall_clamp trig v(xdut.xclamp.gn) val=$&v90 fall=2 targ v(xdut.xclamp.gn) val=$&v10 fall=2
+meas tran fall_sample trig v(xdut.xsample.gn) val=$&v90 fall=2 targ v(xdut.xsample.gn) val=$&v10 fall=2
+meas tran rise_clamp_p trig v(xdut.xclamp.gp) val=$&v10 rise=2 targ v(xdut.xclamp.gp) val=$&v90 rise=2
+meas tran rise_sample_p trig v(xdut.xsample.gp) val=$&v10 rise=2 targ v(xdut.xsample.gp) val=$&v90 rise=2
+let fall_clamp_ns = fall_clamp * 1e9
+let fall_sample_ns = fall_sample * 1e9
+let fall_ns = max(fall_clamp_ns, fall_sample_ns)
+let rise_clamp_p_ns = rise_clamp_p * 1e9
+let rise_sample_p_ns = rise_sample_p * 1e9
+echo "fall_clamp_ns = $&fall_clamp_ns"
+echo "fall_sample_ns = $&fall_sample_ns"
+echo "rise_clamp_p_ns = $&rise_clamp_p_ns"
+echo "rise_sample_p_ns = $&rise_sample_p_ns"
+echo "fall_ns = $&fall_ns"
+
+* supply current over three pixels
+meas tran iact avg i(vdd) from=200n to=800n
+let cds_ua = abs(iact) * 1e6
+echo "cds_ua = $&cds_ua"
+
+* x pulled by the old hold at 250 ns, and what is left of it at tc
+meas tran xmin250 min v(x) from=250n to=289n
+meas tran xtc290 find v(x) at=289n
+let x_dip_mv = (1.45 - xmin250) * 1e3
+let x_recover_mv = abs(xtc290 - 1.45) * 1e3
+echo "x_dip_mv = $&x_dip_mv"
+echo "x_recover_mv = $&x_recover_mv"
+
+* hold step across the sample instant, at hold 1.45, 1.22 and 0.98 V
+meas tran hb145 find v(hold) at=389n
+meas tran ha145 find v(hold) at=399n
+meas tran hb122 find v(hold) at=589n
+meas tran ha122 find v(hold) at=599n
+meas tran hb098 find v(hold) at=789n
+meas tran ha098 find v(hold) at=799n
+let inject_145_mv = (ha145 - hb145) * 1e3
+let inject_122_mv = (ha122 - hb122) * 1e3
+let inject_098_mv = (ha098 - hb098) * 1e3
+let inject_mv = abs(inject_098_mv - inject_145_mv)
+let k_cds = (hb145 - hb098) / 0.6
+let hold_offset_mv = (ha145 - 1.45) * 1e3
+echo "hold_098_v = $&ha098"
+echo "inject_145_mv = $&inject_145_mv"
+echo "inject_122_mv = $&inject_122_mv"
+echo "inject_098_mv = $&inject_098_mv"
+echo "inject_mv = $&inject_mv"
+echo "k_cds = $&k_cds"
+echo "hold_offset_mv = $&hold_offset_mv"
+
+* POWER-DOWN
+option reltol=1e-4
+tran 0.5n 3u 0 2n
+meas tran ipd avg i(vddpd) from=2u to=3u
+let cds_pd_ua = abs(ipd) * 1e6
+echo "cds_pd_ua = $&cds_pd_ua"
+.endc
+.end
