@@ -7,19 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -40 60 -40 {}
-L 4 60 -40 60 40 {}
-L 4 60 40 -60 40 {}
-L 4 -60 40 -60 -40 {}
-B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
-B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
-B 5 -62.5 -2.5 -57.5 2.5 {name=pd dir=in}
-B 5 57.5 -22.5 62.5 -17.5 {name=nbias dir=out}
-B 5 57.5 17.5 62.5 22.5 {name=pbias dir=out}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 40 {}
+L 4 80 40 -80 40 {}
+L 4 -80 40 -80 -40 {}
+L 4 0 -60 0 -40 {}
 T {vdd} -8 -36 0 0 0.15 0.15 {}
-T {vss} -8 26 0 0 0.15 0.15 {}
-T {pd} -54 -6 0 0 0.15 0.15 {}
-T {nbias} 26 -26 0 0 0.15 0.15 {}
-T {pbias} 26 14 0 0 0.15 0.15 {}
-T {@symname} -40 -20 0 0 0.2 0.2 {}
-T {@name} -40 10 0 0 0.2 0.2 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+L 4 0 40 0 60 {}
+T {vss} -8 24 0 0 0.15 0.15 {}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+L 4 -100 -10 -80 -10 {}
+T {pd} -75 -16 0 0 0.15 0.15 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=pd dir=in}
+L 4 80 -10 100 -10 {}
+T {nbias} 75 -16 0 1 0.15 0.15 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=nbias dir=out}
+L 4 80 10 100 10 {}
+T {pbias} 75 4 0 1 0.15 0.15 {}
+B 5 97.5 7.5 102.5 12.5 {name=pbias dir=out}
+T {@name} -80 -85 0 0 0.2 0.2 {}
+T {@symname} -80 65 0 0 0.2 0.2 {}

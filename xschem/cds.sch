@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/scripts/generate.py; edit the tables there} -420 -400 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=pre}
@@ -15,19 +16,19 @@ C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=phs}
 C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=pd}
 C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=nbias}
 C {clamp.sym} 0 0 0 0 {name=xclamp}
-C {devices/lab_pin.sym} -80 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -80 -10 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -80 10 0 0 {name=l3 sig_type=std_logic lab=pre}
-C {devices/lab_pin.sym} -80 30 0 0 {name=l4 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 80 -30 0 1 {name=l5 sig_type=std_logic lab=vclamp}
-C {devices/lab_pin.sym} 80 -10 0 1 {name=l6 sig_type=std_logic lab=phc}
-C {devices/lab_pin.sym} 80 10 0 1 {name=l7 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 80 30 0 1 {name=l8 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 0 -70 0 0 {name=l_xclamp_vdd lab=vdd}
+C {devices/lab_pin.sym} 0 70 0 0 {name=l_xclamp_vss lab=vss}
+C {devices/lab_pin.sym} 100 -20 0 1 {name=l_xclamp_pre lab=pre}
+C {devices/lab_pin.sym} 100 0 0 1 {name=l_xclamp_x lab=x}
+C {devices/lab_pin.sym} 100 20 0 1 {name=l_xclamp_vclamp lab=vclamp}
+C {devices/lab_pin.sym} -100 -20 0 0 {name=l_xclamp_phc lab=phc}
+C {devices/lab_pin.sym} -100 0 0 0 {name=l_xclamp_pd lab=pd}
+C {devices/lab_pin.sym} -100 20 0 0 {name=l_xclamp_nbias lab=nbias}
 C {sample.sym} 400 0 0 0 {name=xsample}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 -10 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 10 0 0 {name=l11 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l12 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 480 -30 0 1 {name=l13 sig_type=std_logic lab=phs}
-C {devices/lab_pin.sym} 480 -10 0 1 {name=l14 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 480 10 0 1 {name=l15 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 400 -70 0 0 {name=l_xsample_vdd lab=vdd}
+C {devices/lab_pin.sym} 400 70 0 0 {name=l_xsample_vss lab=vss}
+C {devices/lab_pin.sym} 500 -20 0 1 {name=l_xsample_x lab=x}
+C {devices/lab_pin.sym} 500 0 0 1 {name=l_xsample_hold lab=hold}
+C {devices/lab_pin.sym} 300 -20 0 0 {name=l_xsample_phs lab=phs}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l_xsample_pd lab=pd}
+C {devices/lab_pin.sym} 300 20 0 0 {name=l_xsample_nbias lab=nbias}

@@ -7,19 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -40 60 -40 {}
-L 4 60 -40 60 40 {}
-L 4 60 40 -60 40 {}
-L 4 -60 40 -60 -40 {}
-B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
-B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
-B 5 -62.5 -22.5 -57.5 -17.5 {name=hold dir=in}
-B 5 57.5 -2.5 62.5 2.5 {name=out dir=out}
-B 5 -62.5 17.5 -57.5 22.5 {name=nbias dir=in}
+L 4 -80 -40 80 -40 {}
+L 4 80 -40 80 40 {}
+L 4 80 40 -80 40 {}
+L 4 -80 40 -80 -40 {}
+L 4 0 -60 0 -40 {}
 T {vdd} -8 -36 0 0 0.15 0.15 {}
-T {vss} -8 26 0 0 0.15 0.15 {}
-T {hold} -54 -26 0 0 0.15 0.15 {}
-T {out} 36 -6 0 0 0.15 0.15 {}
-T {nbias} -54 14 0 0 0.15 0.15 {}
-T {@symname} -30 -20 0 0 0.2 0.2 {}
-T {@name} -30 10 0 0 0.2 0.2 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+L 4 0 40 0 60 {}
+T {vss} -8 24 0 0 0.15 0.15 {}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+L 4 -100 -10 -80 -10 {}
+T {hold} -75 -16 0 0 0.15 0.15 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=hold dir=in}
+L 4 80 -10 100 -10 {}
+T {out} 75 -16 0 1 0.15 0.15 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=out dir=out}
+L 4 -100 10 -80 10 {}
+T {nbias} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=nbias dir=in}
+T {@name} -80 -85 0 0 0.2 0.2 {}
+T {@symname} -80 65 0 0 0.2 0.2 {}

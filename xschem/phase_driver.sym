@@ -7,30 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -50 60 -50 {}
-L 4 60 -50 60 50 {}
-L 4 60 50 -60 50 {}
-L 4 -60 50 -60 -50 {}
-L 4 -80 -30 -60 -30 {}
-T {vdd} -55 -36 0 0 0.15 0.15 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=vdd dir=inout}
-L 4 -80 -10 -60 -10 {}
-T {vss} -55 -16 0 0 0.15 0.15 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=vss dir=inout}
-L 4 -80 10 -60 10 {}
-T {ph} -55 4 0 0 0.15 0.15 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=ph dir=in}
-L 4 -80 30 -60 30 {}
-T {pd} -55 24 0 0 0.15 0.15 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=pd dir=in}
-L 4 60 -30 80 -30 {}
-T {nbias} 55 -36 0 1 0.15 0.15 {}
-B 5 77.5 -32.5 82.5 -27.5 {name=nbias dir=in}
-L 4 60 -10 80 -10 {}
-T {gn} 55 -16 0 1 0.15 0.15 {}
-B 5 77.5 -12.5 82.5 -7.5 {name=gn dir=out}
-L 4 60 10 80 10 {}
-T {gp} 55 4 0 1 0.15 0.15 {}
-B 5 77.5 7.5 82.5 12.5 {name=gp dir=out}
-T {@symname} -50 55 0 0 0.2 0.2 {}
-T {@name} -50 -75 0 0 0.2 0.2 {}
+L 4 -80 -50 80 -50 {}
+L 4 80 -50 80 50 {}
+L 4 80 50 -80 50 {}
+L 4 -80 50 -80 -50 {}
+L 4 0 -70 0 -50 {}
+T {vdd} -8 -46 0 0 0.15 0.15 {}
+B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout}
+L 4 0 50 0 70 {}
+T {vss} -8 34 0 0 0.15 0.15 {}
+B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
+L 4 -100 -20 -80 -20 {}
+T {ph} -75 -26 0 0 0.15 0.15 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=ph dir=in}
+L 4 -100 0 -80 0 {}
+T {pd} -75 -6 0 0 0.15 0.15 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
+L 4 -100 20 -80 20 {}
+T {nbias} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=nbias dir=in}
+L 4 80 -20 100 -20 {}
+T {gn} 75 -26 0 1 0.15 0.15 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=gn dir=out}
+L 4 80 0 100 0 {}
+T {gp} 75 -6 0 1 0.15 0.15 {}
+B 5 97.5 -2.5 102.5 2.5 {name=gp dir=out}
+T {@name} -80 -95 0 0 0.2 0.2 {}
+T {@symname} -80 75 0 0 0.2 0.2 {}

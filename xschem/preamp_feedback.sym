@@ -7,13 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -60 80 -60 {}
-L 4 80 -60 80 60 {}
-L 4 80 60 -80 60 {}
-L 4 -80 60 -80 -60 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=out dir=inout}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=fb dir=inout}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=vref dir=inout}
-B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
-T {@symname} -60 -5 0 0 0.2 0.2 {}
-T {@name} -60 10 0 0 0.2 0.2 {}
+L 4 -80 -50 80 -50 {}
+L 4 80 -50 80 50 {}
+L 4 80 50 -80 50 {}
+L 4 -80 50 -80 -50 {}
+L 4 80 -20 100 -20 {}
+T {out} 75 -26 0 1 0.15 0.15 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=out dir=inout}
+L 4 80 0 100 0 {}
+T {fb} 75 -6 0 1 0.15 0.15 {}
+B 5 97.5 -2.5 102.5 2.5 {name=fb dir=inout}
+L 4 80 20 100 20 {}
+T {vref} 75 14 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=vref dir=inout}
+L 4 0 50 0 70 {}
+T {vss} -8 34 0 0 0.15 0.15 {}
+B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
+T {@name} -80 -95 0 0 0.2 0.2 {}
+T {@symname} -80 75 0 0 0.2 0.2 {}

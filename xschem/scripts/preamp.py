@@ -1,0 +1,70 @@
+from schematic import Cell, instance, mim, mos, res, wire_load
+
+N, P = "nfet_01v8", "pfet_01v8"
+NATIVE, PLVT = "nfet_03v3_nvt", "pfet_01v8_lvt"
+HPO = "res_high_po"
+
+# OTA
+OTA = Cell("preamp_ota", [
+    ("vdd", "inout"), ("vss", "inout"), ("inp", "in"), ("inn", "in"), ("out", "out"),
+    ("pd", "in"), ("nbias", "in"), ("pbias", "in"),
+], [
+    mos("M1", NATIVE, "f1", "inp", "tail", "vss", 20, 0.5, 2,
+        "native pair, 10 um fingers (only bin at L = 0.5), gm/Id about 13 so SR/f0 holds"),
+    mos("M2", NATIVE, "f2", "inn", "tail", "vss", 20, 0.5, 2, "matches M1"),
+    mos("M3", N, "tail", "nbf", "vss", "vss", 40, 1, 4, "tail 20 units, 220 uA"),
+    mos("M4", P, "f1", "pfold", "a1", "vdd", 200, 1, 10,
+        "fold source 260 uA, above the tail so the fold never starves in slew"),
+    mos("M5", P, "f2", "pfold", "a2", "vdd", 200, 1, 10, "matches M4"),
+    mos("M6", P, "pfold", "pfold", "ar", "vdd", 15.4, 1, 1, "fold reference, 1/13 of M4 at 20 uA"),
+    mos("M7", N, "pfold", "nbf", "vss", "vss", 4, 1, 1, "2 units, 20 uA into M6"),
+    res("R1", HPO, "vdd", "a1", "vss", 3.6, width=2, reason="about 0.8 k, 0.2 V drop"),
+    res("R2", HPO, "vdd", "a2", "vss", 3.6, width=2, reason="matches R1"),
+    res("R3", HPO, "vdd", "ar", "vss", 30.2, width=1, reason="13 x R1 for the reference"),
+    mos("M8", PLVT, "o1", "pcas", "f1", "vdd", 60, 1, 12, "LVT cascode, gate stays above vss at ss_cold"),
+    mos("M9", PLVT, "d2", "pcas", "f2", "vdd", 60, 1, 12, "matches M8"),
+    mos("M10", PLVT, "pcas", "pcas", "vdd", "vdd", 0.9, 2, 1, "weak diode sets fold Vsd near 0.45 V"),
+    mos("M11", N, "pcas", "nbf", "vss", "vss", 2, 1, 1, "1 unit, 10 uA"),
+    mos("M12", N, "o1", "ncas", "s1", "vss", 30, 0.5, 4, "NMOS cascode"),
+    mos("M13", N, "d2", "ncas", "s2", "vss", 30, 0.5, 4, "matches M12"),
+    mos("M14", N, "s1", "d2", "b1", "vss", 90, 1, 6, "mirror load, low Vov, degenerated"),
+    mos("M15", N, "s2", "d2", "b2", "vss", 90, 1, 6, "matches M14"),
+    res("R4", HPO, "b1", "vss", "vss", 5, width=2, reason="about 1 k, cuts load gm to about half"),
+    res("R5", HPO, "b2", "vss", "vss", 5, width=2, reason="matches R4"),
+    mos("M16", N, "ncas", "ncas", "vss", "vss", 1, 3.2, 1, "weak diode, ncas about 1.1 V"),
+    mos("M17", P, "ncas", "pbias", "vdd", "vdd", 5, 1, 1, "1 unit, 10 uA"),
+    mos("M18", P, "out", "o1", "vdd", "vdd", 200, 0.35, 20, "second stage, regular Vt for power-down leakage"),
+    mos("M19", N, "out", "nbf", "vss", "vss", 80, 1, 8, "sink 40 units, 400 uA"),
+    res("R6", HPO, "o1", "z", "vss", 1, width=1, reason="nulling resistor, about 1/gm of M18"),
+    mim("C1", "z", "out", 26, 26, "Miller, two units of 1.4 pF, f0 near 40 MHz"),
+    mim("C2", "z", "out", 26, 26),
+    res("R7", HPO, "nbias", "nbf", "vss", 30, width=0.35, reason="nbias filter, about 28 k"),
+    mim("C3", "nbf", "vss", 20, 20, "0.8 pF, pole near 7 MHz"),
+    mim("C4", "pfold", "vdd", 20, 20, "filters the fold reference"),
+    mos("M20", P, "pdb", "pd", "vdd", "vdd", 1, 0.15, 1, "pd inverter"),
+    mos("M21", N, "pdb", "pd", "vss", "vss", 0.5, 0.15, 1),
+    mos("M22", P, "o1", "pdb", "vdd", "vdd", 1, 0.15, 1, "pulls o1 to vdd in power-down, out floats"),
+    wire_load("Cw1", "10f", "o1"),
+    wire_load("Cw2", "10f", "d2"),
+    wire_load("Cw3", "10f", "f1"),
+    wire_load("Cw4", "10f", "f2"),
+    wire_load("Cw5", "20f", "out"),
+], notes=["Cw1..Cw5 are wire-load estimates until the block is drawn"])
+
+# FEEDBACK
+FEEDBACK = Cell("preamp_feedback", [("out", "inout"), ("fb", "inout"), ("vref", "inout"), ("vss", "inout")], [
+    res("R1", "res_high_po_1p41", "out", "fb", "vss", 9.7, reason="Rf 2.5 k"),
+    res("R2", "res_high_po_1p41", "fb", "vref", "vss", 9.7, reason="Rg 2.5 k, gain 2"),
+])
+
+# PREAMP
+# The loop closes only through the two sub-cells.
+PREAMP = Cell("preamp", [
+    ("vdd", "inout"), ("vss", "inout"), ("inp", "in"), ("vref", "in"), ("out", "out"),
+    ("pd", "in"), ("nbias", "in"), ("pbias", "in"),
+], [
+    instance("x1", OTA, inn="fb"),
+    instance("x2", FEEDBACK),
+])
+
+CELLS = [OTA, FEEDBACK, PREAMP]
