@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Typed out by xschem/scripts/generate.py; edit the tables there} -420 -400 0 0 0.3 0.3 {}
-T {D1 is left out of the netlist. The kit's pw2dn model with its series resistance injects about 10 uA into out in ngspice 45 and makes out ripple by millivolts in a transient.} -420 -340 0 0 0.2 0.2 {}
+T {D1 is left out of the netlist. The kit's pw2dn model with its series resistance injects about 10 uA into out in ngspice 45 and makes out ripple by millivolts in a transient. Cwell stands in for its junction capacitance at about 1 V of reverse bias.} -420 -340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=hold}
@@ -29,7 +29,10 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l_M2_G lab=nbias}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l_M2_S lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l_M2_B lab=vss}
 T {30 units from nbias, 300 uA. L=1 for output resistance, nf=30 so every finger is a W=2 L=1 unit} -40 450 0 0 0.2 0.2 {}
-T {Cw1 is a wire-load estimate until the block is drawn} -100 650 0 0 0.2 0.2 {}
+T {Cw1 and Cwell are estimates until the block is drawn} -100 650 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 800 0 0 {name=Cw1 value=30f}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l_Cw1_p lab=out}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l_Cw1_m lab=vss}
+C {devices/capa.sym} 400 800 0 0 {name=Cwell value=0.25p}
+C {devices/lab_pin.sym} 400 770 0 0 {name=l_Cwell_p lab=out}
+C {devices/lab_pin.sym} 400 830 0 0 {name=l_Cwell_m lab=vdd}

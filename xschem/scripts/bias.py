@@ -4,7 +4,7 @@ N, P = "nfet_01v8", "pfet_01v8"
 
 PORTS = [("vdd", "inout"), ("vss", "inout"), ("pd", "in"), ("nbias", "out"), ("pbias", "out")]
 
-# Tests cut the START-UP block off the end of bias.sch to get a core without start-up, so it stays last and whole.
+# START-UP stays one block at the end of the table, so that it reads and can be removed whole.
 BIAS = Cell("bias", PORTS, [
     Section("CORE"),
     mos("M3", P, "ng", "pg", "vdd", "vdd", 20, 4, 2, "10 uA, L=4 for matching, mirrors M4"),

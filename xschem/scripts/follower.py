@@ -13,11 +13,13 @@ FOLLOWER = Cell("follower", PORTS, [
     mos("M2", "nfet_01v8", "out", "nbias", "vss", "vss", 60, 1, 30,
         "30 units from nbias, 300 uA. L=1 for output resistance, nf=30 so every finger is a W=2 L=1 unit"),
 
-    Section("Cw1 is a wire-load estimate until the block is drawn"),
+    Section("Cw1 and Cwell are estimates until the block is drawn"),
     wire_load("Cw1", "30f", "out"),
+    wire_load("Cwell", "0.25p", "out", ground="vdd"),
 ], notes=[
     "D1 is left out of the netlist. The kit's pw2dn model with its series resistance injects about 10 uA"
-    " into out in ngspice 45 and makes out ripple by millivolts in a transient.",
+    " into out in ngspice 45 and makes out ripple by millivolts in a transient. Cwell stands in for its"
+    " junction capacitance at about 1 V of reverse bias.",
 ])
 
 CELLS = [FOLLOWER]
