@@ -1,4 +1,4 @@
-cds bench: switch resistance, driver edges, current and sample-switch charge injection
+cds bench: switch resistance, driver edges, non-overlap, current and sample-switch charge injection
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -95,6 +95,16 @@ echo "fall_sample_ns = $&fall_sample_ns"
 echo "rise_clamp_p_ns = $&rise_clamp_p_ns"
 echo "rise_sample_p_ns = $&rise_sample_p_ns"
 echo "fall_ns = $&fall_ns"
+
+* non-overlap after the second sample instant
+* The sample switch counts as open from the later of gn at 10 % and gp at 90 % of vdd, and the clamp
+* as closing from the earlier of gn at 10 % and gp at 90 %, so the gap is on the safe side at both ends.
+meas tran sample_n_open when v(xdut.xsample.gn)=$&v10 fall=1 td=385n
+meas tran sample_p_open when v(xdut.xsample.gp)=$&v90 rise=1 td=385n
+meas tran clamp_n_close when v(xdut.xclamp.gn)=$&v10 rise=1 td=385n
+meas tran clamp_p_close when v(xdut.xclamp.gp)=$&v90 fall=1 td=385n
+let gap_ns = (min(clamp_n_close, clamp_p_close) - max(sample_n_open, sample_p_open)) * 1e9
+echo "gap_ns = $&gap_ns"
 
 * supply current over three pixels
 meas tran iact avg i(vdd) from=200n to=800n

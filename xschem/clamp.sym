@@ -7,33 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -50 80 -50 {}
-L 4 80 -50 80 50 {}
-L 4 80 50 -80 50 {}
-L 4 -80 50 -80 -50 {}
-L 4 0 -70 0 -50 {}
-T {vdd} -8 -46 0 0 0.15 0.15 {}
-B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout}
-L 4 0 50 0 70 {}
-T {vss} -8 34 0 0 0.15 0.15 {}
-B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
-L 4 80 -20 100 -20 {}
-T {pre} 75 -26 0 1 0.15 0.15 {}
-B 5 97.5 -22.5 102.5 -17.5 {name=pre dir=inout}
-L 4 80 0 100 0 {}
-T {x} 75 -6 0 1 0.15 0.15 {}
-B 5 97.5 -2.5 102.5 2.5 {name=x dir=inout}
-L 4 80 20 100 20 {}
-T {vclamp} 75 14 0 1 0.15 0.15 {}
-B 5 97.5 17.5 102.5 22.5 {name=vclamp dir=inout}
-L 4 -100 -20 -80 -20 {}
-T {phc} -75 -26 0 0 0.15 0.15 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=phc dir=in}
-L 4 -100 0 -80 0 {}
-T {pd} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
-L 4 -100 20 -80 20 {}
-T {nbias} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=nbias dir=in}
-T {@name} -80 -95 0 0 0.2 0.2 {}
-T {@symname} -80 75 0 0 0.2 0.2 {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 0 -80 0 -60 {}
+T {vdd} -8 -56 0 0 0.15 0.15 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+L 4 0 60 0 80 {}
+T {vss} -8 44 0 0 0.15 0.15 {}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+L 4 80 -30 100 -30 {}
+T {pre} 75 -36 0 1 0.15 0.15 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=pre dir=inout}
+L 4 80 -10 100 -10 {}
+T {x} 75 -16 0 1 0.15 0.15 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=x dir=inout}
+L 4 80 10 100 10 {}
+T {vclamp} 75 4 0 1 0.15 0.15 {}
+B 5 97.5 7.5 102.5 12.5 {name=vclamp dir=inout}
+L 4 -100 -30 -80 -30 {}
+T {phc} -75 -36 0 0 0.15 0.15 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=phc dir=in}
+L 4 -100 -10 -80 -10 {}
+T {sample_open} -75 -16 0 0 0.15 0.15 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=sample_open dir=in}
+L 4 -100 10 -80 10 {}
+T {pd} -75 4 0 0 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=pd dir=in}
+L 4 -100 30 -80 30 {}
+T {nbias} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=nbias dir=in}
+T {@name} -80 -105 0 0 0.2 0.2 {}
+T {@symname} -80 85 0 0 0.2 0.2 {}

@@ -32,5 +32,8 @@ B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=in}
 L 4 -100 20 -80 20 {}
 T {nbias} -75 14 0 0 0.15 0.15 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=nbias dir=in}
+L 4 80 20 100 20 {}
+T {open} 75 14 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=open dir=out}
 T {@name} -80 -95 0 0 0.2 0.2 {}
 T {@symname} -80 75 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-from schematic import Cell, instance, mim, mos, wire_load
+from schematic import Cell, Section, instance, mim, mos, wire_load
 
 N, P = "nfet_01v8", "pfet_01v8"
 NLVT, PLVT = "nfet_01v8_lvt", "pfet_01v8_lvt"
@@ -37,19 +37,31 @@ PHASE_DRIVER = Cell("phase_driver", [
 # CLAMP PAIR
 CLAMP = Cell("clamp", [
     ("vdd", "inout"), ("vss", "inout"), ("pre", "inout"), ("x", "inout"), ("vclamp", "inout"),
-    ("phc", "in"), ("pd", "in"), ("nbias", "in"),
+    ("phc", "in"), ("sample_open", "in"), ("pd", "in"), ("nbias", "in"),
 ], [
     mim("C1", "x", "pre", CAP_SIDE, CAP_SIDE, "Cc unit, 0.5 pF at tt, top plate on x"),
     *[mim("C%d" % unit, "x", "pre", CAP_SIDE, CAP_SIDE) for unit in range(2, 9)],
     mos("M1", NLVT, "x", "gn", "vclamp", "vss", 6, 0.15, 1, "clamp NMOS, little overdrive near vclamp"),
     mos("M2", PLVT, "vclamp", "gp", "x", "vdd", 30, 0.35, 6, "clamp PMOS, 240 ohm at x 1.30 V on ss_cold"),
-    instance("xdrv", PHASE_DRIVER, ph="phc"),
+    Section("CLAMP PHASE"),
+    mos("M3", P, "mid", "phc", "vdd", "vdd", 0.84, 0.15, 1, "on the vdd side, so mid stays near vdd in power-down"),
+    mos("M4", P, "request", "sample_open", "mid", "vdd", 0.84, 0.5, 1, "long against leakage, off in power-down"),
+    mos("M5", N, "request", "phc", "vss", "vss", 0.42, 0.15, 1, "NOR, phc"),
+    mos("M6", N, "request", "sample_open", "vss", "vss", 0.42, 0.15, 1, "NOR, sample open"),
+    mos("M7", P, "phase", "request", "vdd", "vdd", 0.84, 0.15, 1, "drives the driver NAND"),
+    mos("M8", N, "phase", "request", "vss", "vss", 0.84, 0.15, 1, "fast fall at tc"),
+    instance("xdrv", PHASE_DRIVER, ph="phase"),
     wire_load("Cw1", "20f", "x"),
-], notes=["Cw1: wire-load estimate until the block is drawn"])
+], notes=[
+    "Cw1: wire-load estimate until the block is drawn",
+    "The clamp closes again once the sample switch is open, so x cannot follow the next reset above vdd",
+    "sample_open is high in power-down, so phc toggles no internal node",
+])
 
 # SAMPLE PAIR
 SAMPLE = Cell("sample", [
     ("vdd", "inout"), ("vss", "inout"), ("x", "inout"), ("hold", "inout"), ("phs", "in"), ("pd", "in"), ("nbias", "in"),
+    ("open", "out"),
 ], [
     mim("C1", "hold", "vss", CAP_SIDE, CAP_SIDE, "Ch unit, 0.5 pF at tt, top plate on hold"),
     mim("C2", "hold", "vss", CAP_SIDE, CAP_SIDE),
@@ -63,7 +75,20 @@ SAMPLE = Cell("sample", [
     mos("M5", PLVT, "vdd", "gp", "vdd", "vdd", 20, 0.35, 5, "gate load, gp as in the clamp pair"),
     instance("xdrv", PHASE_DRIVER, ph="phs"),
     wire_load("Cw1", "10f", "hold"),
-], notes=["Cw1: wire-load estimate until the block is drawn"])
+    Section("OPEN DETECTOR AND NON-OVERLAP DELAY"),
+    mos("M6", P, "trip", "gp", "vdd", "vdd", 0.42, 0.5, 1, "long against leakage, off in power-down"),
+    mos("M7", N, "trip", "gp", "foot", "vss", 0.42, 0.15, 1, "small, so gp keeps its edge"),
+    mos("M8", N, "foot", "vdd", "vss", "vss", 0.42, 4, 1, "weak foot, puts the trip point well above vdd/2"),
+    mos("M9", P, "delay1", "trip", "vdd", "vdd", 0.42, 2, 1, "delay, long"),
+    mos("M10", N, "delay1", "trip", "vss", "vss", 0.42, 2, 1, "delay, long, off in power-down"),
+    mos("M11", P, "delay2", "delay1", "vdd", "vdd", 0.42, 2, 1, "delay, long, off in power-down"),
+    mos("M12", N, "delay2", "delay1", "vss", "vss", 0.42, 2, 1, "delay, long"),
+    mos("M13", P, "open", "delay2", "vdd", "vdd", 0.84, 0.15, 1, "drives the clamp NOR"),
+    mos("M14", N, "open", "delay2", "vss", "vss", 0.42, 0.5, 1, "long against leakage, off in power-down"),
+], notes=[
+    "Cw1: wire-load estimate until the block is drawn",
+    "open rises a few ns after gp reaches vdd, when gn is at vss as well; gn carries no detector load",
+])
 
 # CDS
 CDS = Cell("cds", [
@@ -71,7 +96,7 @@ CDS = Cell("cds", [
     ("phc", "in"), ("phs", "in"), ("pd", "in"), ("nbias", "in"),
 ], [
     instance("xclamp", CLAMP),
-    instance("xsample", SAMPLE),
+    instance("xsample", SAMPLE, open="sample_open"),
 ])
 
 CELLS = [PHASE_DRIVER, CLAMP, SAMPLE, CDS]
