@@ -140,7 +140,9 @@ Two commands do all the work on a fresh machine:
 | `make test` | the CI checks: netlists, `signoff run` on every configuration in `signoff/`, then the pytest tests |
 
 `.ci/run` installs what these use (make, patch, rsync, numpy, pytest) and then runs `make test`.
-CI_TIME
+A whole `.ci/run` in a fresh clone, with an empty HOME and the Python packages already installed,
+took 771 s (about 13 minutes) on an 8-core machine: netlisting a few seconds, `signoff run` about
+12.5 minutes (the planted fault 83 s of it), pytest under a second.
 
 ## Planted faults
 
