@@ -4,7 +4,9 @@ Design review
 The plan of the channel was reviewed before design work started, by working concrete cases through
 it at the worst corner. Each fault below had a failing case. The plan was changed to fix it, and the
 last column names the run that covers the fix. A fix whose part is not built yet is marked as not
-yet covered. The cases R11 and later came from a second reading of the plan.
+yet covered. The cases R11 and later came from a second reading of the plan. The figures in the
+failing cases come from those reviews of the plan, not from a simulation of this project; the runs
+in the last column measure the fixed design.
 
 .. list-table::
    :header-rows: 1

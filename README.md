@@ -19,19 +19,21 @@ power-down pin.
 The subtraction is a correlated clamp and sample. The clamp capacitor Cc is clamped to vclamp at
 the reset level and then, through the sample switch, carries the signal level onto the hold
 capacitor Ch. The held value is vclamp + k (pre(ts) - pre(tc)) with k = Cc / (Cc + Ch + Cx), about
-0.79, so the CDS gain from the input to out is about 2 x 0.79 x 0.98 = 1.52. The sample phase starts
-while the clamp is still closed, so hold is reset to the clamp level in every pixel and keeps no
-memory of the previous one. Once the sample switch is open, the clamp closes again until the next
-clamp instant, so x never follows the next reset step above vdd (see doc/note_hold_leakage.rst).
-The preamplifier's closed-loop bandwidth is set by settling at the slow corner and kept no higher,
-because the white noise after CDS grows with it.
+0.79, so the CDS gain from the input to out is about 2 x 0.79 x 0.98 = 1.52 by hand; the channel
+testbench at tt measured 1.519 (`signoff sim signoff/altcor.toml channel --corner tt`,
+schematic). The sample phase starts while the clamp is still closed, so hold is reset to the clamp
+level in every pixel and keeps no memory of the previous one. Once the sample switch is open, the
+clamp closes again until the next clamp instant, so x never follows the next reset step above vdd
+(see doc/note_hold_leakage.rst). The preamplifier's closed-loop bandwidth is set by settling at the
+slow corner and kept no higher, because the white noise after CDS grows with it.
 
 ## Results
 
 Every figure below comes from the schematic (leaf cells netlisted from xschem, with junction
 areas and estimated wire loads, no layout extracted yet), from the run `signoff run
-signoff/altcor.toml` of this commit's sources. Each row shows the worst over its bench's cases at
-that corner; dark_offset is the sigma of 30 seeded mismatch samples.
+signoff/altcor.toml` on the circuits and benches of commit d697777 (its table in
+build/signoff/altcor/spec/). Each row shows the worst over its bench's cases at that corner;
+dark_offset is the sigma of 30 seeded mismatch samples.
 
 | row | what | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
