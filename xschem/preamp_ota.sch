@@ -56,21 +56,21 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l_M7_G lab=nbf}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l_M7_S lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l_M7_B lab=vss}
 T {2 units, 20 uA into M6} -40 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=R1 W=2 L=2.06 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=R1 W=2 L=1.55 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l_R1_P lab=vdd}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l_R1_M lab=a1}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l_R1_B lab=vss}
-T {about 0.45 k, 0.2 V drop} 360 475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=R2 W=2 L=2.06 model=res_high_po spiceprefix=X}
+T {about 0.35 k, 0.15 V drop, leaves M4 its Vsd at ss_cold} 360 475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=R2 W=2 L=1.55 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l_R2_P lab=vdd}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l_R2_M lab=a2}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l_R2_B lab=vss}
 T {matches R1} 760 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R3 W=1 L=30.2 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R3 W=1 L=22.6 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l_R3_P lab=vdd}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l_R3_M lab=ar}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l_R3_B lab=vss}
-T {13 x R1 for the reference} 1160 475 0 0 0.2 0.2 {}
+T {scaled with R1 for the reference} 1160 475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=M8 L=1 W=120 nf=24 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l_M8_D lab=o1}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l_M8_G lab=pcas}
@@ -83,12 +83,12 @@ C {devices/lab_pin.sym} 1980 400 0 0 {name=l_M9_G lab=pcas}
 C {devices/lab_pin.sym} 2020 370 0 1 {name=l_M9_S lab=f2}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l_M9_B lab=vdd}
 T {matches M8} 1960 475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M10 L=2 W=0.9 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M10 L=2 W=1.3 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l_M10_D lab=pcas}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l_M10_G lab=pcas}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l_M10_S lab=vdd}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l_M10_B lab=vdd}
-T {weak diode sets fold Vsd near 0.45 V} -40 850 0 0 0.2 0.2 {}
+T {weak diode, f1 high enough for the pair at in = 1.1 V on ff_hot} -40 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M11 L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l_M11_D lab=pcas}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l_M11_G lab=nbf}
@@ -158,11 +158,11 @@ C {devices/lab_pin.sym} 0 1570 0 0 {name=l_R6_P lab=o1}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=l_R6_M lab=z}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l_R6_B lab=vss}
 T {nulling resistor, about 1/gm of M18} -40 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=C1 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=C1 model=cap_mim_m3_1 W=29.2 L=29.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1570 0 0 {name=l_C1_c0 lab=z}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=l_C1_c1 lab=out}
-T {Miller, two units of 1.7 pF, f0 33 to 44 MHz over corners} 360 1675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=C2 model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+T {Miller, two units of 1.7 pF, f0 32 to 47 MHz over corners} 360 1675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=C2 model=cap_mim_m3_1 W=29.2 L=29.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l_C2_c0 lab=z}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=l_C2_c1 lab=out}
 C {sky130_fd_pr/res_high_po.sym} 1200 1600 0 0 {name=R7 W=0.35 L=3 model=res_high_po spiceprefix=X}
