@@ -1,4 +1,5 @@
 cds bench: switch resistance, driver edges, non-overlap, current and sample-switch charge injection
+.include ccd_stage.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -6,9 +7,10 @@ vddpd vddpd 0 {vdd}
 vddr vddr 0 {vdd}
 
 * BIAS
-* Ideal 10 uA into a unit diode stands in for the bias cell until it exists.
-ibias 0 nbias 10u
-xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* One bias cell for the running instances, and one in power-down for the instance that is.
+vddbias vddbias 0 {vdd}
+xbias vddbias 0 0 nbias pbias bias
+xbias_pd vddbias 0 vddpd nbias_pd pbias_pd bias
 
 * PHASES
 vphc phcs 0 pulse(0 {vdd} 19n 2n 2n 68n 200n)
@@ -17,17 +19,21 @@ rphc phcs phc 50
 rphs phss phs 50
 
 * DUT, PHASES TOGGLING
-* pre steps by -0.6 (warm-up), 0, -0.3 and -0.6 V after tc, so hold ends near 0.98, 1.45, 1.22 and 0.98 V.
-vpre pre 0 pwl(0 1.0 95n 1.0 100n 0.4 200n 0.4 210n 1.0
-+ 495n 1.0 500n 0.7 600n 0.7 610n 1.0
-+ 695n 1.0 700n 0.4 800n 0.4 810n 1.0)
+* pre comes from the preamp, fed through the CCD stage. It steps by -0.6 (warm-up), 0, -0.3 and
+* -0.6 V after tc, so hold ends near 0.98, 1.45, 1.22 and 0.98 V.
+vlevel level 0 pwl(0 0.95 95n 0.95 100n 0.65 200n 0.65 210n 0.95
++ 495n 0.95 500n 0.8 600n 0.8 610n 0.95
++ 695n 0.95 700n 0.65 800n 0.65 810n 0.95)
+vreference vref 0 0.9
+xstage level in ccd_stage
+xpreamp vddbias 0 in vref pre 0 nbias pbias preamp
 vclamp vclamp 0 1.45
 xdut vdd 0 pre x hold vclamp phc phs 0 nbias cds
 
 * DUT IN POWER-DOWN, PHASES TOGGLING
-* The bias cell holds nbias at vss in power-down.
+* Its bias cell holds nbias at vss in power-down; pre sits at the preamp's idle level.
 vpdpre prepd 0 1.0
-xpd vddpd 0 prepd xpd_x xpd_hold vclamp phc phs vddpd 0 cds
+xpd vddpd 0 prepd xpd_x xpd_hold vclamp phc phs vddpd nbias_pd cds
 
 * CLAMP RESISTANCE
 * Both switches closed, 10 uA into x, vclamp at 1.45 and 1.30 V.

@@ -1,10 +1,10 @@
 ALTCOR follower transfer bench
 
-* nbias comes from an ideal 10 uA source into a diode-connected unit
-* nfet_01v8 (W=2 L=1), standing in for the bias cell.
+* The bias cell has its own supply, so that the follower's current is read alone.
 vsup vdd 0 {vdd}
-ibias 0 nbias 10u
-xmref nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+vsupbias vddbias 0 {vdd}
+vpd pd 0 0
+xbias vddbias 0 pd nbias pbias bias
 
 * hold through the sample switch's order of resistance
 vhold holdin 0 1.2
