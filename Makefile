@@ -3,7 +3,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist channel signoff pytest test cases clean
+.PHONY: all netlist channel signoff pytest test cases crossings clean
 
 all: channel
 
@@ -29,6 +29,23 @@ signoff: netlist
 	  signoff run $$config || exit 1; \
 	done
 	@echo "== signoff/pending"; cat signoff/pending
+
+# CROSSINGS
+# Each block's bench and the startup bench at the crossings of the specification's ranges that the
+# signed-off corners leave out, outside CI. One folder a bench, so `make -j4 crossings` runs four.
+CROSSING_BENCHES := bias preamp cds follower startup
+CROSSING_CORNERS := ss_cold_rc_low ss_cold ff_hot_low_supply ff_hot_rc_high
+
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
+
+build/crossings/%.txt: netlist
+	@mkdir -p build/crossings
+	rm -f $@ $@.part
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim crossings/crossings.toml $* --corner $$corner >> $@.part 2>&1; \
+	  echo "exit status $$? at $$corner" >> $@.part; \
+	done
+	mv $@.part $@
 
 pytest:
 	python3 -m pytest -q tests

@@ -21,6 +21,8 @@ GAIN_RANGE = (1.0, 2.0)      # fitted CDS gain outside this fails every pixel
 WAKE_TOLERANCE = 1e-3        # volts against the run without power-down
 START_FRACTION = 0.9
 ALIVE_RANGE = (0.5, 2.0)     # final current as a share of its design value
+MID_SCALE = 0.15             # volts of signal for the pedestal row
+FULL_SCALE = 0.30
 
 
 class MeasureError(RuntimeError):
@@ -76,6 +78,22 @@ def pixel_errors(signals, outputs, tolerance=PIXEL_TOLERANCE, gains=GAIN_RANGE):
     if not gains[0] <= gain <= gains[1]:
         return len(residuals), gain
     return int(np.count_nonzero(np.abs(residuals) > tolerance)), gain
+
+
+def plane_residual_mv(signals, resets, outputs):
+    """Largest pixel residual, in mV, off a plane fitted in signal and reset level.
+
+    The reset dependence that the pedestal row holds is fitted out, so what is left is the
+    nonlinearity and the memory of earlier pixels.
+    """
+    signals, resets, outputs = (np.asarray(values, dtype=float) for values in (signals, resets, outputs))
+    if not signals.size == resets.size == outputs.size or signals.size < 4:
+        raise MeasureError("a plane needs four or more pixels, with a signal and a reset each")
+    if np.ptp(signals) == 0 or np.ptp(resets) == 0:
+        raise MeasureError("a plane needs a range of signals and of resets")
+    design = np.column_stack([signals, resets, np.ones_like(signals)])
+    coefficients, *_ = np.linalg.lstsq(design, outputs, rcond=None)
+    return 1e3 * float(np.max(np.abs(outputs - design @ coefficients)))
 
 
 def nonlinearity_pct(signals, outputs):
@@ -167,8 +185,9 @@ def _pattern_outputs(table_name, pattern, column="out"):
 
 def channel(arguments):
     pixels, outputs = _pattern_outputs("channel.txt", arguments.pattern)
-    errors, gain = pixel_errors([pixel.signal for pixel in pixels], outputs)
-    return {"pixel_errors": errors, "cds_gain": gain}
+    signals, resets = [pixel.signal for pixel in pixels], [pixel.reset for pixel in pixels]
+    errors, gain = pixel_errors(signals, outputs)
+    return {"pixel_errors": errors, "cds_gain": gain, "pixel_residual_mv": plane_residual_mv(signals, resets, outputs)}
 
 
 def linearity(arguments):
@@ -181,8 +200,15 @@ def linearity(arguments):
 
 
 def pedestal(arguments):
+    """The pedestal at mid-scale signal, and the same reset step at full scale for the datasheet."""
     pixels, outputs = _pattern_outputs("pedestal.txt", arguments.pattern)
-    return {"pedestal_mv": pedestal_mv([pixel.reset for pixel in pixels], outputs)}
+    figures = {}
+    for name, signal in (("pedestal_mv", MID_SCALE), ("pedestal_full_scale_mv", FULL_SCALE)):
+        chosen = [index for index, pixel in enumerate(pixels) if pixel.signal == signal]
+        if not chosen:
+            raise MeasureError(f"the pattern has no pixel at {signal} V of signal")
+        figures[name] = pedestal_mv([pixels[index].reset for index in chosen], outputs[chosen])
+    return figures
 
 
 def offset(arguments):

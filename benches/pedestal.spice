@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out
-tran 1n 3.5u 0 0.1n
+tran 1n 5.1u 0 0.1n
 linearize out
 wrdata pedestal.txt out
 .endc

@@ -5,8 +5,12 @@ The plan of the channel was reviewed before design work started, by working conc
 it at the worst corner. Each fault below had a failing case. The plan was changed to fix it, and the
 last column names the run that covers the fix. A fix whose part is not built yet is marked as not
 yet covered. The cases R11 and later came from a second reading of the plan. The figures in the
-failing cases come from those reviews of the plan, not from a simulation of this project; the runs
-in the last column measure the fixed design.
+failing cases of R1 to R11 come from those reviews of the plan, not from a simulation of this
+project; the runs in the last column measure the fixed design.
+
+R12 to R16 came from the review of the first cut, whose failing cases were simulated on its
+schematic. R17 to R21 came from a review of the plan for the corner and layout work, by reading the
+project's files and the sign-off command's help.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +107,83 @@ in the last column measure the fixed design.
        the same flops, or a port rule that pd is held high until vdd is valid, and its testbench
        must start from a supply ramp with pd low.
      - Listed in signoff/pending under the sequencer.
+   * - R12
+     - major
+     - The block testbenches fed nbias from an ideal 10 uA source, which hides the bias cell's
+       spread (6.9 uA at ss_cold to 14.9 uA at ff_hot). Fed by the bias cell, the first-cut preamp
+       slewed at 46 V/us at ss_cold and took 126 ns to settle at ff_hot, while nbf, pcas and pfold
+       recovered from the step's kick.
+     - Every block testbench takes its bias from the bias cell and drives its block through its
+       neighbour or the CCD stage's impedance. The tail rose to 30 units with the fold at 1.35 times
+       it, the Miller units grew, the nbias filter fell from 28 kohm to 3 kohm and the fold
+       reference got 2 pF (doc/note_preamp_slew.rst).
+     - Project rows preamp_slew, preamp_settling, preamp_bandwidth and the headroom rows at every
+       corner with the bias cell; the mismatch runs in doc/mismatch.rst.
+   * - R13
+     - major
+     - The function rows' 2 mV tolerance hides pattern memory. At ff_hot the first cut's worst
+       pixel was 1.05 mV off the best-fit line, more than 0.2 % of the output full scale.
+     - The channel testbench also prints its worst pixel off a plane fitted in signal and reset
+       level. The locked function rows keep their definition.
+     - Project row worst_pixel (at most 0.9 mV, every corner).
+   * - R14
+     - major
+     - The first cut's noise, about 10 nV/rtHz at 10 MHz and 34 nV/rtHz at 100 kHz at the
+       preamp's input, cannot meet the stretch row.
+     - The preamp testbench prints its input-referred densities at every corner. The rework for
+       slew moved the white density to 9.5 nV/rtHz at tt. The budget's 6.5 nV/rtHz needs about
+       twice the preamp current at the same slew rate and f0, more than the active-current limit
+       leaves, so the design stops there (doc/note_preamp_noise.rst).
+     - Preamp testbench densities at every corner. Not yet covered: the model's noise rows.
+   * - R15
+     - minor
+     - The leaf schematics were grids typed out from Python tables, with no wire, so a folded
+       cascode could not be recognised.
+     - The leaf schematics are drawn in xschem as their topology reads, with the reason for each
+       size beside its device, and the generator is retired.
+     - netgen matched each redrawn cell with the netlist it replaced, once; reading at review.
+   * - R16
+     - major
+     - The stability testbench broke the loop between two sub-cells that exist only in the
+       schematic, so once the preamp is drawn and extracted flat the loop could not be broken.
+     - The preamp has the feedback tap fb and the inverting input inn as separate pins, which the
+       level above joins.
+     - Row stability on the channel, and the preamp configuration's stability row on the
+       extracted preamp.
+   * - R17
+     - blocker
+     - The preamp testbench read the headroom from device parameters, which an extracted netlist
+       does not have, so every preamp row would fail once the layout key lands.
+     - Headroom is taken from the tail and fold nodes against stated saturation allowances of
+       0.17 V for the pair and 0.26 V for the tail, above the worst vdsat on the schematic.
+     - Project rows preamp_pair_headroom and preamp_tail_headroom, run on the schematic and on the
+       extracted preamp.
+   * - R18
+     - major
+     - The planted start-up fault patched the generator's table, so retiring the generator would
+       leave the patch with nothing to apply to.
+     - The patch edits the drawn bias schematic, and its build is the netlist rule.
+     - The faults check in CI (row startup).
+   * - R19
+     - major
+     - The noise budget did not close at the old f0 bound of 55 MHz: 6.5 nV/rtHz gives 85 uV, and
+       with kT/C and flicker the total is above 95 uV.
+     - f0 is held to 48 MHz at ff_hot and flicker after CDS to 30 uV, and the densities are
+       printed with a noiseless source resistor.
+     - Preamp testbench densities and f0 at every corner. Not yet covered: the model's rows.
+   * - R20
+     - major
+     - A line fitted through pixels whose resets span 0.9 V to 1.1 V carries half the reset
+       dependence as well as the nonlinearity, so the worst-pixel row could not hold within the
+       other budgets.
+     - The worst pixel is taken off a plane in signal and reset level, and the budget splits
+       0.9 mV into 0.6 mV of nonlinearity and 0.3 mV of memory. The pedestal testbench also prints
+       the reset dependence at full-scale signal.
+     - Project row worst_pixel; pedestal_full_scale_mv in the pedestal testbench.
+   * - R21
+     - minor
+     - The mismatch rule "within a fifth of its limit" never triggers on a row whose limit is zero,
+       and the mismatch runs covered only tt and ss_cold.
+     - A zero limit takes a margin in its own unit (20 mV for headroom), and the mismatch runs
+       cover ff_hot as well.
+     - doc/mismatch.rst.

@@ -48,6 +48,60 @@ def test_pixel_errors_tolerance_edge():
     assert measure.pixel_errors(signals, outputs)[0] == 1
 
 
+# PIXEL RESIDUAL OFF A PLANE
+
+def plane_channel(signals, resets, gain=1.5, reset_gain=0.004, dark=0.85):
+    return dark - gain * np.asarray(signals) + reset_gain * (np.asarray(resets) - 1.0)
+
+
+def plane_pixels():
+    generator = np.random.default_rng(7)
+    return generator.uniform(0, 0.3, 40), generator.uniform(0.9, 1.1, 40)
+
+
+def test_plane_residual_is_zero_on_a_plane_with_reset_dependence():
+    signals, resets = plane_pixels()
+    outputs = plane_channel(signals, resets)
+    assert measure.plane_residual_mv(signals, resets, outputs) == pytest.approx(0, abs=1e-9)
+
+
+def test_plane_residual_finds_one_outlier_in_mv():
+    signals, resets = plane_pixels()
+    outputs = plane_channel(signals, resets)
+    outputs[11] += 1.0e-3
+    worst = measure.plane_residual_mv(signals, resets, outputs)
+    assert 0.85 < worst < 1.0  # the fit takes a little of it
+    outputs[11] += 1.0e-3
+    assert measure.plane_residual_mv(signals, resets, outputs) == pytest.approx(2 * worst, rel=0.01)
+
+
+def test_plane_residual_takes_the_larger_of_two_outliers_in_both_orders():
+    signals, resets = plane_pixels()
+    for first, second in ((0.5e-3, -1.2e-3), (-1.2e-3, 0.5e-3)):
+        outputs = plane_channel(signals, resets)
+        outputs[3] += first
+        outputs[30] += second
+        assert 1.0 < measure.plane_residual_mv(signals, resets, outputs) < 1.2
+
+
+def test_plane_residual_keeps_a_bend_in_the_signal():
+    signals, resets = plane_pixels()
+    bent = plane_channel(signals, resets) + 0.05 * (signals - 0.15) ** 2
+    assert measure.plane_residual_mv(signals, resets, bent) > 0.3
+
+
+def test_plane_residual_needs_a_range_of_resets():
+    signals, _ = plane_pixels()
+    with pytest.raises(measure.MeasureError):
+        measure.plane_residual_mv(signals, np.full(40, 1.0), plane_channel(signals, np.full(40, 1.0)))
+
+
+def test_plane_residual_refuses_unequal_inputs():
+    signals, resets = plane_pixels()
+    with pytest.raises(measure.MeasureError):
+        measure.plane_residual_mv(signals, resets[:-1], plane_channel(signals, resets))
+
+
 # NONLINEARITY
 
 def test_nonlinearity_of_a_middle_bump():
@@ -184,23 +238,44 @@ def test_read_pixels_rejects_garbled_rows(tmp_path):
 
 # THE POST SCRIPT END TO END
 
-def test_channel_post_script(tmp_path, monkeypatch, capsys):
-    pixels = [Pixel(1.0, signal) for signal in np.linspace(0, 0.3, 12)]
-    write_pixels(tmp_path / "pattern.csv", pixels)
-    outputs = ideal_channel([pixel.signal for pixel in pixels])
-    outputs[4] -= 5e-3
-    instants = sample_times(len(pixels))
+def write_held_outputs(path, outputs, column="out"):
+    instants = sample_times(len(outputs))
     time = np.arange(0, instants[-1] + 60e-9, 1e-9)
     # hold each output from 10 ns before its sample instant to 10 ns after it
     waveform = np.full(time.size, 0.5)
     for instant, value in zip(instants, outputs):
         waveform[(time > instant - 10e-9) & (time < instant + 10e-9)] = value
-    np.savetxt(tmp_path / "channel.txt", np.column_stack([time, waveform]), header="time out", comments="")
+    np.savetxt(path, np.column_stack([time, waveform]), header=f"time {column}", comments="")
+
+
+def test_channel_post_script(tmp_path, monkeypatch, capsys):
+    pixels = [Pixel(1.05 if index % 2 else 0.95, signal) for index, signal in enumerate(np.linspace(0, 0.3, 12))]
+    write_pixels(tmp_path / "pattern.csv", pixels)
+    outputs = plane_channel([pixel.signal for pixel in pixels], [pixel.reset for pixel in pixels])
+    outputs[4] -= 5e-3
+    write_held_outputs(tmp_path / "channel.txt", outputs)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["channel", str(tmp_path / "pattern.csv")]) == 0
     printed = capsys.readouterr().out
     assert "pixel_errors = 1" in printed
     assert "cds_gain = 1.49" in printed  # the outlier pulls the fit a little
+    residual = float(printed.split("pixel_residual_mv = ")[1].split()[0])
+    assert 4.0 < residual < 5.0
+
+
+def test_pedestal_post_script_reads_both_signals(tmp_path, monkeypatch, capsys):
+    steps = [0.95] * 2 + [1.05] * 2 + [0.95] * 2
+    pixels = [Pixel(reset, 0.15) for reset in steps] + [Pixel(reset, 0.30) for reset in steps]
+    write_pixels(tmp_path / "pattern.csv", pixels)
+    outputs = np.array([0.7] * 6 + [0.5] * 6)
+    outputs[2:4] += 0.4e-3   # mid-scale step up
+    outputs[8:10] -= 1.1e-3  # full-scale step up, the other way
+    write_held_outputs(tmp_path / "pedestal.txt", outputs)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["pedestal", str(tmp_path / "pattern.csv")]) == 0
+    printed = capsys.readouterr().out
+    assert "pedestal_mv = 0.4" in printed
+    assert "pedestal_full_scale_mv = 1.1" in printed
 
 
 def test_post_script_fails_without_its_data(tmp_path, monkeypatch):

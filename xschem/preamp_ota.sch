@@ -52,10 +52,10 @@ C {devices/lab_pin.sym} 2020 0 0 1 {name=l_M6_B lab=vdd}
 T {fold reference, 1/13 of M4 at 20 uA} 1960 75 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M7 L=1 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l_M7_D lab=pfold}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l_M7_G lab=nbf}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l_M7_G lab=nbr}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l_M7_S lab=vss}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l_M7_B lab=vss}
-T {2 units, 20 uA into M6} -40 450 0 0 0.2 0.2 {}
+T {2 units, 20 uA into M6, from its own filter} -40 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=R1 W=2 L=1.55 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l_R1_P lab=vdd}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l_R1_M lab=a1}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 20 800 0 1 {name=l_M10_B lab=vdd}
 T {weak diode, f1 high enough for the pair at in = 1.1 V on ff_hot} -40 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M11 L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 770 0 1 {name=l_M11_D lab=pcas}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l_M11_G lab=nbf}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l_M11_G lab=nbr}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l_M11_S lab=vss}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l_M11_B lab=vss}
 T {1 unit, 10 uA} 360 875 0 0 0.2 0.2 {}
@@ -158,11 +158,11 @@ C {devices/lab_pin.sym} 0 1570 0 0 {name=l_R6_P lab=o1}
 C {devices/lab_pin.sym} 0 1630 0 0 {name=l_R6_M lab=z}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l_R6_B lab=vss}
 T {nulling resistor, about 1/gm of M18} -40 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=C1 model=cap_mim_m3_1 W=29.2 L=29.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=C1 model=cap_mim_m3_1 W=28.6 L=28.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1570 0 0 {name=l_C1_c0 lab=z}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=l_C1_c1 lab=out}
-T {Miller, two units of 1.7 pF, f0 32 to 47 MHz over corners} 360 1675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=C2 model=cap_mim_m3_1 W=29.2 L=29.2 MF=1 spiceprefix=X}
+T {Miller, two units of 1.6 pF, f0 33 to 49 MHz over corners} 360 1675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=C2 model=cap_mim_m3_1 W=28.6 L=28.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1570 0 0 {name=l_C2_c0 lab=z}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=l_C2_c1 lab=out}
 C {sky130_fd_pr/res_high_po.sym} 1200 1600 0 0 {name=R7 W=0.35 L=3 model=res_high_po spiceprefix=X}
@@ -174,39 +174,48 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=C3 model=cap_mim_m3_1 W=20
 C {devices/lab_pin.sym} 1600 1570 0 0 {name=l_C3_c0 lab=nbf}
 C {devices/lab_pin.sym} 1600 1630 0 0 {name=l_C3_c1 lab=vss}
 T {0.8 pF, holds nbf against the kick of M19} 1560 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1600 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1570 0 0 {name=l_C4_c0 lab=pfold}
-C {devices/lab_pin.sym} 2000 1630 0 0 {name=l_C4_c1 lab=vdd}
-T {filters the fold reference} 1960 1675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M20 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l_M20_D lab=pdb}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l_M20_G lab=pd}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l_M20_S lab=vdd}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l_M20_B lab=vdd}
-T {pd inverter} -40 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2000 0 0 {name=M21 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1970 0 1 {name=l_M21_D lab=pdb}
-C {devices/lab_pin.sym} 380 2000 0 0 {name=l_M21_G lab=pd}
-C {devices/lab_pin.sym} 420 2030 0 1 {name=l_M21_S lab=vss}
-C {devices/lab_pin.sym} 420 2000 0 1 {name=l_M21_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=M22 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2030 0 1 {name=l_M22_D lab=o1}
-C {devices/lab_pin.sym} 780 2000 0 0 {name=l_M22_G lab=pdb}
-C {devices/lab_pin.sym} 820 1970 0 1 {name=l_M22_S lab=vdd}
-C {devices/lab_pin.sym} 820 2000 0 1 {name=l_M22_B lab=vdd}
-T {pulls o1 to vdd in power-down, out floats} 760 2050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 2000 0 0 {name=Cw1 value=10f}
-C {devices/lab_pin.sym} 1200 1970 0 0 {name=l_Cw1_p lab=o1}
-C {devices/lab_pin.sym} 1200 2030 0 0 {name=l_Cw1_m lab=vss}
-C {devices/capa.sym} 1600 2000 0 0 {name=Cw2 value=10f}
-C {devices/lab_pin.sym} 1600 1970 0 0 {name=l_Cw2_p lab=d2}
-C {devices/lab_pin.sym} 1600 2030 0 0 {name=l_Cw2_m lab=vss}
-C {devices/capa.sym} 2000 2000 0 0 {name=Cw3 value=10f}
-C {devices/lab_pin.sym} 2000 1970 0 0 {name=l_Cw3_p lab=f1}
-C {devices/lab_pin.sym} 2000 2030 0 0 {name=l_Cw3_m lab=vss}
-C {devices/capa.sym} 0 2400 0 0 {name=Cw4 value=10f}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l_Cw4_p lab=f2}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=l_Cw4_m lab=vss}
-C {devices/capa.sym} 400 2400 0 0 {name=Cw5 value=20f}
-C {devices/lab_pin.sym} 400 2370 0 0 {name=l_Cw5_p lab=out}
-C {devices/lab_pin.sym} 400 2430 0 0 {name=l_Cw5_m lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2000 1600 0 0 {name=R8 W=0.35 L=3 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 2000 1570 0 0 {name=l_R8_P lab=nbias}
+C {devices/lab_pin.sym} 2000 1630 0 0 {name=l_R8_M lab=nbr}
+C {devices/lab_pin.sym} 1980 1600 0 0 {name=l_R8_B lab=vss}
+T {separate filter for the fold and cascode references, away from the tail's kick} 1960 1675 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=C5 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1970 0 0 {name=l_C5_c0 lab=nbr}
+C {devices/lab_pin.sym} 0 2030 0 0 {name=l_C5_c1 lab=vss}
+T {0.8 pF} -40 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2000 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1970 0 0 {name=l_C4_c0 lab=pfold}
+C {devices/lab_pin.sym} 400 2030 0 0 {name=l_C4_c1 lab=vdd}
+T {filters the fold reference} 360 2075 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=M20 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2030 0 1 {name=l_M20_D lab=pdb}
+C {devices/lab_pin.sym} 780 2000 0 0 {name=l_M20_G lab=pd}
+C {devices/lab_pin.sym} 820 1970 0 1 {name=l_M20_S lab=vdd}
+C {devices/lab_pin.sym} 820 2000 0 1 {name=l_M20_B lab=vdd}
+T {pd inverter} 760 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=M21 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1970 0 1 {name=l_M21_D lab=pdb}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=l_M21_G lab=pd}
+C {devices/lab_pin.sym} 1220 2030 0 1 {name=l_M21_S lab=vss}
+C {devices/lab_pin.sym} 1220 2000 0 1 {name=l_M21_B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2000 0 0 {name=M22 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2030 0 1 {name=l_M22_D lab=o1}
+C {devices/lab_pin.sym} 1580 2000 0 0 {name=l_M22_G lab=pdb}
+C {devices/lab_pin.sym} 1620 1970 0 1 {name=l_M22_S lab=vdd}
+C {devices/lab_pin.sym} 1620 2000 0 1 {name=l_M22_B lab=vdd}
+T {pulls o1 to vdd in power-down, out floats} 1560 2050 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 2000 0 0 {name=Cw1 value=10f}
+C {devices/lab_pin.sym} 2000 1970 0 0 {name=l_Cw1_p lab=o1}
+C {devices/lab_pin.sym} 2000 2030 0 0 {name=l_Cw1_m lab=vss}
+C {devices/capa.sym} 0 2400 0 0 {name=Cw2 value=10f}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l_Cw2_p lab=d2}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l_Cw2_m lab=vss}
+C {devices/capa.sym} 400 2400 0 0 {name=Cw3 value=10f}
+C {devices/lab_pin.sym} 400 2370 0 0 {name=l_Cw3_p lab=f1}
+C {devices/lab_pin.sym} 400 2430 0 0 {name=l_Cw3_m lab=vss}
+C {devices/capa.sym} 800 2400 0 0 {name=Cw4 value=10f}
+C {devices/lab_pin.sym} 800 2370 0 0 {name=l_Cw4_p lab=f2}
+C {devices/lab_pin.sym} 800 2430 0 0 {name=l_Cw4_m lab=vss}
+C {devices/capa.sym} 1200 2400 0 0 {name=Cw5 value=20f}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l_Cw5_p lab=out}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=l_Cw5_m lab=vss}

@@ -36,7 +36,8 @@ def linearity_pattern():
 
 
 def pedestal_pattern():
-    return [Pixel(reset, 0.15) for reset in [0.95] * 4 + [1.05] * 4 + [0.95] * 4]
+    steps = [0.95] * 4 + [1.05] * 4 + [0.95] * 4
+    return [Pixel(reset, 0.15) for reset in steps] + [Pixel(reset, 0.30) for reset in steps[4:]]
 
 
 def offset_pattern():
