@@ -4,209 +4,262 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/scripts/generate.py; edit the tables there} -420 -400 0 0 0.3 0.3 {}
-T {Cw1..Cw5 are wire-load estimates until the block is drawn} -420 -340 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=inp}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=inn}
-C {devices/opin.sym} -400 160 0 0 {name=p5 lab=out}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=pd}
-C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=nbias}
-C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=pbias}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=M1 L=0.5 W=20 nf=2 model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l_M1_D lab=f1}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l_M1_G lab=inp}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l_M1_S lab=tail}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l_M1_B lab=vss}
-T {native pair, 10 um fingers (only bin at L = 0.5), gm/Id about 13 so SR/f0 holds} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 0 0 0 {name=M2 L=0.5 W=20 nf=2 model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l_M2_D lab=f2}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l_M2_G lab=inn}
-C {devices/lab_pin.sym} 420 30 0 1 {name=l_M2_S lab=tail}
-C {devices/lab_pin.sym} 420 0 0 1 {name=l_M2_B lab=vss}
-T {matches M1} 360 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=1 W=40 nf=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l_M3_D lab=tail}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l_M3_G lab=nbf}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l_M3_S lab=vss}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l_M3_B lab=vss}
-T {tail 20 units, 220 uA} 760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=1 W=200 nf=10 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l_M4_D lab=f1}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l_M4_G lab=pfold}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_M4_S lab=a1}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l_M4_B lab=vdd}
-T {fold source 260 uA, above the tail so the fold never starves in slew} 1160 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=1 W=200 nf=10 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l_M5_D lab=f2}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l_M5_G lab=pfold}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l_M5_S lab=a2}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l_M5_B lab=vdd}
-T {matches M4} 1560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M6 L=1 W=15.4 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l_M6_D lab=pfold}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l_M6_G lab=pfold}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l_M6_S lab=ar}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l_M6_B lab=vdd}
-T {fold reference, 1/13 of M4 at 20 uA} 1960 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M7 L=1 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l_M7_D lab=pfold}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l_M7_G lab=nbf}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l_M7_S lab=vss}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l_M7_B lab=vss}
-T {2 units, 20 uA into M6} -40 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 400 0 0 {name=R1 W=2 L=3.6 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 400 370 0 0 {name=l_R1_P lab=vdd}
-C {devices/lab_pin.sym} 400 430 0 0 {name=l_R1_M lab=a1}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l_R1_B lab=vss}
-T {about 0.8 k, 0.2 V drop} 360 475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=R2 W=2 L=3.6 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l_R2_P lab=vdd}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l_R2_M lab=a2}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l_R2_B lab=vss}
-T {matches R1} 760 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R3 W=1 L=30.2 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 1200 370 0 0 {name=l_R3_P lab=vdd}
-C {devices/lab_pin.sym} 1200 430 0 0 {name=l_R3_M lab=ar}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l_R3_B lab=vss}
-T {13 x R1 for the reference} 1160 475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=M8 L=1 W=60 nf=12 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 430 0 1 {name=l_M8_D lab=o1}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l_M8_G lab=pcas}
-C {devices/lab_pin.sym} 1620 370 0 1 {name=l_M8_S lab=f1}
-C {devices/lab_pin.sym} 1620 400 0 1 {name=l_M8_B lab=vdd}
-T {LVT cascode, gate stays above vss at ss_cold} 1560 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 400 0 0 {name=M9 L=1 W=60 nf=12 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 430 0 1 {name=l_M9_D lab=d2}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l_M9_G lab=pcas}
-C {devices/lab_pin.sym} 2020 370 0 1 {name=l_M9_S lab=f2}
-C {devices/lab_pin.sym} 2020 400 0 1 {name=l_M9_B lab=vdd}
-T {matches M8} 1960 475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=M10 L=2 W=0.9 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l_M10_D lab=pcas}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l_M10_G lab=pcas}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l_M10_S lab=vdd}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l_M10_B lab=vdd}
-T {weak diode sets fold Vsd near 0.45 V} -40 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M11 L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 770 0 1 {name=l_M11_D lab=pcas}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l_M11_G lab=nbf}
-C {devices/lab_pin.sym} 420 830 0 1 {name=l_M11_S lab=vss}
-C {devices/lab_pin.sym} 420 800 0 1 {name=l_M11_B lab=vss}
-T {1 unit, 10 uA} 360 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M12 L=0.5 W=30 nf=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 770 0 1 {name=l_M12_D lab=o1}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l_M12_G lab=ncas}
-C {devices/lab_pin.sym} 820 830 0 1 {name=l_M12_S lab=s1}
-C {devices/lab_pin.sym} 820 800 0 1 {name=l_M12_B lab=vss}
-T {NMOS cascode} 760 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M13 L=0.5 W=30 nf=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l_M13_D lab=d2}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l_M13_G lab=ncas}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l_M13_S lab=s2}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l_M13_B lab=vss}
-T {matches M12} 1160 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=M14 L=1 W=90 nf=6 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 770 0 1 {name=l_M14_D lab=s1}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l_M14_G lab=d2}
-C {devices/lab_pin.sym} 1620 830 0 1 {name=l_M14_S lab=b1}
-C {devices/lab_pin.sym} 1620 800 0 1 {name=l_M14_B lab=vss}
-T {mirror load, low Vov, degenerated} 1560 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 800 0 0 {name=M15 L=1 W=90 nf=6 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 770 0 1 {name=l_M15_D lab=s2}
-C {devices/lab_pin.sym} 1980 800 0 0 {name=l_M15_G lab=d2}
-C {devices/lab_pin.sym} 2020 830 0 1 {name=l_M15_S lab=b2}
-C {devices/lab_pin.sym} 2020 800 0 1 {name=l_M15_B lab=vss}
-T {matches M14} 1960 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R4 W=2 L=5 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l_R4_P lab=b1}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l_R4_M lab=vss}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l_R4_B lab=vss}
-T {about 1 k, cuts load gm to about half} -40 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1200 0 0 {name=R5 W=2 L=5 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l_R5_P lab=b2}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l_R5_M lab=vss}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l_R5_B lab=vss}
-T {matches R4} 360 1275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M16 L=3.2 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l_M16_D lab=ncas}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l_M16_G lab=ncas}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l_M16_S lab=vss}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=l_M16_B lab=vss}
-T {weak diode, ncas about 1.1 V} 760 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=M17 L=1 W=5 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1230 0 1 {name=l_M17_D lab=ncas}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l_M17_G lab=pbias}
-C {devices/lab_pin.sym} 1220 1170 0 1 {name=l_M17_S lab=vdd}
-C {devices/lab_pin.sym} 1220 1200 0 1 {name=l_M17_B lab=vdd}
-T {1 unit, 10 uA} 1160 1275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=M18 L=0.35 W=200 nf=20 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1230 0 1 {name=l_M18_D lab=out}
-C {devices/lab_pin.sym} 1580 1200 0 0 {name=l_M18_G lab=o1}
-C {devices/lab_pin.sym} 1620 1170 0 1 {name=l_M18_S lab=vdd}
-C {devices/lab_pin.sym} 1620 1200 0 1 {name=l_M18_B lab=vdd}
-T {second stage, regular Vt for power-down leakage} 1560 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=M19 L=1 W=80 nf=8 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1170 0 1 {name=l_M19_D lab=out}
-C {devices/lab_pin.sym} 1980 1200 0 0 {name=l_M19_G lab=nbf}
-C {devices/lab_pin.sym} 2020 1230 0 1 {name=l_M19_S lab=vss}
-C {devices/lab_pin.sym} 2020 1200 0 1 {name=l_M19_B lab=vss}
-T {sink 40 units, 400 uA} 1960 1275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=R6 W=1 L=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l_R6_P lab=o1}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=l_R6_M lab=z}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l_R6_B lab=vss}
-T {nulling resistor, about 1/gm of M18} -40 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1570 0 0 {name=l_C1_c0 lab=z}
-C {devices/lab_pin.sym} 400 1630 0 0 {name=l_C1_c1 lab=out}
-T {Miller, two units of 1.4 pF, f0 near 40 MHz} 360 1675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1570 0 0 {name=l_C2_c0 lab=z}
-C {devices/lab_pin.sym} 800 1630 0 0 {name=l_C2_c1 lab=out}
-C {sky130_fd_pr/res_high_po.sym} 1200 1600 0 0 {name=R7 W=0.35 L=30 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1570 0 0 {name=l_R7_P lab=nbias}
-C {devices/lab_pin.sym} 1200 1630 0 0 {name=l_R7_M lab=nbf}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l_R7_B lab=vss}
-T {nbias filter, about 28 k} 1160 1675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 1570 0 0 {name=l_C3_c0 lab=nbf}
-C {devices/lab_pin.sym} 1600 1630 0 0 {name=l_C3_c1 lab=vss}
-T {0.8 pF, pole near 7 MHz} 1560 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1600 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1570 0 0 {name=l_C4_c0 lab=pfold}
-C {devices/lab_pin.sym} 2000 1630 0 0 {name=l_C4_c1 lab=vdd}
-T {filters the fold reference} 1960 1675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M20 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2030 0 1 {name=l_M20_D lab=pdb}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l_M20_G lab=pd}
-C {devices/lab_pin.sym} 20 1970 0 1 {name=l_M20_S lab=vdd}
-C {devices/lab_pin.sym} 20 2000 0 1 {name=l_M20_B lab=vdd}
-T {pd inverter} -40 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2000 0 0 {name=M21 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1970 0 1 {name=l_M21_D lab=pdb}
-C {devices/lab_pin.sym} 380 2000 0 0 {name=l_M21_G lab=pd}
-C {devices/lab_pin.sym} 420 2030 0 1 {name=l_M21_S lab=vss}
-C {devices/lab_pin.sym} 420 2000 0 1 {name=l_M21_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=M22 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2030 0 1 {name=l_M22_D lab=o1}
-C {devices/lab_pin.sym} 780 2000 0 0 {name=l_M22_G lab=pdb}
-C {devices/lab_pin.sym} 820 1970 0 1 {name=l_M22_S lab=vdd}
-C {devices/lab_pin.sym} 820 2000 0 1 {name=l_M22_B lab=vdd}
-T {pulls o1 to vdd in power-down, out floats} 760 2050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 2000 0 0 {name=Cw1 value=10f}
-C {devices/lab_pin.sym} 1200 1970 0 0 {name=l_Cw1_p lab=o1}
-C {devices/lab_pin.sym} 1200 2030 0 0 {name=l_Cw1_m lab=vss}
-C {devices/capa.sym} 1600 2000 0 0 {name=Cw2 value=10f}
-C {devices/lab_pin.sym} 1600 1970 0 0 {name=l_Cw2_p lab=d2}
-C {devices/lab_pin.sym} 1600 2030 0 0 {name=l_Cw2_m lab=vss}
-C {devices/capa.sym} 2000 2000 0 0 {name=Cw3 value=10f}
-C {devices/lab_pin.sym} 2000 1970 0 0 {name=l_Cw3_p lab=f1}
-C {devices/lab_pin.sym} 2000 2030 0 0 {name=l_Cw3_m lab=vss}
-C {devices/capa.sym} 0 2400 0 0 {name=Cw4 value=10f}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l_Cw4_p lab=f2}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=l_Cw4_m lab=vss}
-C {devices/capa.sym} 400 2400 0 0 {name=Cw5 value=20f}
-C {devices/lab_pin.sym} 400 2370 0 0 {name=l_Cw5_p lab=out}
-C {devices/lab_pin.sym} 400 2430 0 0 {name=l_Cw5_m lab=vss}
+C {devices/iopin.sym} -1200 -680 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -1200 -640 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -1200 -600 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -1200 -560 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} 1800 -130 0 0 {name=p5 lab=out}
+C {devices/ipin.sym} 700 -390 0 0 {name=p6 lab=pd}
+C {devices/ipin.sym} -1200 -120 0 0 {name=p7 lab=nbias}
+C {devices/ipin.sym} -900 -60 0 0 {name=p8 lab=pbias}
+T {Cw1..Cw5 are wire-load estimates until the block is drawn} -1000 -680 0 0 0.25 0.25 {}
+
+T {FOLD REFERENCE} -1160 -580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} -1080 -460 0 0 {name=R3 W=1 L=30.2 model=res_high_po spiceprefix=X}
+T {13 x R1 for
+the reference} -1060 -430 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1080 -490 3 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -1100 -460 0 0 {name=l2 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -360 0 0 {name=M6 L=1 W=15.4 nf=1 model=pfet_01v8 spiceprefix=X}
+T {fold reference, 1/13
+of M4 at 20 uA} -1250 -330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1080 -360 0 1 {name=l3 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -1100 -200 0 0 {name=M7 L=1 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+T {2 units, 20 uA into M6} -1050 -170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1120 -200 0 0 {name=l4 lab=nbf}
+C {devices/lab_pin.sym} -1080 -200 0 1 {name=l5 lab=vss}
+C {devices/lab_pin.sym} -1080 -170 1 0 {name=l6 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1000 -330 2 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {filters the
+fold reference} -980 -410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1000 -360 3 0 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} -940 -280 0 1 {name=l8 lab=pfold}
+C {devices/lab_wire.sym} -1080 -430 0 0 {name=l9 lab=ar}
+N -1080 -430 -1080 -390 {}
+N -1080 -330 -1080 -230 {}
+N -1120 -360 -1140 -360 {}
+N -1140 -360 -1140 -300 {}
+N -1140 -300 -1080 -300 {}
+N -1080 -280 -1000 -280 {}
+N -1000 -300 -1000 -280 {}
+N -1000 -280 -940 -280 {}
+
+T {NBIAS FILTER} -1160 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} -1080 -60 0 0 {name=R7 W=0.35 L=30 model=res_high_po spiceprefix=X}
+T {nbias filter, about 28 k} -1060 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1100 -60 0 0 {name=l10 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1080 60 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {0.8 pF, pole near 7 MHz} -1060 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1080 90 1 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} -1000 0 0 1 {name=l12 lab=nbf}
+N -1200 -120 -1080 -120 {}
+N -1080 -120 -1080 -90 {}
+N -1080 -30 -1080 30 {}
+N -1080 0 -1000 0 {}
+
+T {CASCODE BIAS} -860 -580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -360 0 0 {name=M10 L=2 W=0.9 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {weak diode sets fold
+Vsd near 0.45 V} -770 -330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -780 -390 3 0 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} -780 -360 0 1 {name=l14 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -800 -200 0 0 {name=M11 L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+T {1 unit, 10 uA} -750 -170 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -820 -200 0 0 {name=l15 lab=nbf}
+C {devices/lab_pin.sym} -780 -200 0 1 {name=l16 lab=vss}
+C {devices/lab_pin.sym} -780 -170 1 0 {name=l17 lab=vss}
+C {devices/lab_pin.sym} -700 -280 0 1 {name=l18 lab=pcas}
+N -780 -330 -780 -230 {}
+N -820 -360 -840 -360 {}
+N -840 -360 -840 -300 {}
+N -840 -300 -780 -300 {}
+N -780 -280 -700 -280 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -800 -60 0 0 {name=M17 L=1 W=5 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1 unit, 10 uA} -770 -30 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -780 -90 3 0 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} -780 -60 0 1 {name=l20 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -800 80 0 0 {name=M16 L=3.2 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+T {weak diode,
+ncas about 1.1 V} -750 110 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -780 80 0 1 {name=l21 lab=vss}
+C {devices/lab_pin.sym} -780 110 1 0 {name=l22 lab=vss}
+C {devices/lab_pin.sym} -700 0 0 1 {name=l23 lab=ncas}
+N -900 -60 -820 -60 {}
+N -780 -30 -780 50 {}
+N -820 80 -840 80 {}
+N -840 80 -840 20 {}
+N -840 20 -780 20 {}
+N -780 0 -700 0 {}
+
+T {INPUT PAIR AND FOLDED CASCODE} -400 -580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} -180 -460 0 1 {name=R2 W=2 L=3.6 model=res_high_po spiceprefix=X}
+T {matches R1} -200 -430 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -180 -490 3 0 {name=l24 lab=vdd}
+C {devices/lab_pin.sym} -160 -460 0 1 {name=l25 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 180 -460 0 0 {name=R1 W=2 L=3.6 model=res_high_po spiceprefix=X}
+T {about 0.8 k, 0.2 V drop} 200 -430 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 180 -490 3 0 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 160 -460 0 0 {name=l27 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -160 -360 0 1 {name=M5 L=1 W=200 nf=10 model=pfet_01v8 spiceprefix=X}
+T {matches M4} -190 -330 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -180 -360 0 0 {name=l28 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -360 0 0 {name=M4 L=1 W=200 nf=10 model=pfet_01v8 spiceprefix=X}
+T {fold source 260 uA, above the tail,
+so the fold never starves in slew} 190 -330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 180 -360 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 0 -360 3 0 {name=l30 lab=pfold}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -160 -200 0 1 {name=M2 L=0.5 W=20 nf=2 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} -180 -200 0 0 {name=l31 lab=vss}
+C {devices/lab_pin.sym} -140 -200 0 1 {name=l32 lab=inn}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 160 -200 0 0 {name=M1 L=0.5 W=20 nf=2 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 180 -200 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 140 -200 0 0 {name=l34 lab=inp}
+T {M1, M2: native pair, 10 um fingers (only bin at L = 0.5),
+gm/Id about 13 so SR/f0 holds} -300 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M3 L=1 W=40 nf=4 model=nfet_01v8 spiceprefix=X}
+T {tail 20 units, 220 uA} 50 -50 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -20 -80 0 0 {name=l35 lab=nbf}
+C {devices/lab_pin.sym} 20 -80 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 20 -50 1 0 {name=l37 lab=vss}
+C {devices/lab_wire.sym} -180 -430 0 0 {name=l38 lab=a2}
+C {devices/lab_wire.sym} 180 -430 0 0 {name=l39 lab=a1}
+C {devices/lab_wire.sym} 20 -140 0 0 {name=l40 lab=tail}
+N -180 -430 -180 -390 {}
+N 180 -430 180 -390 {}
+N -140 -360 0 -360 {}
+N 0 -360 140 -360 {}
+N -180 -330 -180 -230 {}
+N 180 -330 180 -230 {}
+N -180 -170 -180 -140 {}
+N 180 -170 180 -140 {}
+N -180 -140 180 -140 {}
+N 20 -140 20 -110 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -440 -250 0 1 {name=M9 L=1 W=60 nf=12 model=pfet_01v8_lvt spiceprefix=X}
+T {matches M8} -470 -215 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -460 -250 0 0 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} -420 -250 0 1 {name=l42 lab=pcas}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -250 0 0 {name=M8 L=1 W=60 nf=12 model=pfet_01v8_lvt spiceprefix=X}
+T {LVT cascode, gate stays
+above vss at ss_cold} 470 -360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 460 -250 0 1 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 420 -250 0 0 {name=l44 lab=pcas}
+C {sky130_fd_pr/nfet_01v8.sym} -440 -130 0 1 {name=M13 L=0.5 W=30 nf=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -460 -130 0 0 {name=l45 lab=vss}
+C {devices/lab_pin.sym} -420 -130 0 1 {name=l46 lab=ncas}
+T {matches M12} -470 -95 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 -130 0 0 {name=M12 L=0.5 W=30 nf=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 -130 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 420 -130 0 0 {name=l48 lab=ncas}
+T {NMOS cascode} 470 -95 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -440 0 0 1 {name=M15 L=1 W=90 nf=6 model=nfet_01v8 spiceprefix=X}
+T {matches M14} -470 35 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -460 0 0 0 {name=l49 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=M14 L=1 W=90 nf=6 model=nfet_01v8 spiceprefix=X}
+T {mirror load, low Vov,
+degenerated} 470 35 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 460 0 0 1 {name=l50 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} -460 100 0 1 {name=R5 W=2 L=5 model=res_high_po spiceprefix=X}
+T {matches R4} -480 140 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -440 100 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} -460 130 1 0 {name=l52 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 460 100 0 0 {name=R4 W=2 L=5 model=res_high_po spiceprefix=X}
+T {about 1 k, cuts load
+gm to about half} 480 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 440 100 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 460 130 1 0 {name=l54 lab=vss}
+C {devices/lab_wire.sym} -300 -280 0 0 {name=l55 lab=f2}
+C {devices/lab_wire.sym} 300 -280 0 0 {name=l56 lab=f1}
+C {devices/lab_wire.sym} -340 -190 0 0 {name=l57 lab=d2}
+C {devices/lab_wire.sym} 460 -190 0 0 {name=l58 lab=o1}
+C {devices/lab_wire.sym} -460 -30 0 0 {name=l59 lab=s2}
+C {devices/lab_wire.sym} 460 -30 0 0 {name=l60 lab=s1}
+C {devices/lab_wire.sym} -460 70 0 0 {name=l61 lab=b2}
+C {devices/lab_wire.sym} 460 70 0 0 {name=l62 lab=b1}
+N -180 -280 -460 -280 {}
+N 180 -280 460 -280 {}
+N -460 -220 -460 -160 {}
+N 460 -220 460 -160 {}
+N -460 -100 -460 -30 {}
+N 460 -100 460 -30 {}
+N -460 30 -460 70 {}
+N 460 30 460 70 {}
+N -420 0 420 0 {}
+N -460 -190 -340 -190 {}
+N -340 -190 -340 0 {}
+
+C {devices/capa.sym} -300 -220 0 0 {name=Cw4 value=10f}
+C {devices/lab_pin.sym} -300 -190 1 0 {name=l63 lab=vss}
+C {devices/capa.sym} 300 -220 0 0 {name=Cw3 value=10f}
+C {devices/lab_pin.sym} 300 -190 1 0 {name=l64 lab=vss}
+C {devices/capa.sym} -540 -160 0 0 {name=Cw2 value=10f}
+C {devices/lab_pin.sym} -540 -130 1 0 {name=l65 lab=vss}
+N -300 -280 -300 -250 {}
+N 300 -280 300 -250 {}
+N -460 -190 -540 -190 {}
+
+T {POWER-DOWN} 760 -580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -440 0 0 {name=M20 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+T {pd inverter} 850 -410 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 840 -470 3 0 {name=l66 lab=vdd}
+C {devices/lab_pin.sym} 840 -440 0 1 {name=l67 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -340 0 0 {name=M21 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 840 -340 0 1 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 840 -310 1 0 {name=l69 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M22 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
+T {pulls o1 to vdd in
+power-down, out floats} 1130 -270 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1120 -330 3 0 {name=l70 lab=vdd}
+C {devices/lab_pin.sym} 1120 -300 0 1 {name=l71 lab=vdd}
+C {devices/lab_wire.sym} 1040 -390 0 0 {name=l72 lab=pdb}
+N 840 -410 840 -370 {}
+N 800 -440 780 -440 {}
+N 780 -440 780 -340 {}
+N 780 -340 800 -340 {}
+N 700 -390 780 -390 {}
+N 840 -390 1040 -390 {}
+N 1040 -390 1040 -300 {}
+N 1040 -300 1080 -300 {}
+N 1120 -270 1120 -190 {}
+
+T {SECOND STAGE} 1340 -580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -250 0 0 {name=M18 L=0.35 W=200 nf=20 model=pfet_01v8 spiceprefix=X}
+T {second stage, regular Vt
+for power-down leakage} 1430 -215 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 -280 3 0 {name=l73 lab=vdd}
+C {devices/lab_pin.sym} 1420 -250 0 1 {name=l74 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M19 L=1 W=80 nf=8 model=nfet_01v8 spiceprefix=X}
+T {sink 40 units, 400 uA} 1450 35 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l75 lab=nbf}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 1420 30 1 0 {name=l77 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1360 -400 3 0 {name=R6 W=1 L=1 model=res_high_po spiceprefix=X}
+T {nulling resistor,
+about 1/gm of M18} 1320 -350 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1360 -380 1 0 {name=l78 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 3 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -480 3 0 {name=C2 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
+T {C1, C2: Miller, two units of 1.4 pF, f0 near 40 MHz} 1380 -560 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 1440 -400 0 0 {name=l79 lab=z}
+N 460 -190 1300 -190 {}
+N 1300 -190 1300 -250 {}
+N 1300 -250 1380 -250 {}
+N 1300 -250 1300 -400 {}
+N 1300 -400 1330 -400 {}
+N 1390 -400 1440 -400 {}
+N 1440 -400 1470 -400 {}
+N 1440 -400 1440 -480 {}
+N 1440 -480 1470 -480 {}
+N 1530 -400 1600 -400 {}
+N 1530 -480 1600 -480 {}
+N 1600 -480 1600 -130 {}
+N 1420 -220 1420 -30 {}
+N 1420 -130 1800 -130 {}
+
+C {devices/capa.sym} 1220 -130 0 0 {name=Cw1 value=10f}
+C {devices/lab_pin.sym} 1220 -100 1 0 {name=l80 lab=vss}
+C {devices/capa.sym} 1700 -70 0 0 {name=Cw5 value=20f}
+C {devices/lab_pin.sym} 1700 -40 1 0 {name=l81 lab=vss}
+N 1220 -190 1220 -160 {}
+N 1700 -130 1700 -100 {}

@@ -4,117 +4,162 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/scripts/generate.py; edit the tables there} -420 -400 0 0 0.3 0.3 {}
-T {Cw1: wire-load estimate until the block is drawn} -420 -340 0 0 0.2 0.2 {}
-T {open rises a few ns after gp reaches vdd, when gn is at vss as well; gn carries no detector load} -420 -300 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=x}
-C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=hold}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=phs}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=pd}
-C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=nbias}
-C {devices/opin.sym} -400 280 0 0 {name=p8 lab=open}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l_C1_c0 lab=hold}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l_C1_c1 lab=vss}
-T {Ch unit, 0.5 pF at tt, top plate on hold} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l_C2_c0 lab=hold}
-C {devices/lab_pin.sym} 400 30 0 0 {name=l_C2_c1 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M1 L=0.15 W=2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l_M1_D lab=x}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l_M1_G lab=gn}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l_M1_S lab=hold}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l_M1_B lab=vss}
-T {sample NMOS, adds conductance at the low end} 760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M2 L=0.35 W=3.5 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l_M2_D lab=hold}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l_M2_G lab=gp}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_M2_S lab=x}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l_M2_B lab=vdd}
-T {sample PMOS, 4.2 kohm at hold 0.98 V on ss_cold, small against injection} 1160 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M3 L=0.35 W=1.6 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l_M3_D lab=hold}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l_M3_G lab=gn}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l_M3_S lab=hold}
-C {devices/lab_pin.sym} 1620 0 0 1 {name=l_M3_B lab=vdd}
-T {gated by gn, takes back the M2 charge that reaches hold, width set in simulation} 1560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M4 L=0.15 W=1.0 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -30 0 1 {name=l_M4_D lab=hold}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l_M4_G lab=gp}
-C {devices/lab_pin.sym} 2020 30 0 1 {name=l_M4_S lab=hold}
-C {devices/lab_pin.sym} 2020 0 0 1 {name=l_M4_B lab=vss}
-T {gated by gp, cancels M1 charge and gn feedthrough, width set in simulation} 1960 75 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M5 L=0.35 W=20 nf=5 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l_M5_D lab=vdd}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l_M5_G lab=gp}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l_M5_S lab=vdd}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l_M5_B lab=vdd}
-T {gate load, gp as in the clamp pair} -40 450 0 0 0.2 0.2 {}
-C {phase_driver.sym} 400 400 0 0 {name=xdrv}
-C {devices/lab_pin.sym} 400 330 0 0 {name=l_xdrv_vdd lab=vdd}
-C {devices/lab_pin.sym} 400 470 0 0 {name=l_xdrv_vss lab=vss}
-C {devices/lab_pin.sym} 300 380 0 0 {name=l_xdrv_ph lab=phs}
-C {devices/lab_pin.sym} 300 400 0 0 {name=l_xdrv_pd lab=pd}
-C {devices/lab_pin.sym} 300 420 0 0 {name=l_xdrv_nbias lab=nbias}
-C {devices/lab_pin.sym} 500 380 0 1 {name=l_xdrv_gn lab=gn}
-C {devices/lab_pin.sym} 500 400 0 1 {name=l_xdrv_gp lab=gp}
-C {devices/capa.sym} 800 400 0 0 {name=Cw1 value=10f}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l_Cw1_p lab=hold}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l_Cw1_m lab=vss}
-T {OPEN DETECTOR AND NON-OVERLAP DELAY} -100 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M6 L=0.5 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l_M6_D lab=trip}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l_M6_G lab=gp}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l_M6_S lab=vdd}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l_M6_B lab=vdd}
-T {long against leakage, off in power-down} -40 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M7 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 770 0 1 {name=l_M7_D lab=trip}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l_M7_G lab=gp}
-C {devices/lab_pin.sym} 420 830 0 1 {name=l_M7_S lab=foot}
-C {devices/lab_pin.sym} 420 800 0 1 {name=l_M7_B lab=vss}
-T {small, so gp keeps its edge} 360 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=M8 L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 770 0 1 {name=l_M8_D lab=foot}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l_M8_G lab=vdd}
-C {devices/lab_pin.sym} 820 830 0 1 {name=l_M8_S lab=vss}
-C {devices/lab_pin.sym} 820 800 0 1 {name=l_M8_B lab=vss}
-T {weak foot, puts the trip point well above vdd/2} 760 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M9 L=2 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l_M9_D lab=delay1}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l_M9_G lab=trip}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l_M9_S lab=vdd}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l_M9_B lab=vdd}
-T {delay, long} 1160 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=M10 L=2 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 770 0 1 {name=l_M10_D lab=delay1}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l_M10_G lab=trip}
-C {devices/lab_pin.sym} 1620 830 0 1 {name=l_M10_S lab=vss}
-C {devices/lab_pin.sym} 1620 800 0 1 {name=l_M10_B lab=vss}
-T {delay, long, off in power-down} 1560 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=M11 L=2 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 830 0 1 {name=l_M11_D lab=delay2}
-C {devices/lab_pin.sym} 1980 800 0 0 {name=l_M11_G lab=delay1}
-C {devices/lab_pin.sym} 2020 770 0 1 {name=l_M11_S lab=vdd}
-C {devices/lab_pin.sym} 2020 800 0 1 {name=l_M11_B lab=vdd}
-T {delay, long, off in power-down} 1960 875 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M12 L=2 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l_M12_D lab=delay2}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l_M12_G lab=delay1}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l_M12_S lab=vss}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l_M12_B lab=vss}
-T {delay, long} -40 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=M13 L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1230 0 1 {name=l_M13_D lab=open}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l_M13_G lab=delay2}
-C {devices/lab_pin.sym} 420 1170 0 1 {name=l_M13_S lab=vdd}
-C {devices/lab_pin.sym} 420 1200 0 1 {name=l_M13_B lab=vdd}
-T {drives the clamp NOR} 360 1275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M14 L=0.5 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 1 {name=l_M14_D lab=open}
-C {devices/lab_pin.sym} 780 1200 0 0 {name=l_M14_G lab=delay2}
-C {devices/lab_pin.sym} 820 1230 0 1 {name=l_M14_S lab=vss}
-C {devices/lab_pin.sym} 820 1200 0 1 {name=l_M14_B lab=vss}
-T {long against leakage, off in power-down} 760 1250 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -100 -520 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -100 -480 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} 0 -360 0 0 {name=p3 lab=x}
+C {devices/iopin.sym} 1760 -240 0 0 {name=p4 lab=hold}
+C {devices/ipin.sym} -100 130 0 0 {name=p5 lab=phs}
+C {devices/ipin.sym} -100 150 0 0 {name=p6 lab=pd}
+C {devices/ipin.sym} -100 170 0 0 {name=p7 lab=nbias}
+C {devices/opin.sym} 2100 100 0 0 {name=p8 lab=open}
+
+T {SAMPLE SWITCH} 400 -560 0 0 0.3 0.3 {}
+T {M1: sample NMOS, adds conductance at the low end} 300 -500 0 0 0.2 0.2 {}
+T {M2: sample PMOS, 4.2 kohm at hold 0.98 V on ss_cold, small against injection} 300 -475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -300 0 0 {name=M1 L=0.15 W=2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 -300 0 1 {name=l1 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 1 {name=M2 L=0.35 W=3.5 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l2 lab=vdd}
+N 0 -360 520 -360 {}
+N 520 -360 780 -360 {}
+N 520 -330 520 -360 {}
+N 780 -330 780 -360 {}
+N 520 -270 520 -240 {}
+N 780 -270 780 -240 {}
+N 520 -240 780 -240 {}
+N 780 -240 1760 -240 {}
+
+T {CHARGE CANCELLATION} 960 -560 0 0 0.3 0.3 {}
+T {M3: gated by gn, takes back the M2 charge that reaches hold, width set in simulation} 960 -500 0 0 0.2 0.2 {}
+T {M4: gated by gp, cancels M1 charge and gn feedthrough, width set in simulation} 960 -475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=M3 L=0.35 W=1.6 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -300 0 1 {name=l3 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -300 0 0 {name=M4 L=0.15 W=1.0 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -300 0 1 {name=l4 lab=vss}
+N 1020 -270 1020 -240 {}
+N 1020 -330 1020 -350 {}
+N 1020 -350 1060 -350 {}
+N 1060 -350 1060 -240 {}
+N 1260 -270 1260 -240 {}
+N 1260 -330 1260 -350 {}
+N 1260 -350 1300 -350 {}
+N 1300 -350 1300 -240 {}
+
+T {C1, C2: Ch unit, 0.5 pF
+at tt, top plate on hold} 1400 -120 0 0 0.2 0.2 {}
+T {Cw1: wire-load estimate
+until the block is drawn} 1640 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -180 0 0 {name=C1 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -150 0 0 {name=l5 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -180 0 0 {name=C2 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -150 0 0 {name=l6 lab=vss}
+C {devices/capa.sym} 1640 -180 0 0 {name=Cw1 value=10f}
+C {devices/lab_pin.sym} 1640 -150 0 0 {name=l7 lab=vss}
+N 1400 -240 1400 -210 {}
+N 1520 -240 1520 -210 {}
+N 1640 -240 1640 -210 {}
+
+T {DRIVER AND GATE LOAD} 0 0 0 0 0.3 0.3 {}
+C {phase_driver.sym} 200 150 0 0 {name=xdrv}
+C {devices/lab_pin.sym} 200 80 3 0 {name=l8 lab=vdd}
+C {devices/lab_pin.sym} 200 220 1 0 {name=l9 lab=vss}
+C {devices/lab_wire.sym} 460 -160 0 0 {name=l10 lab=gn}
+C {devices/lab_wire.sym} 840 -120 0 0 {name=l11 lab=gp}
+N -100 130 100 130 {}
+N -100 150 100 150 {}
+N -100 170 100 170 {}
+N 300 130 460 130 {}
+N 460 130 460 -300 {}
+N 460 -300 480 -300 {}
+N 460 -160 960 -160 {}
+N 960 -160 960 -300 {}
+N 960 -300 980 -300 {}
+N 300 150 960 150 {}
+N 840 150 840 -300 {}
+N 840 -300 820 -300 {}
+N 840 -120 1200 -120 {}
+N 1200 -120 1200 -300 {}
+N 1200 -300 1220 -300 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 40 0 0 {name=M5 L=0.35 W=20 nf=5 model=pfet_01v8_lvt spiceprefix=X}
+T {gate load, gp as
+in the clamp pair} 1030 80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1020 10 0 1 {name=l12 lab=vdd}
+C {devices/lab_pin.sym} 1020 40 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 1020 70 0 1 {name=l14 lab=vdd}
+N 960 150 960 40 {}
+N 960 40 980 40 {}
+
+T {OPEN DETECTOR AND NON-OVERLAP DELAY} 1200 -60 0 0 0.3 0.3 {}
+T {open rises a few ns after gp reaches vdd, when gn is at vss as well.
+gn carries no detector load.} 1200 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 40 0 0 {name=M6 L=0.5 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+T {long against leakage,
+off in power-down} 1270 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1260 10 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 1260 40 0 1 {name=l16 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 160 0 0 {name=M7 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {small, so gp keeps its edge} 1290 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1260 160 0 1 {name=l17 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 280 0 0 {name=M8 L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {weak foot, puts the trip
+point well above vdd/2} 1290 310 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1260 280 0 1 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 1260 310 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 1220 280 0 0 {name=l20 lab=vdd}
+C {devices/lab_wire.sym} 1260 100 0 0 {name=l21 lab=trip}
+C {devices/lab_wire.sym} 1260 250 0 0 {name=l22 lab=foot}
+N 960 150 1200 150 {}
+N 1220 40 1200 40 {}
+N 1200 40 1200 160 {}
+N 1200 160 1220 160 {}
+N 1260 70 1260 130 {}
+N 1260 190 1260 250 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1480 40 0 0 {name=M9 L=2 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+T {delay, long} 1510 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 10 0 1 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 1500 40 0 1 {name=l24 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 160 0 0 {name=M10 L=2 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {delay, long,
+off in power-down} 1530 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 160 0 1 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 1500 190 0 1 {name=l26 lab=vss}
+C {devices/lab_wire.sym} 1500 100 0 0 {name=l27 lab=delay1}
+N 1260 100 1440 100 {}
+N 1460 40 1440 40 {}
+N 1440 40 1440 160 {}
+N 1440 160 1460 160 {}
+N 1500 70 1500 130 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1720 40 0 0 {name=M11 L=2 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+T {delay, long,
+off in power-down} 1750 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1740 10 0 1 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 1740 40 0 1 {name=l29 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 160 0 0 {name=M12 L=2 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {delay, long} 1770 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1740 160 0 1 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 1740 190 0 1 {name=l31 lab=vss}
+C {devices/lab_wire.sym} 1740 100 0 0 {name=l32 lab=delay2}
+N 1500 100 1680 100 {}
+N 1700 40 1680 40 {}
+N 1680 40 1680 160 {}
+N 1680 160 1700 160 {}
+N 1740 70 1740 130 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1960 40 0 0 {name=M13 L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
+T {drives the clamp NOR} 1990 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1980 10 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 1980 40 0 1 {name=l34 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 160 0 0 {name=M14 L=0.5 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {long against leakage,
+off in power-down} 2010 190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1980 160 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1980 190 0 1 {name=l36 lab=vss}
+N 1740 100 1920 100 {}
+N 1940 40 1920 40 {}
+N 1920 40 1920 160 {}
+N 1920 160 1940 160 {}
+N 1980 70 1980 130 {}
+N 1980 100 2100 100 {}
