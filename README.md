@@ -72,10 +72,8 @@ extracted layout.
 | follower | xschem/follower.sch | nfet_01v8_lvt source follower with its body on its source, 300 uA nfet_01v8 sink |
 | top level | spice/altcor.spice | the four blocks and estimated routing loads |
 
-The schematics and symbols are typed out by `xschem/scripts/generate.py` from the device tables in
-`xschem/scripts/`, which also hold the reason for each size. Edit the tables and regenerate, because
-a test compares the committed schematics with the generator's output. Until a block is drawn, its
-schematic carries estimated wire loads.
+The leaf schematics are drawn in xschem, with the reason for each size written beside the device.
+Until a block is drawn, its schematic carries estimated wire loads.
 
 ## Ports
 
