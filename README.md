@@ -67,7 +67,7 @@ extracted layout.
 | block | source | contents |
 |---|---|---|
 | bias | xschem/bias.sch | constant-gm beta multiplier (res_high_po), start-up disabled by pd, power-down switches |
-| preamp | xschem/preamp.sch | preamp_ota (native nfet_03v3_nvt pair into a folded cascode, PMOS second stage, Miller capacitor with nulling resistor) and preamp_feedback (Rf, Rg) |
+| preamp | xschem/preamp.sch | preamp_ota (native nfet_03v3_nvt pair into a folded cascode, PMOS second stage, Miller capacitor with nulling resistor) and preamp_feedback (Rf, Rg), with the feedback tap fb and the inverting input inn as separate pins joined at the top level |
 | cds | xschem/cds.sch | clamp and sample pairs (LVT transmission gates, Cc of eight and Ch of two 0.5 pF MIM units), one phase driver each; the clamp closes again a few ns after the sample switch opens |
 | follower | xschem/follower.sch | nfet_01v8_lvt source follower with its body on its source, 300 uA nfet_01v8 sink |
 | top level | spice/altcor.spice | the four blocks and estimated routing loads |
