@@ -26,7 +26,7 @@ vlevel level 0 pwl(0 0.95 95n 0.95 100n 0.65 200n 0.65 210n 0.95
 + 695n 0.95 700n 0.65 800n 0.65 810n 0.95)
 vreference vref 0 0.9
 xstage level in ccd_stage
-xpreamp vddbias 0 in vref pre 0 nbias pbias preamp
+xpreamp vddbias 0 in fb fb vref pre 0 nbias pbias preamp
 vclamp vclamp 0 1.45
 xdut vdd 0 pre x hold vclamp phc phs 0 nbias cds
 

@@ -19,7 +19,7 @@ rsource level inp 1k noisy=0
 cpin inp 0 3p
 
 * DEVICE UNDER TEST
-xdut vdd_preamp 0 inp vref pre pd nbias pbias preamp
+xdut vdd_preamp 0 inp fb fb vref pre pd nbias pbias preamp
 
 * LOAD
 * cds in the clamp state (both switches closed), the state before tc, with the follower and its

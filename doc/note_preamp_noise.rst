@@ -1,0 +1,66 @@
+Preamp noise and the current it would take
+==========================================
+
+The noise budget asks the preamp for at most 6.5 nV/rtHz of white noise at its input, at most
+30 uV of flicker after CDS, and f0 of at most 48 MHz at ff_hot, which together give 95 uV after CDS.
+We reworked the preamp for slew and settling on the bias cell first (doc/note_preamp_slew.rst) and
+kept what that rework allows for noise. The white-noise figure of the budget is not met, and the
+reason is current.
+
+Densities
+---------
+
+Input-referred densities from the preamp testbench (`signoff sim signoff/altcor.toml preamp
+--corner C`, schematic, bias cell, noiseless 1 kohm source), as .noise estimates. The first cut's
+figures at tt were 34 nV/rtHz at 100 kHz and 10 nV/rtHz at 10 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - density (nV/rtHz)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 100 kHz
+     - 35.2
+     - 33.7
+     - 35.7
+   * - 1 MHz
+     - 13.9
+     - 13.1
+     - 14.4
+   * - 10 MHz
+     - 9.45
+     - 8.77
+     - 10.05
+
+At 10 MHz, Rf and Rg (1.25 kohm in parallel) give 4.55 nV/rtHz. The transistors give the rest,
+about 8.3 nV/rtHz at tt, led by the input pair, the degenerated mirror and the fold sources, with the
+pair's flicker still 10 % of the power at 10 MHz.
+
+Estimate after CDS
+------------------
+
+A hand estimate from these densities, not the model's integral: white noise e through the
+closed-loop pole gives e²·πf0·(1 − exp(−2πf0Δt)), flicker with K = S(100 kHz)·100 kHz after CDS
+gives about 2K(ln(2πf0Δt) + 0.58), and kT/Cc + kT/Ch over G² is 36 uV at tt and 42 uV at ff_hot.
+This gives about 100 uV at ss_cold, 117 uV at tt and 136 uV at ff_hot, of which flicker is 28 uV
+to 31 uV. The specification's limit of 250 uV holds with room; the stretch row's 100 uV does not.
+
+The trade
+---------
+
+For this folded-cascode Miller amplifier SR/f0 = 8π/(gm/Id), so the slew rate of 50 V/us at
+ss_cold with f0 between 30 MHz and 48 MHz over the corners fixes the pair's gm/Id near 15 at
+ss_cold. Its thermal noise then falls only as the current rises. To bring the transistors from
+8.3 nV/rtHz to the 4.6 nV/rtHz that the budget leaves beside Rf and Rg, the pair's gm, and with it
+the tail, the fold sources and the Miller capacitor, must grow about 3.2 times. The preamp would
+draw about 4 mA at tt against an active-current limit of 2.2 mA for the whole macro, which now draws
+about 1.6 mA. Lowering Rf and Rg to 1 kohm each leaves 5.8 nV/rtHz for the transistors, which still
+needs about twice the preamp current, and the output stage must then sink 300 uA through the
+feedback pair at pre = 0.3 V. We stop at the present 1.23 mA.
+
+f0 spreads by 1.47 to 1 from ss_cold to ff_hot on the schematic, and mismatch adds about ±3 %. The
+window of 30 MHz to 48 MHz is 1.6 to 1, so both ends cannot hold with margin. We keep the lower end,
+which settling needs, with 6 % margin at the worst mismatch sample of ss_cold, and f0 at ff_hot is
+49.8 MHz, 4 % above the noise budget's bound. That costs about 2 % of noise at ff_hot.
