@@ -5,9 +5,8 @@ V {}
 S {}
 E {}
 T {Typed out by xschem/scripts/generate.py; edit the tables there} -420 -400 0 0 0.3 0.3 {}
-T {Cw1: wire-load estimate until the block is drawn} -420 -340 0 0 0.2 0.2 {}
-T {The clamp closes again once the sample switch is open, so x cannot follow the next reset above vdd} -420 -300 0 0 0.2 0.2 {}
-T {sample_open is high in power-down, so phc toggles no internal node} -420 -260 0 0 0.2 0.2 {}
+T {The clamp closes again once the sample switch is open, so x cannot follow the next reset above vdd} -420 -340 0 0 0.2 0.2 {}
+T {sample_open is high in power-down, so phc toggles no internal node} -420 -300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=pre}
@@ -99,6 +98,3 @@ C {devices/lab_pin.sym} -100 1200 0 0 {name=l_xdrv_pd lab=pd}
 C {devices/lab_pin.sym} -100 1220 0 0 {name=l_xdrv_nbias lab=nbias}
 C {devices/lab_pin.sym} 100 1180 0 1 {name=l_xdrv_gn lab=gn}
 C {devices/lab_pin.sym} 100 1200 0 1 {name=l_xdrv_gp lab=gp}
-C {devices/capa.sym} 400 1200 0 0 {name=Cw1 value=20f}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l_Cw1_p lab=x}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l_Cw1_m lab=vss}

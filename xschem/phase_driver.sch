@@ -5,8 +5,7 @@ V {}
 S {}
 E {}
 T {Typed out by xschem/scripts/generate.py; edit the tables there} -420 -400 0 0 0.3 0.3 {}
-T {Cw1, Cw2: wire-load estimates until the block is drawn} -420 -340 0 0 0.2 0.2 {}
-T {pd gates the phase first, so nothing toggles in power-down} -420 -300 0 0 0.2 0.2 {}
+T {pd gates the phase first, so nothing toggles in power-down} -420 -340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=ph}
@@ -128,9 +127,3 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l_M19_G lab=pdb}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l_M19_S lab=vdd}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l_M19_B lab=vdd}
 T {turns the gp mirror off in power-down} -40 1250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 1200 0 0 {name=Cw1 value=5f}
-C {devices/lab_pin.sym} 400 1170 0 0 {name=l_Cw1_p lab=gn}
-C {devices/lab_pin.sym} 400 1230 0 0 {name=l_Cw1_m lab=vss}
-C {devices/capa.sym} 800 1200 0 0 {name=Cw2 value=10f}
-C {devices/lab_pin.sym} 800 1170 0 0 {name=l_Cw2_p lab=gp}
-C {devices/lab_pin.sym} 800 1230 0 0 {name=l_Cw2_m lab=vss}

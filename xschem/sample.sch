@@ -5,8 +5,7 @@ V {}
 S {}
 E {}
 T {Typed out by xschem/scripts/generate.py; edit the tables there} -420 -400 0 0 0.3 0.3 {}
-T {Cw1: wire-load estimate until the block is drawn} -420 -340 0 0 0.2 0.2 {}
-T {open rises a few ns after gp reaches vdd, when gn is at vss as well; gn carries no detector load} -420 -300 0 0 0.2 0.2 {}
+T {open rises a few ns after gp reaches vdd, when gn is at vss as well; gn carries no detector load} -420 -340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=x}
@@ -60,9 +59,6 @@ C {devices/lab_pin.sym} 300 400 0 0 {name=l_xdrv_pd lab=pd}
 C {devices/lab_pin.sym} 300 420 0 0 {name=l_xdrv_nbias lab=nbias}
 C {devices/lab_pin.sym} 500 380 0 1 {name=l_xdrv_gn lab=gn}
 C {devices/lab_pin.sym} 500 400 0 1 {name=l_xdrv_gp lab=gp}
-C {devices/capa.sym} 800 400 0 0 {name=Cw1 value=10f}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l_Cw1_p lab=hold}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l_Cw1_m lab=vss}
 T {OPEN DETECTOR AND NON-OVERLAP DELAY} -100 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M6 L=0.5 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l_M6_D lab=trip}

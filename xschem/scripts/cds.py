@@ -1,4 +1,4 @@
-from schematic import Cell, Section, instance, mim, mos, wire_load
+from schematic import Cell, Section, instance, mim, mos
 
 N, P = "nfet_01v8", "pfet_01v8"
 NLVT, PLVT = "nfet_01v8_lvt", "pfet_01v8_lvt"
@@ -27,10 +27,7 @@ PHASE_DRIVER = Cell("phase_driver", [
     mos("M17", N, "pb", "nbias", "vss", "vss", 2, 1, 1, "10 uA unit from nbias"),
     mos("M18", P, "pb", "pb", "vdd", "vdd", 2, 0.5, 1, "diode of the gp starving mirror, 10 uA"),
     mos("M19", P, "pb", "pdb", "vdd", "vdd", 0.42, 0.15, 1, "turns the gp mirror off in power-down"),
-    wire_load("Cw1", "5f", "gn"),
-    wire_load("Cw2", "10f", "gp"),
 ], notes=[
-    "Cw1, Cw2: wire-load estimates until the block is drawn",
     "pd gates the phase first, so nothing toggles in power-down",
 ])
 
@@ -51,9 +48,7 @@ CLAMP = Cell("clamp", [
     mos("M7", P, "phase", "request", "vdd", "vdd", 0.84, 0.15, 1, "drives the driver NAND"),
     mos("M8", N, "phase", "request", "vss", "vss", 0.84, 0.15, 1, "fast fall at tc"),
     instance("xdrv", PHASE_DRIVER, ph="phase"),
-    wire_load("Cw1", "20f", "x"),
 ], notes=[
-    "Cw1: wire-load estimate until the block is drawn",
     "The clamp closes again once the sample switch is open, so x cannot follow the next reset above vdd",
     "sample_open is high in power-down, so phc toggles no internal node",
 ])
@@ -74,7 +69,6 @@ SAMPLE = Cell("sample", [
         "gated by gp, cancels M1 charge and gn feedthrough, width set in simulation"),
     mos("M5", PLVT, "vdd", "gp", "vdd", "vdd", 20, 0.35, 5, "gate load, gp as in the clamp pair"),
     instance("xdrv", PHASE_DRIVER, ph="phs"),
-    wire_load("Cw1", "10f", "hold"),
     Section("OPEN DETECTOR AND NON-OVERLAP DELAY"),
     mos("M6", P, "trip", "gp", "vdd", "vdd", 0.42, 0.5, 1, "long against leakage, off in power-down"),
     mos("M7", N, "trip", "gp", "foot", "vss", 0.42, 0.15, 1, "small, so gp keeps its edge"),
@@ -86,7 +80,6 @@ SAMPLE = Cell("sample", [
     mos("M13", P, "open", "delay2", "vdd", "vdd", 0.84, 0.15, 1, "drives the clamp NOR"),
     mos("M14", N, "open", "delay2", "vss", "vss", 0.42, 0.5, 1, "long against leakage, off in power-down"),
 ], notes=[
-    "Cw1: wire-load estimate until the block is drawn",
     "open rises a few ns after gp reaches vdd, when gn is at vss as well; gn carries no detector load",
 ])
 
