@@ -347,13 +347,31 @@ set plate 8.76  ;# half the metal3 plate, with the bottom-plate contact
 set plate_y 8.03
 set pre_gap 1.6  ;# extra room between columns 1 and 2 for the pre line, clear of the Ch plates
 
-proc unit_role {column row} {
+# core rows from the bottom, columns 1 and 2; the ring around them is dummies
+set top_plates {
+    {x x}
+    {x x}
+    {hold hold}
+    {x x}
+    {x x}
+}
+set bottom_plates {
+    {pre pre}
+    {pre pre}
+    {vss vss}
+    {pre pre}
+    {pre pre}
+}
+
+proc core {map column row} {
     if {$column < 1 || $column > 2 || $row < 1 || $row > 5} {return dummy}
-    return [expr {$row == 3 ? "hold" : "x"}]
+    return [lindex $map [expr {$row - 1}] [expr {$column - 1}]]
 }
 
 proc bottom_net {column row} {
-    return [expr {[unit_role $column $row] eq "x" ? "pre" : "vss"}]
+    global bottom_plates
+    set net [core $bottom_plates $column $row]
+    return [expr {$net eq "dummy" ? "vss" : $net}]
 }
 
 proc centre {column row} {
@@ -391,31 +409,43 @@ set pre_x [expr {$unit_x + 2 * $plate + 0.6}]
 rect m3 [expr {$pre_x - 0.2}] -4 [expr {$pre_x + 0.2}] [lindex [centre 1 5] 1]
 port_label pre m3 [expr {$pre_x - 0.2}] -4 [expr {$pre_x + 0.2}] -3
 
-# top plates: dummies to their own bottom plate, Cc and Ch to metal5 stripes
+# top plates: dummies to their own bottom plate, Cc and Ch to one metal5 stripe per net and core row
 set array_right [expr {[lindex [centre 3 0] 0] + $plate}]
 set x_bar [expr {$array_right + 1.6}]
 set hold_drop [expr {$array_right + 5.3}]
 for {set column 0} {$column < 4} {incr column} {
     for {set row 0} {$row < 7} {incr row} {
         lassign [centre $column $row] cx cy
-        set role [unit_role $column $row]
-        if {$role eq "dummy"} {
+        if {[core $top_plates $column $row] eq "dummy"} {
             rect m4 [expr {$cx + 6.8}] [expr {$cy - 2}] [expr {$cx + 8.4}] [expr {$cy + 2}]
-        } else {
-            via4 [expr {$cx - 4.5}] $cy
-            via4 [expr {$cx + 3.0}] $cy
         }
     }
 }
-foreach row {1 2 4 5} {
-    lassign [centre 1 $row] cx cy
-    rect m5 [expr {$cx - 6}] [expr {$cy - 1}] [expr {$x_bar + 0.8}] [expr {$cy + 1}]
-    via4 $x_bar $cy
+set stripes {x {} hold {}}
+for {set row 1} {$row <= 5} {incr row} {
+    lassign [centre 1 $row] left cy
+    set nets [lsort -unique [lindex $top_plates [expr {$row - 1}]]]
+    foreach net $nets {
+        set y [expr {[llength $nets] == 1 ? $cy : ($net eq "x" ? $cy + 2.5 : $cy - 2.5)}]
+        dict lappend stripes $net $y
+        set end [expr {$net eq "x" ? $x_bar : $hold_drop}]
+        rect m5 [expr {$left - 6}] [expr {$y - 1}] [expr {$end + 0.8}] [expr {$y + 1}]
+        via4 $end $y
+        foreach column {1 2} {
+            if {[core $top_plates $column $row] ne $net} continue
+            set cx [lindex [centre $column $row] 0]
+            via4 [expr {$cx - 4.5}] $y
+            via4 [expr {$cx + 3.0}] $y
+        }
+    }
 }
-lassign [centre 1 3] cx hold_y
-rect m5 [expr {$cx - 6}] [expr {$hold_y - 1}] [expr {$hold_drop + 0.8}] [expr {$hold_y + 1}]
-via4 $hold_drop $hold_y
-rect m4 [expr {$x_bar - 0.8}] [expr {[lindex [centre 1 1] 1] - 0.8}] [expr {$x_bar + 0.8}] [expr {[lindex [centre 1 5] 1] + 0.8}]
+set x_stripes [dict get $stripes x]
+set hold_stripes [dict get $stripes hold]
+set hold_y [lindex $hold_stripes 0]
+rect m4 [expr {$x_bar - 0.8}] [expr {[tcl::mathfunc::min {*}$x_stripes] - 0.8}] \
+    [expr {$x_bar + 0.8}] [expr {[tcl::mathfunc::max {*}$x_stripes] + 0.8}]
+rect m5 [expr {$hold_drop - 0.8}] [expr {[tcl::mathfunc::min {*}$hold_stripes] - 0.8}] \
+    [expr {$hold_drop + 0.8}] [expr {[tcl::mathfunc::max {*}$hold_stripes] + 0.8}]
 
 # ROWS
 # The switches sit beside the middle of the array; the logic and the two phase drivers follow
