@@ -53,12 +53,12 @@ proc port_label {name layer x1 y1 x2 y2} {
 # the generator's drawing rules, with the gate contacts on one side only (pad top or bottom).
 
 proc mos {name model width length fingers x y pad} {
+    global um_per_unit
     set finger [expr {$width / $fingers}]
     box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::sky130_fd_pr__$model $name w $finger l $length nf $fingers m 1 \
         topc [expr {$pad eq "top"}] botc [expr {$pad eq "bottom"}] guard 1 full_metal 1
     lassign [cellname list property [instance list celldef $name] FIXED_BBOX] left bottom right top
-    global um_per_unit
     set span [expr {($right - $left) * $um_per_unit}]
     set height [expr {($top - $bottom) * $um_per_unit}]
     set cx [expr {$x + $span / 2.0}]
@@ -96,7 +96,7 @@ proc mos {name model width length fingers x y pad} {
 # left ring line of their device. vdd and vss sources also go to metal1 rails at the top and bottom.
 
 set track_pitch 0.9
-set ring_space 0.5
+set ring_space 0.5  ;# between guard rings, so their taps and contacts keep their spacing
 set track_width 0.4
 
 proc stub {net layer x y1 y2 width} {
@@ -167,9 +167,6 @@ proc track_set {nets base} {
     return $tracks
 }
 
-# Build one row cell. pfets and nfets are lists of {name model width length fingers drain gate source}
-# with an optional fifth-place gap before the device. gates is "inner" (pads toward the channel)
-# or "outer" (pads toward the rails, with their own tracks there). Returns the cell's frame and tracks.
 proc pin_nets {devices} {
     set nets {}
     foreach device $devices {
@@ -178,8 +175,26 @@ proc pin_nets {devices} {
     return $nets
 }
 
+# devices side by side from x = 0, bottom aligned at y; returns their geometry and right and top edges
+proc place_devices {devices y pad} {
+    global ring_space
+    set x [expr {-$ring_space}]
+    set top $y
+    set geometry {}
+    foreach device $devices {
+        lassign $device name model width length fingers
+        set shape [mos $name $model $width $length $fingers [expr {$x + $ring_space}] $y $pad]
+        lappend geometry $shape
+        set x [dict get $shape right]
+        set top [expr {max($top, [dict get $shape top])}]
+    }
+    return [list $geometry $x $top]
+}
+
+# A device is {name model width length fingers drain gate source}. With gates "inner" the gate
+# contacts face the channel between the rows, with "outer" they face the rails and their own tracks.
 proc row {cell pfets nfets inner nouter pouter gates} {
-    global stubs track_pitch track_width ring_space
+    global stubs track_pitch track_width
     set stubs {}
     cellname create $cell
     load $cell
@@ -189,45 +204,21 @@ proc row {cell pfets nfets inner nouter pouter gates} {
 
     # The NMOS pins use the lower half of the channel and the PMOS pins the upper half, so no
     # stub of one row crosses a stub of the other. Nets in both halves are joined at the right end.
+    # The upper half runs in the reverse order, so the track order given keeps its neighbours.
     set lower {}
     set upper {}
     foreach net $inner {
         if {$net in [pin_nets $nfets]} {lappend lower $net}
-        if {$net in [pin_nets $pfets]} {lappend upper $net}
+        if {$net in [pin_nets $pfets]} {set upper [linsert $upper 0 $net]}
     }
 
-    # NMOS, bottom aligned at 0
-    # Neighbouring guard rings stay apart, so their contacts and taps keep their spacing.
-    set x [expr {-$ring_space}]
-    set ntop 0
-    set ngeometry {}
-    foreach device $nfets {
-        lassign $device name model width length fingers drain gate source gap
-        set x [expr {$x + $ring_space + ($gap eq "" ? 0 : $gap)}]
-        set geometry [mos $name $model $width $length $fingers $x 0 $npad]
-        lappend ngeometry $geometry
-        set x [dict get $geometry right]
-        set ntop [expr {max($ntop, [dict get $geometry top])}]
-    }
-    set nright $x
-
-    # channel and PMOS, bottom aligned above the channel
+    lassign [place_devices $nfets 0 $npad] ngeometry nright ntop
     set channel [expr {$ntop + 0.9}]
     set middle [expr {$channel + [llength $lower] * $track_pitch + 0.4}]
     set pbase [expr {$middle + [llength $upper] * $track_pitch + 0.5}]
-    set x [expr {-$ring_space}]
-    set ptop $pbase
-    set pgeometry {}
-    foreach device $pfets {
-        lassign $device name model width length fingers drain gate source gap
-        set x [expr {$x + $ring_space + ($gap eq "" ? 0 : $gap)}]
-        set geometry [mos $name $model $width $length $fingers $x $pbase $ppad]
-        lappend pgeometry $geometry
-        set x [dict get $geometry right]
-        set ptop [expr {max($ptop, [dict get $geometry top])}]
-    }
-    set devices_right [expr {max($x, $nright)}]
-    rect nwell -0.3 [expr {$pbase - 0.3}] [expr {$x + 0.3}] [expr {$ptop + 0.3}]
+    lassign [place_devices $pfets $pbase $ppad] pgeometry pright ptop
+    set devices_right [expr {max($pright, $nright)}]
+    rect nwell -0.3 [expr {$pbase - 0.3}] [expr {$pright + 0.3}] [expr {$ptop + 0.3}]
 
     # tracks and rails
     set nouter_base [expr {-0.8 - ([llength $nouter] - 1) * $track_pitch}]
@@ -333,7 +324,7 @@ set switch [row cds_switch {
     {M1c nfet_01v8_lvt 6 0.15 1 x gn_c vclamp}
     {M1s nfet_01v8_lvt 2 0.15 1 x gn_s hold}
     {M4s nfet_01v8_lvt 1.0 0.15 1 hold gp_s hold}
-} {vclamp x hold} {gn_c gn_s gp_s} {gp_c gp_s gn_s} outer]
+} {hold vclamp x} {gn_c gn_s gp_s} {gp_c gp_s gn_s} outer]
 
 cellname create cds
 load cds
@@ -387,7 +378,6 @@ for {set column 0} {$column < 4} {incr column} {
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C${column}_$row w 15.66 l 15.66 nx 1 ny 1
     }
 }
-
 
 # bottom plates: bridges between neighbours of one net
 for {set column 0} {$column < 4} {incr column} {
@@ -524,6 +514,8 @@ via3 $hold_drop $hold_track
 rect m3 $hold_drop [expr {$hold_track - 0.2}] $row_left [expr {$hold_track + 0.2}]
 port_label x m4 [expr {$x_bar - 0.8}] [expr {$x_track + 1}] [expr {$x_bar + 0.8}] [expr {$x_track + 2}]
 port_label hold m4 [expr {$hold_drop - 0.3}] [expr {$hold_track + 0.3}] [expr {$hold_drop + 0.3}] [expr {$hold_y - 1}]
+# vclamp, a decoupled level, runs between the x and hold lines as their shield
+rect m3 [expr {$x_bar + 1.5}] [expr {$vclamp_track - 0.2}] $row_left [expr {$vclamp_track + 0.2}]
 port_label vclamp m3 [expr {$row_left - 1.0}] [expr {$vclamp_track - 0.2}] $row_left [expr {$vclamp_track + 0.2}]
 
 # PHASE AND BIAS COLUMNS
