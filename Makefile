@@ -2,6 +2,7 @@ CELLS := bias preamp cds follower
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUT_CELLS := cds
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
