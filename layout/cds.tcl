@@ -193,7 +193,7 @@ proc place_devices {devices y pad} {
 
 # A device is {name model width length fingers drain gate source}. With gates "inner" the gate
 # contacts face the channel between the rows, with "outer" they face the rails and their own tracks.
-proc row {cell pfets nfets inner nouter pouter gates} {
+proc row {cell pfets nfets inner nouter pouter gates {reach_left {}}} {
     global stubs track_pitch track_width
     set stubs {}
     cellname create $cell
@@ -258,11 +258,18 @@ proc row {cell pfets nfets inner nouter pouter gates} {
         rect m1 0 [expr {$rail - 0.3}] $width [expr {$rail + 0.3}]
     }
 
-    # every track spans the whole row, so the level above can reach it at either end
+    # Tracks run from their first pin to the right end, where the level above and the joins reach
+    # them. Those in reach_left also run to the left end.
+    set first [dict create]
+    foreach entry $stubs {
+        lassign $entry net layer x
+        if {![dict exists $first $net] || $x < [dict get $first $net]} {dict set first $net $x}
+    }
     set all {}
     foreach {net y} [concat $tracks_n [track_set $pouter [expr {$ptop + 0.8}]] [track_set $upper $middle]] {
         lappend all $net $y
-        rect m3 0 [expr {$y - $track_width / 2.0}] $width [expr {$y + $track_width / 2.0}]
+        set start [expr {$net in $reach_left ? 0 : [dict get $first $net] - 0.3}]
+        rect m3 $start [expr {$y - $track_width / 2.0}] $width [expr {$y + $track_width / 2.0}]
     }
     return [dict create width $width bottom [expr {$vss_y - 0.3}] top [expr {$vdd_y + 0.3}] \
         vss $vss_y vdd $vdd_y tracks $all]
@@ -274,23 +281,23 @@ set driver [row cds_driver {
     {M3 pfet_01v8 0.84 0.15 1 a ph vdd}
     {M4 pfet_01v8 0.84 0.15 1 a pdb vdd}
     {M7 pfet_01v8 0.84 0.5 1 b a vdd}
-    {M9 pfet_01v8 1 0.5 1 gn a vdd}
-    {M16 pfet_01v8 0.42 0.15 1 gp pdb vdd}
-    {M14 pfet_01v8 4 0.15 1 gp b sp}
-    {M15 pfet_01v8 12 0.5 2 sp pb vdd}
-    {M18 pfet_01v8 2 0.5 1 pb pb vdd}
     {M19 pfet_01v8 0.42 0.15 1 pb pdb vdd}
+    {M18 pfet_01v8 2 0.5 1 pb pb vdd}
+    {M15 pfet_01v8 12 0.5 2 sp pb vdd}
+    {M14 pfet_01v8 4 0.15 1 gp b sp}
+    {M16 pfet_01v8 0.42 0.15 1 gp pdb vdd}
+    {M9 pfet_01v8 1 0.5 1 gn a vdd}
 } {
     {M2 nfet_01v8 0.42 0.15 1 pdb pd vss}
     {M6 nfet_01v8 0.84 0.15 1 n1 ph vss}
     {M5 nfet_01v8 0.84 0.15 1 a pdb n1}
     {M8 nfet_01v8 0.42 0.15 1 b a vss}
-    {M10 nfet_01v8 2 0.15 1 gn a sn}
+    {M17 nfet_01v8 2 1 1 pb nbias vss}
     {M11 nfet_01v8 2.2 1 1 sn nbias vss}
+    {M10 nfet_01v8 2 0.15 1 gn a sn}
     {M12 nfet_01v8 0.42 0.15 1 gn pd vss}
     {M13 nfet_01v8 1 0.15 1 gp b vss}
-    {M17 nfet_01v8 2 1 1 pb nbias vss}
-} {n1 sn nbias pd pdb ph a b gn gp pb sp} {} {} inner]
+} {n1 sn nbias ph a b gn pd pdb gp pb sp} {} {} inner]
 
 # CLAMP REQUEST AND OPEN DETECTOR
 set logic [row cds_logic {
@@ -324,7 +331,7 @@ set switch [row cds_switch {
     {M1c nfet_01v8_lvt 6 0.15 1 x gn_c vclamp}
     {M1s nfet_01v8_lvt 2 0.15 1 x gn_s hold}
     {M4s nfet_01v8_lvt 1.0 0.15 1 hold gp_s hold}
-} {hold vclamp x} {gn_c gn_s gp_s} {gp_c gp_s gn_s} outer]
+} {hold vclamp x} {gn_c gn_s gp_s} {gp_c gp_s gn_s} outer {hold vclamp x}]
 
 cellname create cds
 load cds
@@ -438,9 +445,10 @@ rect m5 [expr {$hold_drop - 0.8}] [expr {[tcl::mathfunc::min {*}$hold_stripes] -
     [expr {$hold_drop + 0.8}] [expr {[tcl::mathfunc::max {*}$hold_stripes] + 0.8}]
 
 # ROWS
-# The switches sit beside the middle of the array; the logic and the two phase drivers follow
-# below, the drivers inside their own substrate ring.
+# The switches sit beside the middle of the array, with the clamp driver above them and the sample
+# driver below, to keep the starved gate lines short. The logic follows below the sample driver.
 set row_left [expr {$array_right + 10.3}]
+set row_gap 3.0  ;# room for a driver's substrate ring
 set placed {}
 proc place_row {cell frame name x y} {
     global placed
@@ -457,33 +465,38 @@ proc track_y {frame y net} {
 }
 
 set switch_y [expr {$hold_y - 1.5 - [track_y $switch 0 hold]}]
-set logic_y [expr {$switch_y + [dict get $switch bottom] - 1.5 - [dict get $logic top]}]
-set sample_driver_y [expr {$logic_y + [dict get $logic bottom] - 4.0 - [dict get $driver top]}]
-set clamp_driver_y [expr {$sample_driver_y + [dict get $driver bottom] - 1.5 - [dict get $driver top]}]
+set clamp_driver_y [expr {$switch_y + [dict get $switch top] + $row_gap - [dict get $driver bottom]}]
+set sample_driver_y [expr {$switch_y + [dict get $switch bottom] - $row_gap - [dict get $driver top]}]
+set logic_y [expr {$sample_driver_y + [dict get $driver bottom] - $row_gap - [dict get $logic top]}]
 place_row cds_switch $switch switch $row_left $switch_y
 place_row cds_logic $logic logic $row_left $logic_y
 place_row cds_driver $driver sample_driver $row_left $sample_driver_y
 place_row cds_driver $driver clamp_driver $row_left $clamp_driver_y
 
-# substrate ring around the phase drivers
-set ring_bottom [expr {$clamp_driver_y + [dict get $driver bottom] - 1.5}]
-set ring_top [expr {$sample_driver_y + [dict get $driver top] + 1.5}]
-set ring_right [expr {$row_left + [dict get $driver width] + 1.5}]
-box values [um [expr {$row_left - 1.5}]] [um $ring_bottom] [um $ring_right] [um $ring_top]
-sky130::subconn_guard_draw
-rect mcon [expr {$row_left - 1.0}] [expr {$ring_bottom - 0.085}] [expr {$ring_right - 0.5}] [expr {$ring_bottom + 0.085}]
-rect m1 [expr {$row_left - 4.0}] [expr {$ring_bottom - 0.2}] [expr {$ring_right - 0.4}] [expr {$ring_bottom + 0.2}]
+# substrate ring around each phase driver, tied to the vss strap along its bottom side
+set rings {}
+foreach y [list $sample_driver_y $clamp_driver_y] {
+    set bottom [expr {$y + [dict get $driver bottom] - 1.5}]
+    set right [expr {$row_left + [dict get $driver width] + 1.5}]
+    box values [um [expr {$row_left - 1.5}]] [um $bottom] [um $right] [um [expr {$y + [dict get $driver top] + 1.5}]]
+    sky130::subconn_guard_draw
+    rect mcon [expr {$row_left - 1.0}] [expr {$bottom - 0.085}] [expr {$right - 0.5}] [expr {$bottom + 0.085}]
+    rect m1 [expr {$row_left - 3.2}] [expr {$bottom - 0.2}] [expr {$right - 0.4}] [expr {$bottom + 0.2}]
+    lappend rings $bottom
+}
 
 # SUPPLIES
 # vss and vdd straps on metal2 left of the rows; every rail and the array's dummy plates join them.
 set vss_x [expr {$row_left - 2.8}]
 set vdd_x [expr {$row_left - 1.4}]
-set strap_bottom [expr {$ring_bottom - 0.6}]
-set strap_top [expr {$switch_y + [dict get $switch top]}]
+set strap_bottom [expr {$logic_y + [dict get $logic bottom]}]
+set strap_top [expr {$clamp_driver_y + [dict get $driver top]}]
 rect m2 [expr {$vss_x - 0.4}] $strap_bottom [expr {$vss_x + 0.4}] $strap_top
-rect m2 [expr {$vdd_x - 0.4}] [expr {$clamp_driver_y}] [expr {$vdd_x + 0.4}] $strap_top
-via1 [expr {$vss_x - 0.2}] $ring_bottom
-via1 [expr {$vss_x + 0.2}] $ring_bottom
+rect m2 [expr {$vdd_x - 0.4}] $strap_bottom [expr {$vdd_x + 0.4}] $strap_top
+foreach ring $rings {
+    via1 [expr {$vss_x - 0.2}] $ring
+    via1 [expr {$vss_x + 0.2}] $ring
+}
 foreach entry $placed {
     lassign $entry frame x y
     set vss_rail [expr {$y + [dict get $frame vss]}]
@@ -497,7 +510,7 @@ foreach entry $placed {
 }
 lassign [centre 3 0] cx cy
 rect m3 [expr {$cx + 7}] [expr {$cy - 1}] [expr {$vss_x + 0.3}] [expr {$cy + 1}]
-rect m2 [expr {$vss_x - 0.4}] [expr {$cy - 1}] [expr {$vss_x + 0.4}] $strap_bottom
+rect m2 [expr {$vss_x - 0.4}] [expr {$cy - 1}] [expr {$vss_x + 0.4}] [expr {max($strap_bottom, $cy + 1)}]
 via2 $vss_x [expr {$cy - 0.3}]
 via2 $vss_x [expr {$cy + 0.3}]
 port_label vss m2 [expr {$vss_x - 0.4}] [expr {$cy - 1}] [expr {$vss_x + 0.4}] [expr {$cy}]
@@ -519,23 +532,23 @@ rect m3 [expr {$x_bar + 1.5}] [expr {$vclamp_track - 0.2}] $row_left [expr {$vcl
 port_label vclamp m3 [expr {$row_left - 1.0}] [expr {$vclamp_track - 0.2}] $row_left [expr {$vclamp_track + 0.2}]
 
 # PHASE AND BIAS COLUMNS
-# Metal4 columns right of the rows join the drivers to the switches and logic.
+# Metal4 columns right of the rows join the drivers to the switches and logic. Each driver output
+# has a quiet line (pd, nbias) or 2 um of space beside it, because its edges are current starved.
 set rows_right 0
 foreach entry $placed {
     set rows_right [expr {max($rows_right, [lindex $entry 1] + [dict get [lindex $entry 0] width])}]
 }
-set rows_right [expr {$rows_right + 2.5}]
-set column_x $rows_right
+set column_x [expr {$rows_right + 2.5}]
 foreach {net ends} [list \
+    phs [list sample_driver ph] \
+    phc [list logic phc] \
+    phase [list logic phase clamp_driver ph] \
     gn_c [list switch gn_c clamp_driver gn] \
+    pd [list sample_driver pd clamp_driver pd] \
     gp_c [list switch gp_c clamp_driver gp] \
     gn_s [list switch gn_s sample_driver gn] \
-    gp_s [list switch gp_s logic gp_s sample_driver gp] \
-    phase [list logic phase clamp_driver ph] \
-    pd [list sample_driver pd clamp_driver pd] \
     nbias [list sample_driver nbias clamp_driver nbias] \
-    phs [list sample_driver ph] \
-    phc [list logic phc]] {
+    gp_s [list switch gp_s logic gp_s sample_driver gp]] {
     set ys {}
     foreach {instance track} $ends {
         set index [lsearch {switch logic sample_driver clamp_driver} $instance]
@@ -554,7 +567,7 @@ foreach {net ends} [list \
     if {$net in {pd nbias phs phc}} {
         port_label $net m4 [expr {$column_x - 0.2}] $low [expr {$column_x + 0.2}] [expr {$low + 1}]
     }
-    set column_x [expr {$column_x + 1.0}]
+    set column_x [expr {$column_x + 2.0}]
 }
 
 # OUTPUT
