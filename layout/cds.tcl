@@ -1,4 +1,4 @@
-set um_per_unit 0.005
+set um_per_unit 0.005  ;# internal grid of the sky130A rc file
 
 # DRAWING HELPERS
 
