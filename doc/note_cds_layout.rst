@@ -127,7 +127,7 @@ Every port is labelled on metal in the top cell.
 Checks and figures
 ------------------
 
-All figures below come from the run `signoff run signoff/cds.toml` on commit 81e056e and are
+All figures below come from the run `signoff run signoff/cds.toml` on commit 1223604 and are
 extracted (Magic, capacitance only), unless a line says schematic.
 
 .. list-table::
