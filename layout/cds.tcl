@@ -1,6 +1,6 @@
 set um_per_unit 0.005  ;# internal grid of the sky130A rc file
 
-# DRAWING HELPERS
+# DRAWING PRIMITIVES
 
 proc um {value} {
     global um_per_unit
