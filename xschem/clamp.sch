@@ -72,10 +72,6 @@ N 1300 0 1860 0 {}
 N 1860 0 1860 -280 {}
 N 1860 -280 1820 -280 {}
 
-T {Cw1: wire-load estimate until the block is drawn} 1700 -520 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 -400 0 0 {name=Cw1 value=20f}
-C {devices/lab_pin.sym} 1900 -370 0 0 {name=l5 lab=vss}
-N 1900 -460 1900 -430 {}
 
 T {CLAMP PHASE} -40 -240 0 0 0.3 0.3 {}
 T {The clamp closes again once the sample switch is open,

@@ -95,11 +95,6 @@ N 880 0 1320 0 {}
 N 1140 0 1140 70 {}
 N 1140 130 1140 280 {}
 
-T {Cw1, Cw2: wire-load estimates
-until the block is drawn} 1140 -420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 100 0 0 {name=Cw1 value=5f}
-N 1260 0 1260 70 {}
-N 1260 130 1260 280 {}
 
 T {GP DRIVER} 1460 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=M7 L=0.5 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -148,9 +143,6 @@ N 2020 -230 2020 -280 {}
 N 2020 -170 2020 0 {}
 N 1980 -340 1980 -200 {}
 
-C {devices/capa.sym} 2140 100 0 0 {name=Cw2 value=10f}
-N 2140 0 2140 70 {}
-N 2140 130 2140 280 {}
 
 T {GP STARVING MIRROR} 2360 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M18 L=0.5 W=2 nf=1 model=pfet_01v8 spiceprefix=X}

@@ -47,17 +47,12 @@ N 1300 -350 1300 -240 {}
 
 T {C1, C2: Ch unit, 0.5 pF
 at tt, top plate on hold} 1400 -120 0 0 0.2 0.2 {}
-T {Cw1: wire-load estimate
-until the block is drawn} 1640 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -180 0 0 {name=C1 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -150 0 0 {name=l5 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -180 0 0 {name=C2 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -150 0 0 {name=l6 lab=vss}
-C {devices/capa.sym} 1640 -180 0 0 {name=Cw1 value=10f}
-C {devices/lab_pin.sym} 1640 -150 0 0 {name=l7 lab=vss}
 N 1400 -240 1400 -210 {}
 N 1520 -240 1520 -210 {}
-N 1640 -240 1640 -210 {}
 
 T {DRIVER AND GATE LOAD} 0 0 0 0 0.3 0.3 {}
 C {phase_driver.sym} 200 150 0 0 {name=xdrv}
