@@ -112,6 +112,10 @@ meas tran clamp_p_close when v(xdut.xclamp.gp)=$&v90 fall=1 td=385n
 let gap_ns = (min(clamp_n_close, clamp_p_close) - max(sample_n_open, sample_p_open)) * 1e9
 echo "gap_ns = $&gap_ns"
 
+* the clamp must be closed again before the next reset edge, 10 ns after ts (phs falls at 390 ns)
+let reclose_ns = (min(clamp_n_close, clamp_p_close) - 390n) * 1e9
+echo "reclose_ns = $&reclose_ns"
+
 * supply current over three pixels
 meas tran iact avg i(vdd) from=200n to=800n
 let cds_ua = abs(iact) * 1e6

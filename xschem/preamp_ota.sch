@@ -15,12 +15,12 @@ C {devices/ipin.sym} -900 -60 0 0 {name=p8 lab=pbias}
 T {Cw1..Cw5 are wire-load estimates until the block is drawn} -1000 -680 0 0 0.25 0.25 {}
 
 T {FOLD REFERENCE} -1160 -580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} -1080 -460 0 0 {name=R3 W=1 L=22.6 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -1080 -460 0 0 {name=R3 W=1 L=14.6 model=res_high_po spiceprefix=X}
 T {scaled with R1
 for the reference} -1060 -430 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 -490 3 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -1100 -460 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -1100 -360 0 0 {name=M6 L=1 W=15.4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -360 0 0 {name=M6 L=1 W=30.8 nf=1 model=pfet_01v8 spiceprefix=X}
 T {fold reference,
 20 uA} -1250 -330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 -360 0 1 {name=l3 lab=vdd}
@@ -74,9 +74,9 @@ N -1080 270 -1080 330 {}
 N -1080 300 -1000 300 {}
 
 T {CASCODE BIAS} -860 -580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -360 0 0 {name=M10 L=2 W=1.3 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-T {weak diode, f1 high enough
-for the pair on ff_hot} -770 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -360 0 0 {name=M10 L=2 W=2.0 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {weak diode, f1 high enough for
+the pair at ff_hot and 1.71 V} -770 -330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -780 -390 3 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} -780 -360 0 1 {name=l14 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -200 0 0 {name=M11 L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -109,21 +109,22 @@ N -840 20 -780 20 {}
 N -780 0 -700 0 {}
 
 T {INPUT PAIR AND FOLDED CASCODE} -400 -580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} -180 -460 0 1 {name=R2 W=2 L=1.55 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -180 -460 0 1 {name=R2 W=2 L=1.0 model=res_high_po spiceprefix=X}
 T {matches R1} -200 -430 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 -490 3 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} -160 -460 0 1 {name=l25 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 180 -460 0 0 {name=R1 W=2 L=1.55 model=res_high_po spiceprefix=X}
-T {about 0.35 k, 0.15 V drop,
+C {sky130_fd_pr/res_high_po.sym} 180 -460 0 0 {name=R1 W=2 L=1.0 model=res_high_po spiceprefix=X}
+T {about 0.23 k, 0.1 V drop,
 leaves M4 its Vsd at ss_cold} 200 -430 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 180 -490 3 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 160 -460 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -160 -360 0 1 {name=M5 L=1 W=350 nf=14 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -160 -360 0 1 {name=M5 L=1 W=700 nf=28 model=pfet_01v8 spiceprefix=X}
 T {matches M4} -190 -330 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 -360 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 160 -360 0 0 {name=M4 L=1 W=350 nf=14 model=pfet_01v8 spiceprefix=X}
-T {fold source, 1.35 x tail,
-so f1 holds up while the pair slews} 190 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -360 0 0 {name=M4 L=1 W=700 nf=28 model=pfet_01v8 spiceprefix=X}
+T {fold source, 1.35 x tail, so f1 holds up
+while the pair slews; wide for a low
+Vdsat at ff_hot and 1.71 V} 190 -330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 180 -360 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 0 -360 3 0 {name=l30 lab=pfold}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} -160 -200 0 1 {name=M2 L=0.5 W=20 nf=2 model=nfet_03v3_nvt spiceprefix=X}
