@@ -15,7 +15,7 @@ vin in 0 dc 1.0 ac 1 pwl(0 1.0 100n 1.0 102n 0.6 300n 0.6 302n 1.1 500n 1.1 502n
 rsrc in inp 1k
 
 * DEVICE UNDER TEST
-xdut vdd 0 inp vref out pd nbias pbias preamp
+xdut vdd 0 inp fb fb vref out pd nbias pbias preamp
 
 * LOAD
 * 4 pF as eight 0.5 pF MIM units

@@ -1,10 +1,10 @@
 ALTCOR preamplifier loop gain, cds in the clamp and in the sample state
 .include ccd_stage.spice
 
-* The loop is broken between the feedback network and the amplifier's inverting input: a large
-* inductor closes it at DC and a large capacitor injects the test signal, so the loop gain is
-* -v(fb)/v(inn). Each copy is loaded by its own cds, held in one state, and the follower with the
-* next stage. A whole preamp in the clamp state gives the closed-loop peaking for comparison.
+* The loop is broken between the preamp's fb and inn pins: a large inductor closes it at DC and a
+* large capacitor injects the test signal, so the loop gain is -v(fb)/v(inn). Each copy is loaded by
+* its own cds, held in one state, and the follower with the next stage. A whole preamp in the clamp
+* state gives the closed-loop peaking for comparison.
 
 vsupply vdd 0 {vdd}
 vpd pd 0 0
@@ -16,8 +16,7 @@ vhigh high 0 {vdd}
 
 * CLAMP STATE
 xstage_clamp level in_clamp ccd_stage
-xota_clamp vdd 0 in_clamp inn_clamp pre_clamp pd nbias pbias preamp_ota
-xfeedback_clamp pre_clamp fb_clamp vref 0 preamp_feedback
+xpreamp_clamp vdd 0 in_clamp inn_clamp fb_clamp vref pre_clamp pd nbias pbias preamp
 lbreak_clamp fb_clamp inn_clamp 1e9
 cinject_clamp inn_clamp inject 1
 xcds_clamp vdd 0 pre_clamp x_clamp hold_clamp vclamp high 0 pd nbias cds
@@ -26,8 +25,7 @@ xload_clamp out_clamp 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * SAMPLE STATE
 xstage_sample level in_sample ccd_stage
-xota_sample vdd 0 in_sample inn_sample pre_sample pd nbias pbias preamp_ota
-xfeedback_sample pre_sample fb_sample vref 0 preamp_feedback
+xpreamp_sample vdd 0 in_sample inn_sample fb_sample vref pre_sample pd nbias pbias preamp
 lbreak_sample fb_sample inn_sample 1e9
 cinject_sample inn_sample inject 1
 xcds_sample vdd 0 pre_sample x_sample hold_sample vclamp 0 high pd nbias cds
@@ -39,7 +37,7 @@ vinject inject 0 dc 0 ac 1
 * WHOLE PREAMP, CLAMP STATE
 vlevel_closed level_closed 0 dc 1.0 ac 1
 xstage_closed level_closed in_closed ccd_stage
-xpreamp_closed vdd 0 in_closed vref pre_closed pd nbias pbias preamp
+xpreamp_closed vdd 0 in_closed fb_closed fb_closed vref pre_closed pd nbias pbias preamp
 xcds_closed vdd 0 pre_closed x_closed hold_closed vclamp high 0 pd nbias cds
 xfollower_closed vdd 0 hold_closed out_closed nbias follower
 xload_closed out_closed 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31

@@ -2,7 +2,7 @@
 
 .subckt altcor vdd vss in vref vclamp phc phs pd out
 xbias vdd vss pd nbias pbias bias
-xpreamp vdd vss in vref pre pd nbias pbias preamp
+xpreamp vdd vss in fb fb vref pre pd nbias pbias preamp
 xcds vdd vss pre x hold vclamp phc phs pd nbias cds
 xfollower vdd vss hold out nbias follower
 

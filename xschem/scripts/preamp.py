@@ -58,13 +58,14 @@ FEEDBACK = Cell("preamp_feedback", [("out", "inout"), ("fb", "inout"), ("vref", 
 ])
 
 # PREAMP
-# The loop closes only through the two sub-cells.
+# The feedback tap and the inverting input are separate ports, joined one level up, so that a
+# testbench can break the loop of the drawn cell.
 PREAMP = Cell("preamp", [
-    ("vdd", "inout"), ("vss", "inout"), ("inp", "in"), ("vref", "in"), ("out", "out"),
-    ("pd", "in"), ("nbias", "in"), ("pbias", "in"),
+    ("vdd", "inout"), ("vss", "inout"), ("inp", "in"), ("inn", "in"), ("fb", "out"), ("vref", "in"),
+    ("out", "out"), ("pd", "in"), ("nbias", "in"), ("pbias", "in"),
 ], [
-    instance("x1", OTA, inn="fb"),
-    instance("x2", FEEDBACK),
+    instance("x1", OTA, inn="inn"),
+    instance("x2", FEEDBACK, fb="fb"),
 ])
 
 CELLS = [OTA, FEEDBACK, PREAMP]
