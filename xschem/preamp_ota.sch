@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Typed out by xschem/scripts/generate.py; edit the tables there} -420 -400 0 0 0.3 0.3 {}
-T {Cw1..Cw5 are wire-load estimates until the block is drawn} -420 -340 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=inp}
@@ -71,13 +70,13 @@ C {devices/lab_pin.sym} 1200 370 0 0 {name=l_R3_P lab=vdd}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l_R3_M lab=ar}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l_R3_B lab=vss}
 T {13 x R1 for the reference} 1160 475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=M8 L=1 W=120 nf=24 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=M8 L=1 W=120 nf=12 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l_M8_D lab=o1}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l_M8_G lab=pcas}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l_M8_S lab=f1}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l_M8_B lab=vdd}
 T {LVT cascode, gate stays above vss at ss_cold} 1560 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 400 0 0 {name=M9 L=1 W=120 nf=24 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 400 0 0 {name=M9 L=1 W=120 nf=12 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l_M9_D lab=d2}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l_M9_G lab=pcas}
 C {devices/lab_pin.sym} 2020 370 0 1 {name=l_M9_S lab=f2}
@@ -195,18 +194,3 @@ C {devices/lab_pin.sym} 780 2000 0 0 {name=l_M22_G lab=pdb}
 C {devices/lab_pin.sym} 820 1970 0 1 {name=l_M22_S lab=vdd}
 C {devices/lab_pin.sym} 820 2000 0 1 {name=l_M22_B lab=vdd}
 T {pulls o1 to vdd in power-down, out floats} 760 2050 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 2000 0 0 {name=Cw1 value=10f}
-C {devices/lab_pin.sym} 1200 1970 0 0 {name=l_Cw1_p lab=o1}
-C {devices/lab_pin.sym} 1200 2030 0 0 {name=l_Cw1_m lab=vss}
-C {devices/capa.sym} 1600 2000 0 0 {name=Cw2 value=10f}
-C {devices/lab_pin.sym} 1600 1970 0 0 {name=l_Cw2_p lab=d2}
-C {devices/lab_pin.sym} 1600 2030 0 0 {name=l_Cw2_m lab=vss}
-C {devices/capa.sym} 2000 2000 0 0 {name=Cw3 value=10f}
-C {devices/lab_pin.sym} 2000 1970 0 0 {name=l_Cw3_p lab=f1}
-C {devices/lab_pin.sym} 2000 2030 0 0 {name=l_Cw3_m lab=vss}
-C {devices/capa.sym} 0 2400 0 0 {name=Cw4 value=10f}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=l_Cw4_p lab=f2}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=l_Cw4_m lab=vss}
-C {devices/capa.sym} 400 2400 0 0 {name=Cw5 value=20f}
-C {devices/lab_pin.sym} 400 2370 0 0 {name=l_Cw5_p lab=out}
-C {devices/lab_pin.sym} 400 2430 0 0 {name=l_Cw5_m lab=vss}

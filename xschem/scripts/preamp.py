@@ -1,8 +1,9 @@
-from schematic import Cell, instance, mim, mos, res, wire_load
+from schematic import Cell, instance, mim, mos, res
 
 N, P = "nfet_01v8", "pfet_01v8"
 NATIVE, PLVT = "nfet_03v3_nvt", "pfet_01v8_lvt"
 HPO = "res_high_po"
+HPO141 = "res_high_po_1p41"
 
 # OTA
 OTA = Cell("preamp_ota", [
@@ -21,8 +22,8 @@ OTA = Cell("preamp_ota", [
     res("R1", HPO, "vdd", "a1", "vss", 2.06, width=2, reason="about 0.45 k, 0.2 V drop"),
     res("R2", HPO, "vdd", "a2", "vss", 2.06, width=2, reason="matches R1"),
     res("R3", HPO, "vdd", "ar", "vss", 30.2, width=1, reason="13 x R1 for the reference"),
-    mos("M8", PLVT, "o1", "pcas", "f1", "vdd", 120, 1, 24, "LVT cascode, gate stays above vss at ss_cold"),
-    mos("M9", PLVT, "d2", "pcas", "f2", "vdd", 120, 1, 24, "matches M8"),
+    mos("M8", PLVT, "o1", "pcas", "f1", "vdd", 120, 1, 12, "LVT cascode, gate stays above vss at ss_cold"),
+    mos("M9", PLVT, "d2", "pcas", "f2", "vdd", 120, 1, 12, "matches M8"),
     mos("M10", PLVT, "pcas", "pcas", "vdd", "vdd", 0.9, 2, 1, "weak diode sets fold Vsd near 0.45 V"),
     mos("M11", N, "pcas", "nbf", "vss", "vss", 2, 1, 1, "1 unit, 10 uA"),
     mos("M12", N, "o1", "ncas", "s1", "vss", 60, 0.5, 8, "NMOS cascode"),
@@ -44,17 +45,16 @@ OTA = Cell("preamp_ota", [
     mos("M20", P, "pdb", "pd", "vdd", "vdd", 1, 0.15, 1, "pd inverter"),
     mos("M21", N, "pdb", "pd", "vss", "vss", 0.5, 0.15, 1),
     mos("M22", P, "o1", "pdb", "vdd", "vdd", 1, 0.15, 1, "pulls o1 to vdd in power-down, out floats"),
-    wire_load("Cw1", "10f", "o1"),
-    wire_load("Cw2", "10f", "d2"),
-    wire_load("Cw3", "10f", "f1"),
-    wire_load("Cw4", "10f", "f2"),
-    wire_load("Cw5", "20f", "out"),
-], notes=["Cw1..Cw5 are wire-load estimates until the block is drawn"])
+])
 
 # FEEDBACK
+# Rf and Rg are two series units each, as drawn, because every unit's contact heads add about
+# 255 ohm that a single merged resistor would not simulate.
 FEEDBACK = Cell("preamp_feedback", [("out", "inout"), ("fb", "inout"), ("vref", "inout"), ("vss", "inout")], [
-    res("R1", "res_high_po_1p41", "out", "fb", "vss", 9.7, reason="Rf 2.5 k"),
-    res("R2", "res_high_po_1p41", "fb", "vref", "vss", 9.7, reason="Rg 2.5 k, gain 2"),
+    res("R1", HPO141, "out", "rf_mid", "vss", 4.2, reason="Rf unit, 1.25 k with its heads at tt"),
+    res("R2", HPO141, "rf_mid", "fb", "vss", 4.2, reason="Rf unit"),
+    res("R3", HPO141, "fb", "rg_mid", "vss", 4.2, reason="Rg unit, gain 2"),
+    res("R4", HPO141, "rg_mid", "vref", "vss", 4.2, reason="Rg unit"),
 ])
 
 # PREAMP
