@@ -1,9 +1,12 @@
 CELLS := bias preamp cds follower
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUT_CELLS := preamp
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist channel signoff pytest test cases clean
+.PHONY: all netlist layout channel signoff pytest test cases clean
 
 all: channel
 
@@ -16,6 +19,15 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	$(XSCHEM) -o build/netlist --netlist_filename $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+layout: $(LAYOUTS)
+
+# Magic can exit 0 after a script error, so check the file
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
+
 cases:
 	python3 tests/cases/make_cases.py
 
@@ -23,7 +35,7 @@ channel: netlist
 	signoff sim signoff/altcor.toml channel --corner tt
 
 # SIGNOFF OPEN exits 0 and lists what is pending; FAIL and ERROR stop here
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
