@@ -202,7 +202,10 @@ proc ring {kind net left bottom right top} {
 
 # ROWS AND CHANNELS
 # Rows are stacked from the bottom, each above its own channel of metal3 tracks. A track runs from
-# its leftmost pin to its rightmost, or on to the net's metal4 trunk right of the rows.
+# its leftmost pin to its rightmost, or on to the net's metal4 trunk right of the rows. In every
+# channel a supply track lies between the swinging nets and the bias nets, and nbf has supplies on
+# both sides, because a few fF from out or ncas onto nbf stretch the settling tail at ff_hot by
+# tens of ns.
 
 set wide {vdd vss}
 set segments {}
@@ -223,7 +226,7 @@ proc row {tracks ring_kind ring_net transistors others} {
     foreach net $tracks {
         set half [expr {[track_width $net] / 2.0}]
         dict set track_y $net [expr {$level + $half}]
-        set level [expr {$level + 2 * $half + 0.45}]
+        set level [expr {$level + 2 * $half + 0.6}]
     }
     set base [expr {$level + 1.2}]
 
@@ -280,7 +283,7 @@ for {set k 0} {$k < 6} {incr k} {
 }
 lappend units {M7 nfet_01v8 4 1 1 pfold nbf vss} {M11 nfet_01v8 2 1 1 pcas nbf vss} \
     {M16 nfet_01v8 1 3.2 1 ncas ncas vss} {M21 nfet_01v8 0.5 0.15 1 pdb pd vss}
-row {vss out nbf tail b1 s1 d2 s2 b2 pfold pcas ncas pd pdb} p vss $units {
+row {out s1 s2 d2 b1 b2 tail pfold pcas ncas pd pdb vss nbf} p vss $units {
     {resistor R4 sky130_fd_pr__res_high_po_1p41 2 2.5 vss b1 1}
     {resistor R5 sky130_fd_pr__res_high_po_1p41 2 2.5 vss b2 1}
 }
@@ -290,7 +293,7 @@ set units {}
 for {set k 0} {$k < 4} {incr k} {
     lappend units [list M12_$k nfet_01v8 15 0.5 2 o1 ncas s1] [list M13_$k nfet_01v8 15 0.5 2 d2 ncas s2]
 }
-row {vss s1 ncas o1 d2 s2 z nbias nbf pfold vdd} p vss $units {
+row {z o1 d2 s1 s2 ncas pfold vss nbf vdd nbias} p vss $units {
     {resistor R6 sky130_fd_pr__res_high_po_0p69 1 1 o1 z 1}
     {resistor R7 sky130_fd_pr__res_high_po_0p35 0.35 3 nbias nbf 0}
     {capacitor C3 20 20 nbf vss}
@@ -327,7 +330,7 @@ for {set k 0} {$k < 6} {incr k} {
 lappend units {M18 pfet_01v8 200 0.35 20 out o1 vdd} {M10 pfet_01v8_lvt 0.9 2 1 pcas pcas vdd} \
     {M17 pfet_01v8 5 1 1 ncas pbias vdd} {M20 pfet_01v8 1 0.15 1 pdb pd vdd} \
     {M22 pfet_01v8 1 0.15 1 o1 pdb vdd}
-row {vdd f1 pcas o1 d2 f2 out ncas pbias pd pdb} n vdd $units {}
+row {out o1 d2 f1 f2 vdd pcas ncas pbias pd pdb} n vdd $units {}
 
 # fold sources M4/M5 interdigitated, fold reference, Miller capacitors
 set units {}
@@ -335,7 +338,7 @@ for {set k 0} {$k < 7} {incr k} {
     lappend units [list M4_$k pfet_01v8 50 1 2 f1 pfold a1] [list M5_$k pfet_01v8 50 1 2 f2 pfold a2]
 }
 lappend units {M6 pfet_01v8 15.4 1 1 pfold pfold ar}
-row {vdd f1 f2 a1 a2 pfold ar z out} n vdd $units {
+row {out z f1 f2 a1 a2 vdd pfold ar} n vdd $units {
     {resistor R3 sky130_fd_pr__res_high_po_0p69 1 30.2 vdd ar 1}
     {capacitor C1 29 29 z out}
     {capacitor C2 29 29 z out}
@@ -344,7 +347,9 @@ row {vdd f1 f2 a1 a2 pfold ar z out} n vdd $units {
 # TRUNKS AND PORTS
 # Metal4 trunks right of the rows join the tracks of one net. The ports are labelled on them.
 
+# Trunk order keeps the signal and bias groups apart, with nbf between vss and vdd.
 set ports {vdd vss inp inn fb vref out pd nbias pbias}
+set trunk_order {out z o1 d2 s1 s2 f1 f2 a1 a2 fb vref inp inn tail vss nbf vdd pd pdb nbias pbias ncas pcas pfold}
 set trunk_x [expr {$row_right + 1.5}]
 set trunks [dict create]
 set rows_of [dict create]
@@ -352,7 +357,11 @@ foreach segment $segments {
     dict lappend rows_of [lindex $segment 0] [lindex $segment 1]
 }
 foreach net [dict keys $rows_of] {
-    if {[llength [dict get $rows_of $net]] < 2 && $net ni $ports} continue
+    if {([llength [dict get $rows_of $net]] > 1 || $net in $ports) && $net ni $trunk_order} {
+        error "$net needs a place in the trunk order"
+    }
+}
+foreach net $trunk_order {
     set half [expr {[track_width $net] / 2.0}]
     dict set trunks $net [expr {$trunk_x + $half}]
     set trunk_x [expr {$trunk_x + 2 * $half + 0.6}]
