@@ -194,6 +194,15 @@ proc ring {kind net left bottom right top} {
         mvp {sky130::mvsubconn_guard_draw}
         n {sky130::nwell_draw}
     }
+
+    # The thick-oxide ring is widened to 0.7 um, so its HVI meets the minimum width on every side
+    # and not only where it merges with the devices' own.
+    if {$kind eq "mvp"} {
+        rect mvpsd [expr {$left - 0.35}] [expr {$bottom - 0.35}] [expr {$right + 0.35}] [expr {$bottom + 0.35}]
+        rect mvpsd [expr {$left - 0.35}] [expr {$top - 0.35}] [expr {$right + 0.35}] [expr {$top + 0.35}]
+        rect mvpsd [expr {$left - 0.35}] [expr {$bottom - 0.35}] [expr {$left + 0.35}] [expr {$top + 0.35}]
+        rect mvpsd [expr {$right - 0.35}] [expr {$bottom - 0.35}] [expr {$right + 0.35}] [expr {$top + 0.35}]
+    }
     set x [expr {$left + 0.6}]
     centred li $x $bottom 0.5 0.4
     mcon $x $bottom
@@ -238,7 +247,7 @@ proc row {tracks ring_kind ring_net transistors others} {
         set top [expr {max($top, $height)}]
     }
     if {$ring_kind ne ""} {
-        set ring_right [expr {$x + 0.6}]
+        set ring_right [expr {$x + 1.6}]
         set ring_top [expr {$top + 0.9}]
         ring $ring_kind $ring_net 0 [expr {$base - 1.2}] $ring_right $ring_top
         set x [expr {$ring_right + 2.0}]
@@ -300,18 +309,17 @@ row {z o1 d2 s1 s2 ncas pfold vss nbf vdd nbias} p vss $units {
     {capacitor C4 20 20 pfold vdd}
 }
 
-# native input pair, common centroid with end dummies, in its own ring
-row {vss tail f1 f2 inp inn} mvp vss {
+# native input pair, common centroid with end dummies, in its own ring; beside it the feedback pair
+# interleaved from one unit with end dummies, the fold degeneration and reference resistors and the
+# Miller capacitors
+row {out z rf_mid fb rg_mid vref vss inn inp tail f1 f2 a1 a2 vdd ar} mvp vss {
     {DL nfet_03v3_nvt 10 0.5 1 vss vss vss}
     {M1_0 nfet_03v3_nvt 10 0.5 1 f1 inp tail}
     {M2_0 nfet_03v3_nvt 10 0.5 1 f2 inn tail}
     {M2_1 nfet_03v3_nvt 10 0.5 1 f2 inn tail}
     {M1_1 nfet_03v3_nvt 10 0.5 1 f1 inp tail}
     {DR nfet_03v3_nvt 10 0.5 1 vss vss vss}
-} {}
-
-# feedback pair interleaved from one unit with end dummies, fold degeneration
-row {vss out rf_mid fb rg_mid vref vdd a1 a2} "" "" {} {
+} {
     {resistor RDL sky130_fd_pr__res_high_po_1p41 1.41 4.2 vss vss 0}
     {resistor RF1 sky130_fd_pr__res_high_po_1p41 1.41 4.2 out rf_mid 0}
     {resistor RG1 sky130_fd_pr__res_high_po_1p41 1.41 4.2 fb rg_mid 0}
@@ -320,6 +328,9 @@ row {vss out rf_mid fb rg_mid vref vdd a1 a2} "" "" {} {
     {resistor RDR sky130_fd_pr__res_high_po_1p41 1.41 4.2 vss vss 0}
     {resistor R1 sky130_fd_pr__res_high_po_1p41 2 2.06 vdd a1 1}
     {resistor R2 sky130_fd_pr__res_high_po_1p41 2 2.06 vdd a2 1}
+    {resistor R3 sky130_fd_pr__res_high_po_0p69 1 30.2 vdd ar 1}
+    {capacitor C1 29 29 z out}
+    {capacitor C2 29 29 z out}
 }
 
 # PMOS cascodes M8/M9 interdigitated, second stage, bias diodes and power-down
@@ -332,24 +343,20 @@ lappend units {M18 pfet_01v8 200 0.35 20 out o1 vdd} {M10 pfet_01v8_lvt 0.9 2 1 
     {M22 pfet_01v8 1 0.15 1 o1 pdb vdd}
 row {out o1 d2 f1 f2 vdd pcas ncas pbias pd pdb} n vdd $units {}
 
-# fold sources M4/M5 interdigitated, fold reference, Miller capacitors
+# fold sources M4/M5 interdigitated with the fold reference
 set units {}
 for {set k 0} {$k < 7} {incr k} {
     lappend units [list M4_$k pfet_01v8 50 1 2 f1 pfold a1] [list M5_$k pfet_01v8 50 1 2 f2 pfold a2]
 }
 lappend units {M6 pfet_01v8 15.4 1 1 pfold pfold ar}
-row {out z f1 f2 a1 a2 vdd pfold ar} n vdd $units {
-    {resistor R3 sky130_fd_pr__res_high_po_0p69 1 30.2 vdd ar 1}
-    {capacitor C1 29 29 z out}
-    {capacitor C2 29 29 z out}
-}
+row {f1 f2 a1 a2 vdd pfold ar} n vdd $units {}
 
 # TRUNKS AND PORTS
 # Metal4 trunks right of the rows join the tracks of one net. The ports are labelled on them.
 
 # Trunk order keeps the signal and bias groups apart, with nbf between vss and vdd.
 set ports {vdd vss inp inn fb vref out pd nbias pbias}
-set trunk_order {out z o1 d2 s1 s2 f1 f2 a1 a2 fb vref inp inn tail vss nbf vdd pd pdb nbias pbias ncas pcas pfold}
+set trunk_order {out z o1 d2 s1 s2 f1 f2 a1 a2 fb vref inp inn tail vss nbf vdd pd pdb nbias pbias ncas pcas pfold ar}
 set trunk_x [expr {$row_right + 1.5}]
 set trunks [dict create]
 set rows_of [dict create]
