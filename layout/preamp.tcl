@@ -91,17 +91,17 @@ proc place {def name x y} {
 # Every device terminal ends in a pin: a via1 from which a metal2 line drops straight down to the
 # track of its net in the channel under the row.
 
-set pins {}
-
 proc pin {net x y} {
-    global pins row_pins
+    global row_pins
     via1 $x $y
     lappend row_pins [list $net $x $y]
 }
 
 # MOS UNIT
 # The gates are contacted at the bottom only and joined by a metal1 strap that runs out to a gate
-# pin left of the unit. Stripes alternate drain and source from the left.
+# pin left of the unit. Stripes alternate drain and source from the left. The offsets are those of
+# the generator's drawing: with the gate contacts at the bottom the diffusion sits shift above the
+# cell's origin, the gate pads contact below the diffusion, and the stripes repeat every L + 0.29.
 
 set stripe_gap 1.4
 
@@ -134,7 +134,7 @@ proc mos_unit {name model width length fingers drain gate source x base} {
 }
 
 # RESISTOR UNIT
-# The bottom head is its own pin; the top head comes out on metal1 to a pin beside the body.
+# The bottom head is its own pin. The top head comes out on metal1 to a pin beside the body.
 
 proc resistor {name procedure width length bottom top direct x base} {
     set body [expr {$length / 2.0 - 0.08}]
@@ -213,8 +213,7 @@ proc ring {kind net left bottom right top} {
 # Rows are stacked from the bottom, each above its own channel of metal3 tracks. A track runs from
 # its leftmost pin to its rightmost, or on to the net's metal4 trunk right of the rows. In every
 # channel a supply track lies between the swinging nets and the bias nets, and nbf has supplies on
-# both sides, because a few fF from out or ncas onto nbf stretch the settling tail at ff_hot by
-# tens of ns.
+# both sides, because a few fF from out onto nbf stretch the settling tail at ff_hot by tens of ns.
 
 set wide {vdd vss}
 set segments {}
@@ -226,7 +225,7 @@ proc track_width {net} {
 }
 
 proc row {tracks ring_kind ring_net transistors others} {
-    global y row_pins segments row_right stripe_gap
+    global y row_pins segments row_right
 
     # channel
     set row_pins {}
@@ -285,7 +284,7 @@ cellname create preamp
 load preamp
 set y 0
 
-# cascode mirror M14/M15 interdigitated, with the tail, the second-stage sink and the bias legs
+# mirror M14/M15 interdigitated, with the tail, the second-stage sink and the bias legs
 set units {{M19 nfet_01v8 80 1 8 out nbf vss} {M3 nfet_01v8 60 1 6 tail nbf vss}}
 for {set k 0} {$k < 6} {incr k} {
     lappend units [list M14_$k nfet_01v8 30 1 2 s1 d2 b1] [list M15_$k nfet_01v8 30 1 2 s2 d2 b2]
@@ -309,9 +308,8 @@ row {z o1 d2 s1 s2 ncas pfold vss nbf vdd nbias} p vss $units {
     {capacitor C4 20 20 pfold vdd}
 }
 
-# native input pair, common centroid with end dummies, in its own ring; beside it the feedback pair
-# interleaved from one unit with end dummies, the fold degeneration and reference resistors and the
-# Miller capacitors
+# native input pair, common centroid with end dummies, in its own ring, and beside it the feedback
+# pair interleaved from one unit with end dummies, the fold resistors and the Miller capacitors
 row {out z rf_mid fb rg_mid vref vss inn inp tail f1 f2 a1 a2 vdd ar} mvp vss {
     {DL nfet_03v3_nvt 10 0.5 1 vss vss vss}
     {M1_0 nfet_03v3_nvt 10 0.5 1 f1 inp tail}
@@ -384,7 +382,6 @@ foreach segment $segments {
     rect m3 [expr {$left - 0.2}] [expr {$ty - $half}] [expr {$right + 0.2}] [expr {$ty + $half}]
 }
 
-set index 0
 foreach net [dict keys $trunks] {
     set x [dict get $trunks $net]
     set half [expr {[track_width $net] / 2.0}]

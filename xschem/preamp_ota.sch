@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 1620 430 0 1 {name=l_M8_D lab=o1}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l_M8_G lab=pcas}
 C {devices/lab_pin.sym} 1620 370 0 1 {name=l_M8_S lab=f1}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l_M8_B lab=vdd}
-T {LVT cascode, gate stays above vss at ss_cold} 1560 450 0 0 0.2 0.2 {}
+T {LVT cascode, gate stays above vss at ss_cold, 10 um fingers as drawn} 1560 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 400 0 0 {name=M9 L=1 W=120 nf=12 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l_M9_D lab=d2}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l_M9_G lab=pcas}

@@ -22,7 +22,7 @@ OTA = Cell("preamp_ota", [
     res("R1", HPO, "vdd", "a1", "vss", 2.06, width=2, reason="about 0.45 k, 0.2 V drop"),
     res("R2", HPO, "vdd", "a2", "vss", 2.06, width=2, reason="matches R1"),
     res("R3", HPO, "vdd", "ar", "vss", 30.2, width=1, reason="13 x R1 for the reference"),
-    mos("M8", PLVT, "o1", "pcas", "f1", "vdd", 120, 1, 12, "LVT cascode, gate stays above vss at ss_cold"),
+    mos("M8", PLVT, "o1", "pcas", "f1", "vdd", 120, 1, 12, "LVT cascode, gate stays above vss at ss_cold, 10 um fingers as drawn"),
     mos("M9", PLVT, "d2", "pcas", "f2", "vdd", 120, 1, 12, "matches M8"),
     mos("M10", PLVT, "pcas", "pcas", "vdd", "vdd", 0.9, 2, 1, "weak diode sets fold Vsd near 0.45 V"),
     mos("M11", N, "pcas", "nbf", "vss", "vss", 2, 1, 1, "1 unit, 10 uA"),
@@ -49,7 +49,7 @@ OTA = Cell("preamp_ota", [
 
 # FEEDBACK
 # Rf and Rg are two series units each, as drawn, because every unit's contact heads add about
-# 255 ohm that a single merged resistor would not simulate.
+# 280 ohm that a single merged resistor would not simulate.
 FEEDBACK = Cell("preamp_feedback", [("out", "inout"), ("fb", "inout"), ("vref", "inout"), ("vss", "inout")], [
     res("R1", HPO141, "out", "rf_mid", "vss", 4.2, reason="Rf unit, 1.25 k with its heads at tt"),
     res("R2", HPO141, "rf_mid", "fb", "vss", 4.2, reason="Rf unit"),
