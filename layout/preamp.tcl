@@ -304,7 +304,7 @@ for {set k 0} {$k < 4} {incr k} {
 row {z o1 d2 s1 s2 ncas pfold vss nbf vdd nbias} p vss $units {
     {resistor R6 sky130_fd_pr__res_high_po_0p69 1 1 o1 z 1}
     {resistor R7 sky130_fd_pr__res_high_po_0p35 0.35 3 nbias nbf 0}
-    {capacitor C3 20 20 nbf vss}
+    {capacitor C3 28 28 nbf vss}
     {capacitor C4 20 20 pfold vdd}
 }
 

@@ -169,10 +169,10 @@ C {devices/lab_pin.sym} 1200 1570 0 0 {name=l_R7_P lab=nbias}
 C {devices/lab_pin.sym} 1200 1630 0 0 {name=l_R7_M lab=nbf}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=l_R7_B lab=vss}
 T {nbias filter, about 3 k, so nbf recovers from a step in ns} 1160 1675 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=C3 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1570 0 0 {name=l_C3_c0 lab=nbf}
 C {devices/lab_pin.sym} 1600 1630 0 0 {name=l_C3_c1 lab=vss}
-T {0.8 pF, holds nbf against the kick of M19} 1560 1650 0 0 0.2 0.2 {}
+T {1.6 pF, holds nbf against the kick of M19, so the rise settles at ff_hot} 1560 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1600 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1570 0 0 {name=l_C4_c0 lab=pfold}
 C {devices/lab_pin.sym} 2000 1630 0 0 {name=l_C4_c1 lab=vdd}

@@ -40,7 +40,7 @@ OTA = Cell("preamp_ota", [
     mim("C1", "z", "out", 29, 29, "Miller, two units of 1.7 pF, f0 33 to 44 MHz over corners"),
     mim("C2", "z", "out", 29, 29),
     res("R7", HPO, "nbias", "nbf", "vss", 3, width=0.35, reason="nbias filter, about 3 k, so nbf recovers from a step in ns"),
-    mim("C3", "nbf", "vss", 20, 20, "0.8 pF, holds nbf against the kick of M19"),
+    mim("C3", "nbf", "vss", 28, 28, "1.6 pF, holds nbf against the kick of M19, so the rise settles at ff_hot"),
     mim("C4", "pfold", "vdd", 20, 20, "filters the fold reference"),
     mos("M20", P, "pdb", "pd", "vdd", "vdd", 1, 0.15, 1, "pd inverter"),
     mos("M21", N, "pdb", "pd", "vss", "vss", 0.5, 0.15, 1),
