@@ -20,10 +20,12 @@ The fix in the layout:
   and vdd trunks.
 
 This brought out to nbf down to 5.4 fF, most of it inside M19, where the drain contacts run along
-the gate fingers. With it the rise settles in 95.2 ns at ff_hot (42.5 ns at tt, 43.8 ns at
-ss_cold), from the preamp testbench with the extracted preamp.
+the gate fingers. With it the rise still took 95.2 ns at ff_hot (42.5 ns at tt, 43.8 ns at
+ss_cold), and the schematic missed the 70 ns row as well, with 71.9 ns at commit 1471bc7 and
+74.8 ns after the feedback units and the removed wire loads. The rest of the tail is the kick
+through the sink's own gate-drain capacitance, which C3 has to absorb.
 
-The rise at ff_hot is still above its 70 ns row. The schematic misses it too: 71.9 ns at commit
-1471bc7 and 74.8 ns after the feedback units and the removed wire loads, so the remaining tail is
-a circuit matter (the stiffness of nbf against the kick through the sink's gate-drain capacitance)
-and is not fixed here.
+C3 therefore grows from 20 x 20 um (0.8 pF) to 28 x 28 um (1.6 pF). The rise at ff_hot now settles
+in 39.9 ns on the schematic (``signoff run signoff/altcor.toml``) and in 43.4 ns with the extracted
+preamp (preamp testbench, 46.1 ns at tt and 46.0 ns at ss_cold). The slew rate and f0 moved by less
+than 2 %.

@@ -3,7 +3,7 @@ Preamplifier layout
 
 The cell preamp is drawn by one Magic script, ``layout/preamp.tcl``, from the PDK's device
 generators and explicit wires, and ``make layout`` writes it to ``build/layout/preamp.gds``. It is
-141 um wide and 178 um high. The feedback tap ``fb`` and the inverting input ``inn`` are separate
+141 um wide and 186 um high. The feedback tap ``fb`` and the inverting input ``inn`` are separate
 ports, which the top level joins, so a testbench can break the loop of the extracted cell
 (design review R16).
 
@@ -31,7 +31,7 @@ labelled on their trunks.
        R4, R5
      - p tap, vss
    * - 2
-     - NMOS cascodes M12/M13, nulling resistor R6, nbias filter R7 and C3, fold filter C4
+     - NMOS cascodes M12/M13, nulling resistor R6, nbf filter R7 and C3, fold filter C4
      - p tap, vss
    * - 3
      - input pair M1/M2; beside the ring the feedback array, fold degeneration R1, R2, fold
@@ -96,12 +96,17 @@ Schematic changes for the layout
      - 10 fF to 20 fF wire-load estimates
      - removed
      - LVS refuses ideal elements, and extraction gives the wiring
+   * - C3
+     - 20 x 20 um (0.8 pF)
+     - 28 x 28 um (1.6 pF)
+     - the 1.0 V rise settled in 74.8 ns at ff_hot on the schematic and 95.2 ns extracted, see the
+       note on the nbf settling tail
 
 Checks and figures
 ------------------
 
 Every figure below is from the extracted cell unless it says schematic. The extracted netlist has
-1929 fF of wiring capacitance, of which 361 fF is between vdd and vss and 153 fF between out and z
+1970 fF of wiring capacitance, of which 355 fF is between vdd and vss and 157 fF between out and z
 (the fringe of the Miller capacitors).
 
 .. list-table::
@@ -114,13 +119,13 @@ Every figure below is from the extracted cell unless it says schematic. The extr
      - SIGNOFF PASS. DRC clean in the PDK's KLayout deck and in Magic's full rules. LVS: 37 devices
        and 10 ports match. Stability row (preamp_loop.phase_margin_deg, at least 60 degrees):
        82.7 at tt, 83.7 at ss_cold, 82.7 at ff_hot.
-   * - ``signoff sim signoff/preamp.toml preamp_loop --corner tt --schematic``
-     - 86.3 degrees (schematic).
    * - ``signoff sim signoff/altcor.toml stability --corner tt`` (schematic)
-     - 85.8 degrees after the port change, as before it, and 86.3 degrees with the new units
-       and without the wire loads.
+     - 85.8 degrees after the port change, as before it.
+   * - ``signoff run signoff/altcor.toml`` (schematic, every change above)
+     - SIGNOFF OPEN, every built row met. Stability 86.2, 87.3 and 86.1 degrees at tt, ss_cold
+       and ff_hot.
    * - channel at tt, preamp extracted
-     - pixel_errors = 0, CDS gain 1.520 (schematic 1.519).
+     - pixel_errors = 0, CDS gain 1.521 (schematic 1.519).
 
 The preamp testbench was run with the extracted preamp from a configuration that adds the layout
 key to the preamp. Its headroom section reads device parameters, which an extracted netlist does
@@ -138,34 +143,33 @@ not have (design review R17), so it was run without that section and prints no h
      - ss_cold schematic
      - ff_hot schematic
    * - closed-loop f0 (MHz)
-     - 45.0
-     - 44.0
-     - 45.2
-     - 42.5
-     - 40.7
+     - 45.1
+     - 44.1
+     - 45.3
+     - 42.6
+     - 40.8
      - 43.5
    * - settling of the 1.0 V rise to 0.3 mV (ns, at most 70)
-     - 42.5
-     - 43.8
-     - 95.2
-     - 40.3
-     - 42.7
-     - 74.8
-   * - settling of the fall (ns)
-     - 38.0
+     - 46.1
      - 46.0
-     - 31.1
-     - 39.5
-     - 45.6
-     - 33.4
+     - 43.4
+     - 42.6
+     - 44.4
+     - 39.9
+   * - settling of the fall (ns)
+     - 35.4
+     - 42.4
+     - 29.6
+     - 36.4
+     - 42.6
+     - 30.1
    * - slew rate (V/us, at least 50)
-     - 80.9
-     - 75.3
-     - 85.8
-     - 83.1
-     - 76.7
-     - 88.8
+     - 79.6
+     - 74.0
+     - 84.6
+     - 81.9
+     - 75.7
+     - 87.8
 
-The rise at ff_hot misses its 70 ns row on the schematic and further on the extracted cell, see
-the note on the nbf settling tail. Mismatch, noise and the other channel rows were not run on the
-extracted cell.
+The extracted f0 is 2 MHz to 3 MHz above the schematic's at every corner. Mismatch, noise and the
+other channel rows were not run on the extracted cell.
