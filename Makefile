@@ -2,6 +2,7 @@ CELLS := bias preamp cds follower
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUT_CELLS := preamp
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
