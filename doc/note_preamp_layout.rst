@@ -124,12 +124,16 @@ Every figure below is from the extracted cell unless it says schematic. The extr
    * - ``signoff run signoff/altcor.toml`` (schematic, every change above)
      - SIGNOFF OPEN, every built row met. Stability 86.2, 87.3 and 86.1 degrees at tt, ss_cold
        and ff_hot.
-   * - channel at tt, preamp extracted
-     - pixel_errors = 0, CDS gain 1.521 (schematic 1.519).
+   * - channel, preamp extracted
+     - pixel_errors = 0 at tt, ss_cold and ff_hot, CDS gain 1.521, 1.528 and 1.510 (schematic
+       1.519 at tt).
+   * - stability, preamp extracted
+     - 82.7, 83.7 and 82.7 degrees at tt, ss_cold and ff_hot, as in the preamp configuration.
 
-The preamp testbench was run with the extracted preamp from a configuration that adds the layout
-key to the preamp. Its headroom section reads device parameters, which an extracted netlist does
-not have (design review R17), so it was run without that section and prints no headroom.
+The extracted channel runs and the preamp testbench below use a copy of the channel's
+configuration that adds the layout key to the preamp, which is not kept in the project. The preamp
+testbench's headroom section reads device parameters, which an extracted netlist does not have
+(design review R17), so it was run without that section and prints no headroom.
 
 .. list-table::
    :header-rows: 1
@@ -172,4 +176,4 @@ not have (design review R17), so it was run without that section and prints no h
      - 87.8
 
 The extracted f0 is 2 MHz to 3 MHz above the schematic's at every corner. Mismatch, noise and the
-other channel rows were not run on the extracted cell.
+channel rows other than the pattern and the stability were not run on the extracted cell.
