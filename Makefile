@@ -1,7 +1,8 @@
 CELLS := bias preamp cds follower
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUT_CELLS := cds
+LAYOUT_CELLS := preamp cds
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,12 +23,12 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 
 layout: $(LAYOUTS)
 
-# magic also exits 0 after a script error, so check the file
+# Magic can exit 0 after a script error, so check the file
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	$(MAGIC) $< </dev/null
-	@test -s $@ || { echo "magic wrote no layout for $*"; exit 1; }
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
 
 figures: $(LAYOUT_CELLS:%=doc/%_layout.png)
 

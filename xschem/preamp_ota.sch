@@ -12,7 +12,6 @@ C {devices/opin.sym} 1800 -130 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} 700 -390 0 0 {name=p6 lab=pd}
 C {devices/ipin.sym} -1200 -120 0 0 {name=p7 lab=nbias}
 C {devices/ipin.sym} -900 -60 0 0 {name=p8 lab=pbias}
-T {Cw1..Cw5 are wire-load estimates until the block is drawn} -1000 -680 0 0 0.25 0.25 {}
 
 T {FOLD REFERENCE} -1160 -580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} -1080 -460 0 0 {name=R3 W=1 L=14.6 model=res_high_po spiceprefix=X}
@@ -50,9 +49,9 @@ C {sky130_fd_pr/res_high_po.sym} -1080 -60 0 0 {name=R7 W=0.35 L=3 model=res_hig
 T {nbias filter, about 3 k,
 nbf recovers in ns} -1060 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1100 -60 0 0 {name=l10 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1080 60 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {0.8 pF, holds nbf against
-the kick of M19} -1060 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1080 60 0 0 {name=C3 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+T {1.6 pF, holds nbf against the kick
+of M19, so the rise settles at ff_hot} -1060 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 90 1 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} -1000 0 0 1 {name=l12 lab=nbf}
 N -1200 -120 -1080 -120 {}
@@ -155,11 +154,11 @@ N 180 -170 180 -140 {}
 N -180 -140 180 -140 {}
 N 20 -140 20 -110 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -440 -250 0 1 {name=M9 L=1 W=120 nf=24 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -440 -250 0 1 {name=M9 L=1 W=120 nf=12 model=pfet_01v8_lvt spiceprefix=X}
 T {matches M8} -470 -215 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -460 -250 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} -420 -250 0 1 {name=l42 lab=pcas}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -250 0 0 {name=M8 L=1 W=120 nf=24 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -250 0 0 {name=M8 L=1 W=120 nf=12 model=pfet_01v8_lvt spiceprefix=X}
 T {LVT cascode, gate stays
 above vss at ss_cold} 470 -360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 460 -250 0 1 {name=l43 lab=vdd}
@@ -208,15 +207,6 @@ N -420 0 420 0 {}
 N -460 -190 -340 -190 {}
 N -340 -190 -340 0 {}
 
-C {devices/capa.sym} -300 -220 0 0 {name=Cw4 value=10f}
-C {devices/lab_pin.sym} -300 -190 1 0 {name=l63 lab=vss}
-C {devices/capa.sym} 300 -220 0 0 {name=Cw3 value=10f}
-C {devices/lab_pin.sym} 300 -190 1 0 {name=l64 lab=vss}
-C {devices/capa.sym} -540 -160 0 0 {name=Cw2 value=10f}
-C {devices/lab_pin.sym} -540 -130 1 0 {name=l65 lab=vss}
-N -300 -280 -300 -250 {}
-N 300 -280 300 -250 {}
-N -460 -190 -540 -190 {}
 
 T {POWER-DOWN} 760 -580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -440 0 0 {name=M20 L=0.15 W=1 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -276,9 +266,3 @@ N 1600 -480 1600 -130 {}
 N 1420 -220 1420 -30 {}
 N 1420 -130 1800 -130 {}
 
-C {devices/capa.sym} 1220 -130 0 0 {name=Cw1 value=10f}
-C {devices/lab_pin.sym} 1220 -100 1 0 {name=l80 lab=vss}
-C {devices/capa.sym} 1700 -70 0 0 {name=Cw5 value=20f}
-C {devices/lab_pin.sym} 1700 -40 1 0 {name=l81 lab=vss}
-N 1220 -190 1220 -160 {}
-N 1700 -130 1700 -100 {}
