@@ -15,6 +15,7 @@ TRANSFER_END = 100e-9
 SAMPLE = 245e-9           # the next stage samples out here, in the following pixel
 LEAD_PIXELS = 5           # dark pixels at 1.0 V reset while the bias and loops settle
 LEAD_RESET = 1.0
+TRAIL_PIXELS = 1          # a dark pixel after the pattern, so that the last one sees a next reset
 
 
 @dataclass(frozen=True)
@@ -55,7 +56,12 @@ def write_pixels(path, pixels):
 
 
 def with_lead(pixels):
-    return [Pixel(LEAD_RESET, 0.0)] * LEAD_PIXELS + list(pixels)
+    """The pattern between its lead-in and its trailing pixel.
+
+    The next stage samples a pixel 45 ns into the following one, after that pixel's reset step, so
+    the last pattern pixel needs a successor like every other.
+    """
+    return [Pixel(LEAD_RESET, 0.0)] * LEAD_PIXELS + list(pixels) + [Pixel(LEAD_RESET, 0.0)] * TRAIL_PIXELS
 
 
 def sample_times(count):

@@ -6,7 +6,7 @@ sources. Fed by the bias cell, whose unit is 6.9 uA at ss_cold and 14.9 uA at ff
 46 V/us at ss_cold (row preamp_slew, at least 50 V/us) and took 126 ns to settle to 0.3 mV at
 ff_hot (row preamp_settling, at most 70 ns). These figures were reproduced with a one-off deck that
 fed the first-cut schematic from the bias cell and loaded it with cds and the follower; the deck is
-not kept in the project. Four failures were met on the way to the present design.
+not kept in the project. Five failures were met on the way to the present design.
 
 Slew at ss_cold
 ---------------
@@ -52,6 +52,21 @@ to both fold sources, and the mismatch between them turned a part of it into a d
 
 Fix: the fold and cascode references (M7, M11) take nbias through a filter of their own (R8, C5),
 away from the tail's kick. The worst sample now settles in 53 ns at ss_cold.
+
+Pair headroom at ff, 85 C and 1.71 V
+------------------------------------
+
+Cause: the crossings run (doc/crossings.rst) put the fast and hot corner at the lowest supply. With
+vdd 180 mV lower than at ff_hot, the fold node could not sit both above the pair's requirement and
+below the fold source's: the pair's Vds - Vdsat fell to -40 mV at in = 1.1 V, the closed-loop gain
+to 1.972, and the channel missed its nonlinearity and pedestal limits there. At 85 C and the fast
+corner every bias current is about twice that of ss_cold, so the fold source needed 0.43 V below
+vdd, 0.21 V across R1 and 0.22 V of Vdsat, against 0.26 V at ss_cold.
+
+Fix: the fold sources M4 and M5 double in width, with their reference M6, so that their Vdsat
+falls by a third; R1, R2 and R3 drop to 0.1 V of degeneration; and the cascode bias diode M10
+widens, so that f1 sits higher at every corner. The pair keeps 35 mV there and the fold source
+50 mV at ss_cold. The crossing has its own rows in CI.
 
 Results
 -------

@@ -45,6 +45,16 @@ def test_level_waveform_sits_at_the_levels_when_sampled():
     assert sample_times(1)[0] == pytest.approx(LEAD_PIXELS * PIXEL + 245e-9)
 
 
+def test_last_pixel_is_sampled_after_a_next_reset():
+    pixels = read_pixels(CASES / "pattern40.csv")
+    points = level_points(pixels)
+    end = (LEAD_PIXELS + len(pixels)) * PIXEL
+    # the trailing pixel's reset spike lies before the last sample instant
+    assert level_at(points, end + 5e-9) > pixels[-1].video + 0.1
+    assert sample_times(len(pixels))[-1] > end + 10e-9
+    assert points[-1][0] >= sample_times(len(pixels))[-1]
+
+
 def level_at(points, instant):
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         if t0 <= instant <= t1:
