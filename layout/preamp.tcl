@@ -212,8 +212,9 @@ proc ring {kind net left bottom right top} {
 # ROWS AND CHANNELS
 # Rows are stacked from the bottom, each above its own channel of metal3 tracks. A track runs from
 # its leftmost pin to its rightmost, or on to the net's metal4 trunk right of the rows. In every
-# channel a supply track lies between the swinging nets and the bias nets, and nbf has supplies on
-# both sides, because a few fF from out onto nbf stretch the settling tail at ff_hot by tens of ns.
+# channel a supply track lies between the swinging nets and the bias nets, and nbf and nbr have
+# supplies on both sides, because a few fF from out onto nbf stretch the settling tail at ff_hot by
+# tens of ns. A supply track with no pin in its row is a shield and runs the whole channel.
 
 set wide {vdd vss}
 set segments {}
@@ -271,8 +272,9 @@ proc row {tracks ring_kind ring_net transistors others} {
         via2 $px $ty
         dict lappend spans $net $px
     }
+    set channel_left [tcl::mathfunc::min {*}[concat {*}[dict values $spans]]]
     foreach net $tracks {
-        set xs [dict get $spans $net]
+        set xs [expr {[dict exists $spans $net] ? [dict get $spans $net] : $channel_left}]
         lappend segments [list $net [dict get $track_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
     set y [expr {$top + 1.0}]
@@ -289,22 +291,24 @@ set units {{M19 nfet_01v8 80 1 8 out nbf vss} {M3 nfet_01v8 60 1 6 tail nbf vss}
 for {set k 0} {$k < 6} {incr k} {
     lappend units [list M14_$k nfet_01v8 30 1 2 s1 d2 b1] [list M15_$k nfet_01v8 30 1 2 s2 d2 b2]
 }
-lappend units {M7 nfet_01v8 4 1 1 pfold nbf vss} {M11 nfet_01v8 2 1 1 pcas nbf vss} \
+lappend units {M7 nfet_01v8 4 1 1 pfold nbr vss} {M11 nfet_01v8 2 1 1 pcas nbr vss} \
     {M16 nfet_01v8 1 3.2 1 ncas ncas vss} {M21 nfet_01v8 0.5 0.15 1 pdb pd vss}
-row {out s1 s2 d2 b1 b2 tail pfold pcas ncas pd pdb vss nbf} p vss $units {
+row {out s1 s2 d2 b1 b2 tail pfold pcas ncas pd pdb vss nbf vdd nbr} p vss $units {
     {resistor R4 sky130_fd_pr__res_high_po_1p41 2 2.5 vss b1 1}
     {resistor R5 sky130_fd_pr__res_high_po_1p41 2 2.5 vss b2 1}
 }
 
-# NMOS cascodes M12/M13 interdigitated, nulling resistor, bias filter and fold filter
+# NMOS cascodes M12/M13 interdigitated, nulling resistor, both bias filters and fold filter
 set units {}
 for {set k 0} {$k < 4} {incr k} {
     lappend units [list M12_$k nfet_01v8 15 0.5 2 o1 ncas s1] [list M13_$k nfet_01v8 15 0.5 2 d2 ncas s2]
 }
-row {z o1 d2 s1 s2 ncas pfold vss nbf vdd nbias} p vss $units {
+row {z o1 d2 s1 s2 ncas pfold nbias vss nbf vdd nbr} p vss $units {
     {resistor R6 sky130_fd_pr__res_high_po_0p69 1 1 o1 z 1}
     {resistor R7 sky130_fd_pr__res_high_po_0p35 0.35 3 nbias nbf 0}
+    {resistor R8 sky130_fd_pr__res_high_po_0p35 0.35 3 nbias nbr 0}
     {capacitor C3 28 28 nbf vss}
+    {capacitor C5 20 20 nbr vss}
     {capacitor C4 20 20 pfold vdd}
 }
 
@@ -324,11 +328,11 @@ row {out z rf_mid fb rg_mid vref vss inn inp tail f1 f2 a1 a2 vdd ar} mvp vss {
     {resistor RF2 sky130_fd_pr__res_high_po_1p41 1.41 4.2 fb rf_mid 0}
     {resistor RG2 sky130_fd_pr__res_high_po_1p41 1.41 4.2 vref rg_mid 0}
     {resistor RDR sky130_fd_pr__res_high_po_1p41 1.41 4.2 vss vss 0}
-    {resistor R1 sky130_fd_pr__res_high_po_1p41 2 2.06 vdd a1 1}
-    {resistor R2 sky130_fd_pr__res_high_po_1p41 2 2.06 vdd a2 1}
-    {resistor R3 sky130_fd_pr__res_high_po_0p69 1 30.2 vdd ar 1}
-    {capacitor C1 29 29 z out}
-    {capacitor C2 29 29 z out}
+    {resistor R1 sky130_fd_pr__res_high_po_1p41 2 1.0 vdd a1 1}
+    {resistor R3 sky130_fd_pr__res_high_po_0p69 1 14.6 vdd ar 1}
+    {resistor R2 sky130_fd_pr__res_high_po_1p41 2 1.0 vdd a2 1}
+    {capacitor C1 28.6 28.6 z out}
+    {capacitor C2 28.6 28.6 z out}
 }
 
 # PMOS cascodes M8/M9 interdigitated, second stage, bias diodes and power-down
@@ -336,25 +340,27 @@ set units {}
 for {set k 0} {$k < 6} {incr k} {
     lappend units [list M8_$k pfet_01v8_lvt 20 1 2 o1 pcas f1] [list M9_$k pfet_01v8_lvt 20 1 2 d2 pcas f2]
 }
-lappend units {M18 pfet_01v8 200 0.35 20 out o1 vdd} {M10 pfet_01v8_lvt 0.9 2 1 pcas pcas vdd} \
+lappend units {M18 pfet_01v8 200 0.35 20 out o1 vdd} {M10 pfet_01v8_lvt 2.0 2 1 pcas pcas vdd} \
     {M17 pfet_01v8 5 1 1 ncas pbias vdd} {M20 pfet_01v8 1 0.15 1 pdb pd vdd} \
     {M22 pfet_01v8 1 0.15 1 o1 pdb vdd}
 row {out o1 d2 f1 f2 vdd pcas ncas pbias pd pdb} n vdd $units {}
 
-# fold sources M4/M5 interdigitated with the fold reference
+# fold sources M4/M5 interdigitated ABBA with the fold reference
 set units {}
-for {set k 0} {$k < 7} {incr k} {
-    lappend units [list M4_$k pfet_01v8 50 1 2 f1 pfold a1] [list M5_$k pfet_01v8 50 1 2 f2 pfold a2]
+for {set k 0} {$k < 14} {incr k 2} {
+    set next [expr {$k + 1}]
+    lappend units [list M4_$k pfet_01v8 50 1 2 f1 pfold a1] [list M5_$k pfet_01v8 50 1 2 f2 pfold a2] \
+        [list M5_$next pfet_01v8 50 1 2 f2 pfold a2] [list M4_$next pfet_01v8 50 1 2 f1 pfold a1]
 }
-lappend units {M6 pfet_01v8 15.4 1 1 pfold pfold ar}
+lappend units {M6 pfet_01v8 30.8 1 2 pfold pfold ar}
 row {f1 f2 a1 a2 vdd pfold ar} n vdd $units {}
 
 # TRUNKS AND PORTS
 # Metal4 trunks right of the rows join the tracks of one net. The ports are labelled on them.
 
-# Trunk order keeps the signal and bias groups apart, with nbf between vss and vdd.
+# Trunk order keeps the signal and bias groups apart, with nbf between vss and vdd and nbr beside vdd.
 set ports {vdd vss inp inn fb vref out pd nbias pbias}
-set trunk_order {out z o1 d2 s1 s2 f1 f2 a1 a2 fb vref inp inn tail vss nbf vdd pd pdb nbias pbias ncas pcas pfold ar}
+set trunk_order {out z o1 d2 s1 s2 f1 f2 a1 a2 fb vref inp inn tail vss nbf vdd nbr nbias pbias ncas pcas pfold ar pd pdb}
 set trunk_x [expr {$row_right + 1.5}]
 set trunks [dict create]
 set rows_of [dict create]
