@@ -212,9 +212,10 @@ proc ring {kind net left bottom right top} {
 # ROWS AND CHANNELS
 # Rows are stacked from the bottom, each above its own channel of metal3 tracks. A track runs from
 # its leftmost pin to its rightmost, or on to the net's metal4 trunk right of the rows. In every
-# channel a supply track lies between the swinging nets and the bias nets, and nbf and nbr have
-# supplies on both sides, because a few fF from out onto nbf stretch the settling tail at ff_hot by
-# tens of ns. A supply track with no pin in its row is a shield and runs the whole channel.
+# channel a supply track lies between the swinging nets and the bias nets. nbf lies between two
+# supplies and nbr is the top track above one, because a few fF from out onto nbf stretch the
+# settling tail at ff_hot by tens of ns. A supply track with no pin in its row is a shield and runs
+# the whole channel.
 
 set wide {vdd vss}
 set segments {}
