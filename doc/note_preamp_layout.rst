@@ -198,8 +198,8 @@ preamp, which is not kept in the project. The schematic figures come from the sa
 
 The worst pixel misses its 0.9 mV row at ss_cold on the schematic as well. In every run it is the
 last pixel of the pattern, whose output is sampled 45 ns after the pattern ends, with no reset step
-before it as every other pixel has. Without that pixel the residual is 0.35 mV at tt and 0.47 mV at
-ss_cold with the extracted preamp.
+before it as every other pixel has. A plane refitted to the other 39 pixels of the same runs leaves
+0.35 mV at tt and 0.47 mV at ss_cold with the extracted preamp.
 
 The preamp testbench takes its headroom from node voltages, so it runs on the extracted cell. Each
 entry is the extracted figure, with the schematic's in parentheses, from ``signoff sim COPY preamp
