@@ -282,9 +282,9 @@ set driver [row cds_driver {
     {M4 pfet_01v8 0.84 0.15 1 a pdb vdd}
     {M7 pfet_01v8 0.84 0.5 1 b a vdd}
     {M19 pfet_01v8 0.42 0.15 1 pb pdb vdd}
-    {M18 pfet_01v8 2 0.5 1 pb pb vdd}
-    {M15 pfet_01v8 12 0.5 2 sp pb vdd}
-    {M14 pfet_01v8 4 0.15 1 gp b sp}
+    {M18 pfet_01v8 4 2 1 pb pb vdd}
+    {M15 pfet_01v8 19.0 2 5 sp pb vdd}
+    {M14 pfet_01v8 6 0.15 1 gp b sp}
     {M16 pfet_01v8 0.42 0.15 1 gp pdb vdd}
     {M9 pfet_01v8 1 0.5 1 gn a vdd}
 } {
@@ -293,7 +293,7 @@ set driver [row cds_driver {
     {M5 nfet_01v8 0.84 0.15 1 a pdb n1}
     {M8 nfet_01v8 0.42 0.15 1 b a vss}
     {M17 nfet_01v8 2 1 1 pb nbias vss}
-    {M11 nfet_01v8 2.2 1 1 sn nbias vss}
+    {M11 nfet_01v8 11.6 2 4 vss nbias sn}
     {M10 nfet_01v8 2 0.15 1 gn a sn}
     {M12 nfet_01v8 0.42 0.15 1 gn pd vss}
     {M13 nfet_01v8 1 0.15 1 gp b vss}
@@ -326,11 +326,11 @@ set switch [row cds_switch {
     {M2c pfet_01v8_lvt 30 0.35 6 vclamp gp_c x}
     {M2s pfet_01v8_lvt 3.5 0.35 1 hold gp_s x}
     {M3s pfet_01v8_lvt 1.6 0.35 1 hold gn_s hold}
-    {M5s pfet_01v8_lvt 20 0.35 5 vdd gp_s vdd}
 } {
     {M1c nfet_01v8_lvt 6 0.15 1 x gn_c vclamp}
     {M1s nfet_01v8_lvt 2 0.15 1 x gn_s hold}
     {M4s nfet_01v8_lvt 1.0 0.15 1 hold gp_s hold}
+    {M9c nfet_01v8 4 0.75 1 vss gn_c vss}
 } {hold vclamp x} {gn_c gn_s gp_s} {gp_c gp_s gn_s} outer {hold vclamp x}]
 
 cellname create cds

@@ -55,6 +55,13 @@ T {clamp PMOS, 240 ohm at
 x 1.30 V on ss_cold} 1890 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1780 -280 0 0 {name=l2 lab=vdd}
 C {devices/lab_wire.sym} 1440 -20 0 0 {name=l3 lab=gn}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 -230 0 1 {name=M9 L=0.75 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
+T {gate load, gn as in
+the sample pair} 1220 -190 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1360 -260 0 0 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 1360 -230 0 0 {name=l21 lab=vss}
+C {devices/lab_pin.sym} 1360 -200 0 0 {name=l22 lab=vss}
+N 1400 -230 1440 -230 {}
 C {devices/lab_wire.sym} 1860 0 0 0 {name=l4 lab=gp}
 N 1650 -460 1650 -340 {}
 N 1520 -340 1780 -340 {}

@@ -74,9 +74,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 860 100 0 0 {name=M10 L=0.15 W=2 nf=1 model=nfet_
 T {gn fall, small drop above
 the starving device} 890 130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 880 100 0 1 {name=l13 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 860 200 0 0 {name=M11 L=1 W=2.2 nf=1 model=nfet_01v8 spiceprefix=X}
-T {11 uA starving sink from nbias,
-2 ns gn fall} 890 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 200 0 0 {name=M11 L=2 W=11.6 nf=4 model=nfet_01v8 spiceprefix=X}
+T {starving sink from nbias, 2 ns gn fall
+on the drawn gate line; long, so the
+fall spreads less over corners} 890 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 880 200 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 840 200 0 0 {name=l15 lab=nbias}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 100 0 0 {name=M12 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -114,12 +115,13 @@ N 1520 -170 1520 70 {}
 N 1520 130 1520 280 {}
 N 1520 0 1720 0 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1760 -200 0 0 {name=M15 L=0.5 W=12 nf=2 model=pfet_01v8 spiceprefix=X}
-T {60 uA starving source, 6:1
-from M18, 2 ns gp rise} 1790 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -200 0 0 {name=M15 L=2 W=19 nf=5 model=pfet_01v8 spiceprefix=X}
+T {48 uA starving source, 19:4 from M18,
+2 ns gp rise on the drawn gate line;
+long, so the rise spreads less over corners} 1790 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1780 -200 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 1740 -200 0 0 {name=l23 lab=pb}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 -100 0 0 {name=M14 L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1760 -100 0 0 {name=M14 L=0.15 W=6 nf=1 model=pfet_01v8 spiceprefix=X}
 T {gp rise, small drop below
 the starving device} 1790 -70 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1780 -100 0 1 {name=l24 lab=vdd}
@@ -145,9 +147,9 @@ N 1980 -340 1980 -200 {}
 
 
 T {GP STARVING MIRROR} 2360 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M18 L=0.5 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M18 L=2 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
 T {diode of the gp starving
-mirror, 10 uA} 2430 -170 0 0 0.2 0.2 {}
+mirror, 10 uA, M15 unit} 2430 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2420 -200 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2640 -200 0 0 {name=M19 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 T {turns the gp mirror off

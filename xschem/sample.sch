@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 1520 -150 0 0 {name=l6 lab=vss}
 N 1400 -240 1400 -210 {}
 N 1520 -240 1520 -210 {}
 
-T {DRIVER AND GATE LOAD} 0 0 0 0 0.3 0.3 {}
+T {DRIVER} 0 0 0 0 0.3 0.3 {}
 C {phase_driver.sym} 200 150 0 0 {name=xdrv}
 C {devices/lab_pin.sym} 200 80 3 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 200 220 1 0 {name=l9 lab=vss}
@@ -69,21 +69,13 @@ N 460 -300 480 -300 {}
 N 460 -160 960 -160 {}
 N 960 -160 960 -300 {}
 N 960 -300 980 -300 {}
-N 300 150 960 150 {}
+N 300 150 1200 150 {}
 N 840 150 840 -300 {}
 N 840 -300 820 -300 {}
 N 840 -120 1200 -120 {}
 N 1200 -120 1200 -300 {}
 N 1200 -300 1220 -300 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 40 0 0 {name=M5 L=0.35 W=20 nf=5 model=pfet_01v8_lvt spiceprefix=X}
-T {gate load, gp as
-in the clamp pair} 1030 80 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 10 0 1 {name=l12 lab=vdd}
-C {devices/lab_pin.sym} 1020 40 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 1020 70 0 1 {name=l14 lab=vdd}
-N 960 150 960 40 {}
-N 960 40 980 40 {}
 
 T {OPEN DETECTOR AND NON-OVERLAP DELAY} 1200 -60 0 0 0.3 0.3 {}
 T {open rises a few ns after gp reaches vdd, when gn is at vss as well.
@@ -104,7 +96,6 @@ C {devices/lab_pin.sym} 1260 310 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l20 lab=vdd}
 C {devices/lab_wire.sym} 1260 100 0 0 {name=l21 lab=trip}
 C {devices/lab_wire.sym} 1260 250 0 0 {name=l22 lab=foot}
-N 960 150 1200 150 {}
 N 1220 40 1200 40 {}
 N 1200 40 1200 160 {}
 N 1200 160 1220 160 {}
