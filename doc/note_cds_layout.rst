@@ -15,7 +15,7 @@ The capacitor array fills the left of the cell. The switch row sits to its right
 middle of the array, with the clamp pair's phase driver above it and the sample pair's below. The
 logic row follows under the sample driver. Metal2 straps for vss and vdd run between the array and
 the rows, and metal4 columns right of the rows join the drivers to the switches and the logic. The
-cell measures 136.5 um by 138.6 um.
+cell measures 145.9 um by 139.3 um.
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +24,14 @@ cell measures 136.5 um by 138.6 um.
      - contents
      - size (um)
    * - cds_switch
-     - clamp M1 and M2 (M2 in six fingers), sample M1 to M5 (M5 in five fingers)
-     - 18.1 x 28.7
+     - clamp M1, M2 (in six fingers) and M9, sample M1 to M4
+     - 13.2 x 28.7
    * - cds_logic
      - clamp M3 to M8, sample M6 to M14
      - 32.5 x 26.4
    * - cds_driver
      - phase_driver M1 to M19, placed once for each pair
-     - 30.5 x 32.9
+     - 41.9 x 33.6
 
 Every transistor comes from the generator with its own guard ring, which is tied to vss for NMOS
 and to vdd for PMOS. A row holds PMOS above NMOS with a channel of horizontal metal3 tracks between
@@ -127,7 +127,7 @@ Every port is labelled on metal in the top cell.
 Checks and figures
 ------------------
 
-All figures below come from the run `signoff run signoff/cds.toml` on commit 1223604 and are
+All figures below come from the run `signoff run signoff/cds.toml` on commit 5636ffd and are
 extracted (Magic, capacitance only), unless a line says schematic.
 
 .. list-table::
@@ -138,11 +138,11 @@ extracted (Magic, capacitance only), unless a line says schematic.
    * - DRC, the PDK's KLayout deck and Magic's full rules
      - no error
    * - LVS, Magic extraction against the schematic netlist
-     - 70 devices and 10 ports match
+     - 72 devices and 10 ports match
    * - wiring capacitance (cds.wiring_fF)
-     - 876 fF
+     - 957 fF
    * - area (cds.area_um2)
-     - 18922 um2
+     - 20322 um2
    * - planted fault tests/faults/cds_cc_unit_on_hold.patch
      - caught by LVS
 
@@ -154,13 +154,13 @@ extracted (Magic, capacitance only), unless a line says schematic.
      - ss_cold
      - ff_hot
    * - extracted
-     - 0.143 mV
-     - 0.167 mV
-     - 0.360 mV
+     - 0.128 mV
+     - 0.159 mV
+     - 0.063 mV
    * - schematic (`signoff sim signoff/cds.toml cds_pedestal --corner C --schematic`)
-     - 0.204 mV
-     - 0.207 mV
-     - 0.428 mV
+     - 0.194 mV
+     - 0.218 mV
+     - 0.131 mV
 
 The testbench (benches/cds_pedestal.spice) drives pre through the preamp from the CCD stage, with
 the 150 mV signal and the reset level stepping between 0.95 V and 1.05 V of the channel's pedestal
@@ -177,7 +177,7 @@ reset step and the first after it, and prints the larger change.
    * - x to vss
      - 49 fF
    * - x to vclamp
-     - 12 fF
+     - 11 fF
    * - x to hold
      - 5.4 fF
    * - hold to vss
@@ -185,21 +185,22 @@ reset step and the first after it, and prints the larger change.
    * - x to any phase or driver line
      - 1.4 fF in all, most of it to the clamp PMOS gate line
    * - hold to any phase or driver line
-     - 0.6 fF in all
+     - 0.5 fF in all
    * - gn and gp of the clamp pair (total)
-     - 28 fF each
+     - 32 fF and 30 fF
    * - gn and gp of the sample pair (total)
-     - 40 fF and 64 fF
+     - 44 fF and 67 fF
 
 Gate edges
 ----------
 
-The phase drivers were sized with 5 fF on gn and 10 fF on gp, the wire loads the schematic carried
-until now. The drawn lines carry 28 fF to 64 fF, so the current-starved edges are slower. We ran the
-cds block testbench on the extracted cell with a local copy of signoff/altcor.toml that adds the
-layout key for cds (not committed), against the schematic without wire loads:
+The phase drivers are sized for the drawn gate lines, as described in the note on slow switch gate
+edges on the drawn cds. Both pairs load their drivers equally, through a gate load on the clamp gn
+(clamp M9) and the longer gp line of the sample pair. The figures come from `signoff sim
+signoff/altcor.toml cds --corner C` on commit 5636ffd, where signoff/altcor.toml gives cds its
+layout key.
 
-.. list-table:: cds testbench, extracted against schematic
+.. list-table:: cds testbench, extracted
    :header-rows: 1
 
    * - figure
@@ -207,32 +208,29 @@ layout key for cds (not committed), against the schematic without wire loads:
      - ss_cold
      - ff_hot
    * - gn fall, clamp / sample (ns)
-     - 4.7 / 7.5 (1.2 / 1.1)
-     - 4.4 / 7.0 (1.1 / 1.0)
-     - 5.0 / 8.0 (1.3 / 1.3)
+     - 2.17 / 2.22
+     - 2.73 / 2.83
+     - 1.62 / 1.65
    * - gp rise, clamp / sample (ns)
-     - 2.5 / 4.0 (1.5 / 1.6)
-     - 2.3 / 3.7 (1.3 / 1.4)
-     - 2.8 / 4.4 (1.7 / 1.9)
+     - 1.99 / 2.03
+     - 2.43 / 2.62
+     - 1.59 / 1.57
    * - clamp_after_sample gap (ns)
-     - 11.8 (4.5)
-     - 17.1 (5.8)
-     - 8.3 (3.5)
+     - 15.8
+     - 20.3
+     - 13.0
    * - clamp_path (ohm)
-     - 211 (226)
-     - 227 (241)
-     - 201 (217)
+     - 211
+     - 227
+     - 201
 
-The clamp_path and clamp_after_sample rows still hold. With the same local configuration the
-channel testbenches on the extracted cds gave no pixel error at any corner (CDS gain 1.499 at tt,
-1.505 at ss_cold, 1.486 at ff_hot), a nonlinearity of 0.076 % at ff_hot and a channel pedestal of
-0.45 mV at ff_hot, so the later sample instant costs no row that was run. Whether the drivers
-should be resized for the drawn load, so that gn falls in about 2 ns again, is a schematic decision
-that is still open.
+With the extracted cds the channel testbench at tt gave no pixel error, a worst pixel residual of
+0.454 mV and a CDS gain of 1.502, and the pedestal testbench gave 0.152 mV at ff_hot.
 
 Not run
 -------
 
 - Resistance extraction (parasitics = "c", as configured), antenna and density rules.
 - Mismatch of the drawn array. The pedestal testbench runs without mismatch samples.
-- The remaining channel rows (offset, wakeup, supply, stability, startup) on the extracted cell.
+- On the extracted cell, the channel testbench at ss_cold and ff_hot, the pedestal testbench at tt
+  and ss_cold, and offset, supply, stability and startup. Wakeup was run at ss_cold only.
