@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout figures channel signoff pytest test cases crossings clean
+.PHONY: all netlist layout figures channel signoff pytest test cases crossings mismatch clean
 
 all: channel
 
@@ -57,13 +57,28 @@ CROSSING_CORNERS := ss_cold_rc_low ss_cold ff_hot_low_supply ff_hot_rc_high
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
 
-build/crossings/%.txt: netlist
+build/crossings/%.txt: netlist layout
 	@mkdir -p build/crossings
 	rm -f $@ $@.part
 	for corner in $(CROSSING_CORNERS); do \
 	  signoff sim crossings/crossings.toml $* --corner $$corner >> $@.part 2>&1; \
 	  echo "exit status $$? at $$corner" >> $@.part; \
 	done
+	mv $@.part $@
+
+# MISMATCH
+# Every block bench and the linearity and pedestal benches with 30 mismatch samples at the three
+# signed-off corners, outside CI. One folder a bench; MISMATCH_CORES cores each.
+MISMATCH_BENCHES := bias preamp cds follower linearity pedestal
+MISMATCH_CORES ?= 2
+
+mismatch: $(MISMATCH_BENCHES:%=build/mismatch/%.txt)
+
+build/mismatch/%.txt: netlist layout
+	@mkdir -p build/mismatch
+	rm -f $@ $@.part
+	signoff sim mismatch/mismatch.toml $* --samples 30 -j $(MISMATCH_CORES) --out build/mismatch/$* > $@.part 2>&1; \
+	  echo "exit status $$?" >> $@.part
 	mv $@.part $@
 
 pytest:

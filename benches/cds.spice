@@ -129,13 +129,16 @@ let x_recover_mv = abs(xtc290 - 1.45) * 1e3
 echo "x_dip_mv = $&x_dip_mv"
 echo "x_recover_mv = $&x_recover_mv"
 
-* hold step across the sample instant, at hold 1.45, 1.22 and 0.98 V
+* hold step across the sample instant, at hold 1.45, 1.22 and 0.98 V, from 1 ns before ts to 29 ns
+* after it: the sample switch's charge injection, and the kick that x gives hold through the drawn
+* x-hold coupling when the clamp closes again and x returns to vclamp. The kick is linear in the held
+* level, about 0.5 % of the step on x, so it is a gain term.
 meas tran hb145 find v(hold) at=389n
-meas tran ha145 find v(hold) at=399n
+meas tran ha145 find v(hold) at=419n
 meas tran hb122 find v(hold) at=589n
-meas tran ha122 find v(hold) at=599n
+meas tran ha122 find v(hold) at=619n
 meas tran hb098 find v(hold) at=789n
-meas tran ha098 find v(hold) at=799n
+meas tran ha098 find v(hold) at=819n
 let inject_145_mv = (ha145 - hb145) * 1e3
 let inject_122_mv = (ha122 - hb122) * 1e3
 let inject_098_mv = (ha098 - hb098) * 1e3

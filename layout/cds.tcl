@@ -305,19 +305,15 @@ set logic [row cds_logic {
     {M4c pfet_01v8 0.84 0.5 1 request sample_open mid}
     {M7c pfet_01v8 0.84 0.15 1 phase request vdd}
     {M6s pfet_01v8 0.42 0.5 1 trip gp_s vdd}
-    {M9s pfet_01v8 0.42 2 1 delay1 trip vdd}
-    {M11s pfet_01v8 0.42 2 1 delay2 delay1 vdd}
-    {M13s pfet_01v8 0.84 0.15 1 sample_open delay2 vdd}
+    {M13s pfet_01v8 0.84 0.15 1 sample_open trip vdd}
 } {
     {M5c nfet_01v8 0.42 0.15 1 request phc vss}
     {M6c nfet_01v8 0.42 0.15 1 request sample_open vss}
     {M8c nfet_01v8 0.84 0.15 1 phase request vss}
     {M7s nfet_01v8 0.42 0.15 1 trip gp_s foot}
-    {M8s nfet_01v8 0.42 4 1 foot vdd vss}
-    {M10s nfet_01v8 0.42 2 1 delay1 trip vss}
-    {M12s nfet_01v8 0.42 2 1 delay2 delay1 vss}
-    {M14s nfet_01v8 0.42 0.5 1 sample_open delay2 vss}
-} {foot phc request sample_open phase gp_s trip delay1 delay2 mid vdd} {} {} inner]
+    {M8s nfet_01v8 0.42 3 1 foot vdd vss}
+    {M14s nfet_01v8 0.42 0.5 1 sample_open trip vss}
+} {foot phc request sample_open phase gp_s trip mid vdd} {} {} inner]
 
 # TRANSMISSION GATES
 # Gates are contacted on the rail side, so the channel between the rows carries only x, hold and

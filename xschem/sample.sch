@@ -11,7 +11,7 @@ C {devices/iopin.sym} 1760 -240 0 0 {name=p4 lab=hold}
 C {devices/ipin.sym} -100 130 0 0 {name=p5 lab=phs}
 C {devices/ipin.sym} -100 150 0 0 {name=p6 lab=pd}
 C {devices/ipin.sym} -100 170 0 0 {name=p7 lab=nbias}
-C {devices/opin.sym} 2100 100 0 0 {name=p8 lab=open}
+C {devices/opin.sym} 1620 100 0 0 {name=p8 lab=open}
 
 T {SAMPLE SWITCH} 400 -560 0 0 0.3 0.3 {}
 T {M1: sample NMOS, adds conductance at the low end} 300 -500 0 0 0.2 0.2 {}
@@ -77,8 +77,9 @@ N 1200 -120 1200 -300 {}
 N 1200 -300 1220 -300 {}
 
 
-T {OPEN DETECTOR AND NON-OVERLAP DELAY} 1200 -60 0 0 0.3 0.3 {}
-T {open rises a few ns after gp reaches vdd, when gn is at vss as well.
+T {OPEN DETECTOR} 1200 -60 0 0 0.3 0.3 {}
+T {open rises about 1.5 ns after gp reaches 90 % of vdd, when gn is at vss as well;
+the clamp closes 2 ns after the sample switch is open and within 8 ns of ts at every corner.
 gn carries no detector load.} 1200 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 40 0 0 {name=M6 L=0.5 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 T {long against leakage,
@@ -88,9 +89,9 @@ C {devices/lab_pin.sym} 1260 40 0 1 {name=l16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 160 0 0 {name=M7 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 T {small, so gp keeps its edge} 1290 190 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1260 160 0 1 {name=l17 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 280 0 0 {name=M8 L=4 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-T {weak foot, puts the trip
-point well above vdd/2} 1290 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 280 0 0 {name=M8 L=3 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {weak foot, puts the trip point near 80 % of vdd;
+its length sets the gap, 1.5 ns at ff_hot to 2.1 ns at ss_cold} 1290 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1260 280 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 1260 310 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l20 lab=vdd}
@@ -102,50 +103,18 @@ N 1200 160 1220 160 {}
 N 1260 70 1260 130 {}
 N 1260 190 1260 250 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1480 40 0 0 {name=M9 L=2 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-T {delay, long} 1510 70 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1500 10 0 1 {name=l23 lab=vdd}
-C {devices/lab_pin.sym} 1500 40 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 160 0 0 {name=M10 L=2 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-T {delay, long,
+C {sky130_fd_pr/pfet_01v8.sym} 1480 40 0 0 {name=M13 L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
+T {drives the clamp NOR} 1510 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 10 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 1500 40 0 1 {name=l34 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 160 0 0 {name=M14 L=0.5 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {long against leakage,
 off in power-down} 1530 190 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1500 160 0 1 {name=l25 lab=vss}
-C {devices/lab_pin.sym} 1500 190 0 1 {name=l26 lab=vss}
-C {devices/lab_wire.sym} 1500 100 0 0 {name=l27 lab=delay1}
+C {devices/lab_pin.sym} 1500 160 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1500 190 0 1 {name=l36 lab=vss}
 N 1260 100 1440 100 {}
 N 1460 40 1440 40 {}
 N 1440 40 1440 160 {}
 N 1440 160 1460 160 {}
 N 1500 70 1500 130 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 1720 40 0 0 {name=M11 L=2 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-T {delay, long,
-off in power-down} 1750 70 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1740 10 0 1 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 1740 40 0 1 {name=l29 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 160 0 0 {name=M12 L=2 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-T {delay, long} 1770 190 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1740 160 0 1 {name=l30 lab=vss}
-C {devices/lab_pin.sym} 1740 190 0 1 {name=l31 lab=vss}
-C {devices/lab_wire.sym} 1740 100 0 0 {name=l32 lab=delay2}
-N 1500 100 1680 100 {}
-N 1700 40 1680 40 {}
-N 1680 40 1680 160 {}
-N 1680 160 1700 160 {}
-N 1740 70 1740 130 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 1960 40 0 0 {name=M13 L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
-T {drives the clamp NOR} 1990 70 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1980 10 0 1 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 1980 40 0 1 {name=l34 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1960 160 0 0 {name=M14 L=0.5 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-T {long against leakage,
-off in power-down} 2010 190 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1980 160 0 1 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 1980 190 0 1 {name=l36 lab=vss}
-N 1740 100 1920 100 {}
-N 1940 40 1920 40 {}
-N 1920 40 1920 160 {}
-N 1920 160 1940 160 {}
-N 1980 70 1980 130 {}
-N 1980 100 2100 100 {}
+N 1500 100 1620 100 {}
