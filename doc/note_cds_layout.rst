@@ -227,10 +227,38 @@ layout key.
 With the extracted cds the channel testbench at tt gave no pixel error, a worst pixel residual of
 0.454 mV and a CDS gain of 1.502, and the pedestal testbench gave 0.152 mV at ff_hot.
 
+Open detector without delay inverters
+-------------------------------------
+
+The clamp closed again 16 ns to 25 ns after ts on the extracted cell, because of two long delay
+inverters in the sample cell's open detector (doc/note_cds_reclose.rst). They are removed, and the
+detector's foot is 3 um long. The logic row holds clamp M3 to M8 and sample M6 to M8, M13 and M14,
+and measures 22.1 um by 22.8 um; the cell measures 145.9 um by 135.7 um. The run `signoff run
+signoff/cds.toml` on commit 3bfc066 gave, extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check or figure
+     - result
+   * - DRC, the PDK's KLayout deck and Magic's full rules
+     - no error
+   * - LVS
+     - 68 devices match uniquely
+   * - wiring capacitance (cds.wiring_fF)
+     - 912 fF
+   * - area (cds.area_um2)
+     - 19797 um2
+   * - pedestal row, tt / ss_cold / ff_hot
+     - 0.143 / 0.172 / 0.096 mV
+   * - planted fault tests/faults/cds_cc_unit_on_hold.patch
+     - caught by LVS
+
 Not run
 -------
 
 - Resistance extraction (parasitics = "c", as configured), antenna and density rules.
-- Mismatch of the drawn array. The pedestal testbench runs without mismatch samples.
-- On the extracted cell, the channel testbench at ss_cold and ff_hot, the pedestal testbench at tt
-  and ss_cold, and offset, supply, stability and startup. Wakeup was run at ss_cold only.
+- The pedestal testbench of this configuration runs without mismatch samples; the channel's
+  pedestal testbench was run with 30 samples (doc/mismatch.rst).
+- The sections above give the figures of commit 5636ffd; the channel rows on the extracted cell at
+  every corner are in the README, from a later run.

@@ -12,8 +12,9 @@ by about 12 mV before the next stage sampled out at 245 ns.
 
 Fix: the clamp switch closes again a few ns after the sample switch is fully open, and stays closed
 until phc falls at tc of the next pixel, so x sits at vclamp whenever it is not being sampled. The
-sample cell detects its own switch open from the PMOS gate and delays it through two long inverters;
-the clamp cell closes on phc or on that signal. The cds testbench measures the gap between the
+sample cell detects its own switch open from the PMOS gate, at first delayed through two long
+inverters that were removed once the cell was drawn (doc/note_cds_reclose.rst); the clamp cell
+closes on phc or on that signal. The cds testbench measures the gap between the
 sample switch opening and the clamp closing (row clamp_after_sample, at least 1 ns; 4.37 ns at tt,
 run `signoff sim signoff/altcor.toml cds --corner tt`, schematic). After the fix the ff_hot channel
 run has no pixel errors and the ff_hot linearity run gives 0.115 % (runs `signoff sim
