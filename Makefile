@@ -38,7 +38,7 @@ doc/%_layout.png: build/layout/%.gds doc/render_layout.py
 cases:
 	python3 tests/cases/make_cases.py
 
-channel: netlist
+channel: netlist layout
 	signoff sim signoff/altcor.toml channel --corner tt
 
 # SIGNOFF OPEN exits 0 and lists what is pending; FAIL and ERROR stop here

@@ -168,9 +168,12 @@ project's files and the sign-off command's help.
      - major
      - The noise budget did not close at the old f0 bound of 55 MHz: 6.5 nV/rtHz gives 85 uV, and
        with kT/C and flicker the total is above 95 uV.
-     - f0 is held to 48 MHz at ff_hot and flicker after CDS to 30 uV, and the densities are
-       printed with a noiseless source resistor.
-     - Preamp testbench densities and f0 at every corner. Not yet covered: the model's rows.
+     - The densities are printed with a noiseless source resistor. The bound of 48 MHz at ff_hot
+       is not met: the drawn preamp gives 56.2 MHz there, because a lower f0 would cost the slew
+       rate that ss_cold needs (doc/note_preamp_noise.rst, about 7 % more noise after CDS at
+       ff_hot).
+     - Preamp testbench densities and f0 at every corner. Not yet covered: the model's rows, which
+       will hold f0 and the noise after CDS.
    * - R20
      - major
      - A line fitted through pixels whose resets span 0.9 V to 1.1 V carries half the reset

@@ -38,6 +38,11 @@ At 10 MHz, Rf and Rg (1.25 kohm in parallel) give 4.55 nV/rtHz. The transistors 
 about 8.3 nV/rtHz at tt, led by the input pair, the degenerated mirror and the fold sources, with the
 pair's flicker still 10 % of the power at 10 MHz.
 
+On the extracted preamp, from the same testbench in the run `signoff run signoff/altcor.toml` on
+commit 3bfc066, the densities are 36.8 / 34.2 / 37.6 nV/rtHz at 100 kHz, 14.3 / 13.2 / 14.9 nV/rtHz
+at 1 MHz and 9.51 / 8.76 / 10.04 nV/rtHz at 10 MHz (tt / ss_cold / ff_hot), within 5 % of the
+schematic's.
+
 Estimate after CDS
 ------------------
 
@@ -62,5 +67,10 @@ feedback pair at pre = 0.3 V. We stop at the present 1.23 mA.
 
 f0 spreads by 1.47 to 1 from ss_cold to ff_hot on the schematic, and mismatch adds about ±3 %. The
 window of 30 MHz to 48 MHz is 1.6 to 1, so both ends cannot hold with margin. We keep the lower end,
-which settling needs, with 6 % margin at the worst mismatch sample of ss_cold, and f0 at ff_hot is
-49.8 MHz, 4 % above the noise budget's bound. That costs about 2 % of noise at ff_hot.
+which settling and slew need. On the schematic f0 at ff_hot was 49.8 MHz. The drawn preamp gives
+44.8 / 38.4 / 56.2 MHz (tt / ss_cold / ff_hot, extracted, same run), 10 % to 13 % above the
+schematic with its estimated wire loads; the causes were not separated. f0 at ff_hot is then 17 % above the noise
+budget's 48 MHz bound. Lowering f0 by a larger Miller capacitance would lower the slew rate with it,
+and the slew rate at ss_cold, 54.0 V/us, has 8 % left above its 50 V/us row, so we leave f0 where it
+is. By the hand estimate above, f0 of 56 MHz against 48 MHz raises the white part of the noise
+after CDS at ff_hot by about 8 %, and the total by about 7 % (about 143 uV against 134 uV).

@@ -113,3 +113,10 @@ Nominal value, then the range over the 30 samples.
      - 1.23
      - 0.91
      - 1.81
+
+On the extracted preamp, from the preamp testbench in the run `signoff run signoff/altcor.toml` on
+commit 3bfc066 (nominal, tt / ss_cold / ff_hot): f0 44.8 / 38.4 / 56.2 MHz, settling 41.1 / 49.8 /
+35.6 ns, slew rate 77.4 / 54.0 / 90.2 V/us, pair margin 0.259 / 0.306 / 0.183 V and tail margin
+0.372 / 0.309 / 0.432 V. The final sizes moved after the table above (fold sources 700 um in 28
+fingers), and the extracted cell carries its own wiring in place of estimated loads; the two effects
+were not separated. Its mismatch samples at every corner are in doc/mismatch.rst.

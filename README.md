@@ -10,70 +10,106 @@ power-down pin.
             vref               vclamp      phc    phs            pd
              |                   |          |      |             |
  in ──► [ preamp  G=2 ]──pre──|| Cc ──x──┬─[TG clamp]     [ bias: beta multiplier,
- (CCD     two-stage Miller     4 pF      └─[TG sample]──hold──[ follower ]──► out
-  stage)  Rf = Rg = 2.5 kohm                      |     Ch 1 pF            (2 pF next stage)
-                                                 vss
+ (CCD     drawn: two-stage   4 pF        └─[TG sample]──hold──[ follower ]──► out
+  stage)  Miller, inn/fb                drawn: cds   |   Ch 1 pF          (2 pF next stage)
+          joined at the top                         vss
         nbias, pbias from the bias to every block; pd turns every current off
 ```
 
 The subtraction is a correlated clamp and sample. The clamp capacitor Cc is clamped to vclamp at
 the reset level and then, through the sample switch, carries the signal level onto the hold
 capacitor Ch. The held value is vclamp + k (pre(ts) - pre(tc)) with k = Cc / (Cc + Ch + Cx), about
-0.79, so the CDS gain from the input to out is about 2 x 0.79 x 0.98 = 1.52 by hand; the channel
-testbench at tt measured 1.519 (`signoff sim signoff/altcor.toml channel --corner tt`,
-schematic). The sample phase starts while the clamp is still closed, so hold is reset to the clamp
-level in every pixel and keeps no memory of the previous one. Once the sample switch is open, the
-clamp closes again until the next clamp instant, so x never follows the next reset step above vdd
-(see doc/note_hold_leakage.rst). The preamplifier's closed-loop bandwidth is set by settling at the
-slow corner and kept no higher, because the white noise after CDS grows with it.
+0.78 with the drawn array, so the CDS gain from the input to out is about 2 x 0.78 x 0.98 = 1.53 by
+hand; the channel testbench measured 1.503 at tt (run below). The sample phase starts while the
+clamp is still closed, so hold is reset to the clamp level in every pixel and keeps no memory of
+the previous one. Once the sample switch is open, the clamp closes again within 8 ns, before the
+next reset edge, so x never follows the next reset step above vdd (doc/note_hold_leakage.rst,
+doc/note_cds_reclose.rst). The preamplifier's closed-loop bandwidth is set by settling and slew at
+the slow corner; the white noise after CDS grows with it (doc/note_preamp_noise.rst).
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, with junction
-areas and estimated wire loads, no layout extracted yet), from the run `signoff run
-signoff/altcor.toml` on the circuits and benches of commit d697777 (its table in
-build/signoff/altcor/spec/). Each row shows the worst over its bench's cases at that corner;
-dark_offset is the sigma of 30 seeded mismatch samples.
+The preamp and cds are drawn (layout/preamp.tcl, layout/cds.tcl) and every channel row runs on
+their extracted netlists (Magic, capacitance only); bias and follower are schematics with junction
+areas, and the top level carries estimated wire loads between the blocks. The figures come from the
+run `signoff run signoff/altcor.toml` on commit 3bfc066 (its table in build/signoff/altcor/spec/
+when run again). The netlist column says which cells the row's testbench took extracted. signoff
+prints "met on the schematic" for every row of this configuration, also where a cell is extracted.
+Each figure is the worst over its testbench's cases at that corner; dark_offset is the sigma of 30
+seeded mismatch samples; a range is over 30 mismatch samples.
 
-| row | what | limit | tt | ss_cold | ff_hot | unit |
+| row | what | limit | tt | ss_cold | ff_hot | unit | netlist |
+|---|---|---|---|---|---|---|---|
+| function_tt | pixels of the 40-pixel pattern more than 2 mV off the best-fit line | at most 0 | 0 | | | | preamp, cds extracted |
+| function | the same at every corner | at most 0 | 0 | 0 | 0 | | preamp, cds extracted |
+| worst_pixel | worst pixel off a plane in signal and reset level | at most 0.9 | 0.431 | 0.505 | 0.343 | mV | preamp, cds extracted |
+| nonlinearity | deviation from a best-fit line, of output full scale | at most 0.2 | 0.107 | 0.139 | 0.068 | % | preamp, cds extracted |
+| pedestal | output change for a 100 mV reset step, the larger direction | at most 1 | 0.367 | 0.451 | 0.262 | mV | preamp, cds extracted |
+| dark_offset | sigma of the untrimmed dark output | at most 6.666 | 1.03 | 1.11 | 0.97 | mV | preamp, cds extracted |
+| wakeup | output within 1 mV of a run without power-down | at most 5 | 0.645 | 0.845 | 0.645 | us | preamp, cds extracted |
+| active_current | supply current running the pattern | at most 2.2 | 1.51 | | | mA | preamp, cds extracted |
+| pd_current | supply current in power-down | at most 2 | | | 0.045 | uA | preamp, cds extracted |
+| stability | preamplifier loop phase margin, clamp or sample state | at least 60 | 77.8 | 78.0 | 77.2 | deg | preamp, cds extracted |
+| startup | bias start after supply ramps and pd release | at most 5 | 0.434 | 0.638 | 0.299 | us | preamp, cds extracted |
+| preamp_bandwidth | closed-loop f0 (tt: 30 samples) | at least 30 | 43.2 to 46.4 | 38.4 | 56.2 | MHz | preamp extracted |
+| preamp_settling | 1.0 V step to 0.3 mV | at most 70 | 41.1 | 49.8 | 35.6 | ns | preamp extracted |
+| preamp_slew | slew rate at pre (tt: 30 samples) | at least 50 | 74.9 to 81.4 | 54.0 | 90.2 | V/us | preamp extracted |
+| preamp_pair_headroom | input pair Vds - Vdsat at in = 0.6 V and 1.1 V | at least 0 | 0.259 | 0.306 | 0.183 | V | preamp extracted |
+| preamp_tail_headroom | tail Vds - Vdsat at in = 0.6 V and 1.1 V | at least 0 | 0.372 | 0.309 | 0.432 | V | preamp extracted |
+| clamp_path | clamp switch resistance | at most 490 | 211 | 227 | 201 | ohm | cds extracted |
+| clamp_after_sample | gap from sample switch open to clamp closing | at least 1 | 2.08 | 3.13 | 1.56 | ns | cds extracted |
+| clamp_reclose | from ts to the clamp closed again | at most 8 | 5.32 | 7.40 | 4.02 | ns | cds extracted |
+| bias_unit | one bias unit | 5 to 20 | 9.85 | 6.94 | 14.9 | uA | schematic |
+| follower_linearity | follower deviation from a straight line | at most 0.225 | 0.077 | 0.053 | 0.123 | mV | schematic |
+| preamp_pair_headroom_low_supply | the pair at ff, 85 C, 1.71 V (30 samples) | at least 0 | | | 0.018 to 0.045 | V | preamp extracted |
+| nonlinearity_low_supply | nonlinearity at ff, 85 C, 1.71 V | at most 0.2 | | | 0.066 | % | preamp, cds extracted |
+| pedestal_low_supply | pedestal at ff, 85 C, 1.71 V | at most 1 | | | 0.374 | mV | preamp, cds extracted |
+
+In that run preamp_bandwidth and preamp_slew were sampled at tt alone, with ss_cold and ff_hot
+nominal from the preamp testbench; they are now sampled at all three corners (doc/mismatch.rst).
+The channel testbench also gives the CDS gain, 1.503 (tt), 1.511 (ss_cold) and 1.492 (ff_hot), and
+the pedestal testbench the reset dependence at full-scale signal, 0.41, 0.49 and 0.28 mV.
+
+The two drawn cells have their own configurations, each with its locked row, run on the extracted
+cell:
+
+| configuration | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| function_tt | pixels of the 40-pixel pattern more than 2 mV off the best-fit line | at most 0 | 0 | | | |
-| function | the same at every corner | at most 0 | 0 | 0 | 0 | |
-| nonlinearity | deviation from a best-fit line, of output full scale | at most 0.2 | 0.117 | 0.119 | 0.115 | % |
-| pedestal | output change for a 100 mV reset step, the larger direction | at most 1 | 0.311 | 0.327 | 0.512 | mV |
-| dark_offset | sigma of the untrimmed dark output | at most 6.666 | 1.73 | 1.83 | 1.65 | mV |
-| wakeup | output within 1 mV of a run without power-down | at most 5 | 0.645 | 0.645 | 0.445 | us |
-| active_current | supply current running the pattern | at most 2.2 | 1.35 | | | mA |
-| pd_current | supply current in power-down | at most 2 | | | 0.0453 | uA |
-| stability | preamplifier loop phase margin, clamp or sample state | at least 60 | 83.4 | 84.1 | 83.5 | deg |
-| startup | bias start after supply ramps and pd release | at most 5 | 0.311 | 0.423 | 0.227 | us |
-| preamp_bandwidth | closed-loop f0 | at least 30 | 39.6 | 38.9 | 39.1 | MHz |
-| preamp_settling | 1.0 V step to 0.3 mV | at most 70 | 54.1 | 46.3 | 44.8 | ns |
-| preamp_slew | slew rate at pre | at least 50 | 67.1 | 59.6 | 74.8 | V/us |
-| preamp_pair_headroom | input pair Vds - Vdsat at in = 0.6 V and 1.1 V | at least 0 | 0.157 | 0.192 | 0.090 | V |
-| preamp_tail_headroom | tail Vds - Vdsat at in = 0.6 V and 1.1 V | at least 0 | 0.458 | 0.392 | 0.540 | V |
-| clamp_path | clamp switch resistance | at most 490 | 226 | 241 | 217 | ohm |
-| clamp_after_sample | gap from sample switch open to clamp closing | at least 1 | 4.37 | 5.72 | 3.38 | ns |
-| bias_unit | one bias unit | 5 to 20 | 9.85 | 6.94 | 14.9 | uA |
-| follower_linearity | follower deviation from a straight line | at most 0.225 | 0.079 | 0.088 | 0.075 | mV |
+| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 78.5 | 78.6 | 77.9 | `signoff run signoff/preamp.toml`, commit 4a95dc9 |
+| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | 0.143 | 0.172 | 0.096 | `signoff run signoff/cds.toml`, commit 3bfc066 |
+
+Both end SIGNOFF PASS, with no DRC error in the kit's KLayout deck and Magic's full rules and an
+LVS match (preamp 27450 um2, cds 19797 um2).
+
+The preamp's input-referred densities, from .noise with the bias cell and a noiseless source (an
+estimate: .noise treats the circuit as linear), are 36.8 / 34.2 / 37.6 nV/rtHz at 100 kHz and
+9.5 / 8.8 / 10.0 nV/rtHz at 10 MHz (tt / ss_cold / ff_hot, extracted, same run). The noise budget's
+6.5 nV/rtHz white and f0 of at most 48 MHz at ff_hot are not met; doc/note_preamp_noise.rst gives
+the current that they would take.
+
+Away from the three corners: doc/crossings.rst records each block's testbench at the crossings of
+the operating ranges (`make crossings`), and doc/mismatch.rst the block, linearity and pedestal
+testbenches with 30 mismatch samples at each corner (`make mismatch`). Both run outside CI.
 
 Not measured yet, and listed in `signoff/pending`: noise after CDS and the model's gain (the model
 is not built), the stretch rows on noise and dynamic range (model), and the sequencer's bench, reset
-test and flow rows (the sequencer is not built). No block is drawn yet, so no figure comes from an
-extracted layout.
+test and flow rows (the sequencer is not built). The pending list also holds preamp f0 at the
+crossing of ff, 1.89 V and 85 C with resistors and capacitors high (29.1 MHz, doc/crossings.rst).
 
 ## Blocks
 
-| block | source | contents |
-|---|---|---|
-| bias | xschem/bias.sch | constant-gm beta multiplier (res_high_po), start-up disabled by pd, power-down switches |
-| preamp | xschem/preamp.sch | preamp_ota (native nfet_03v3_nvt pair into a folded cascode, PMOS second stage, Miller capacitor with nulling resistor) and preamp_feedback (Rf, Rg), with the feedback tap fb and the inverting input inn as separate pins joined at the top level |
-| cds | xschem/cds.sch | clamp and sample pairs (LVT transmission gates, Cc of eight and Ch of two 0.5 pF MIM units), one phase driver each; the clamp closes again a few ns after the sample switch opens |
-| follower | xschem/follower.sch | nfet_01v8_lvt source follower with its body on its source, 300 uA nfet_01v8 sink |
-| top level | spice/altcor.spice | the four blocks and estimated routing loads |
+| block | source | layout | contents |
+|---|---|---|---|
+| bias | xschem/bias.sch | | constant-gm beta multiplier (res_high_po), start-up disabled by pd, power-down switches |
+| preamp | xschem/preamp.sch | layout/preamp.tcl | preamp_ota (native nfet_03v3_nvt pair into a folded cascode, PMOS second stage, Miller capacitors with nulling resistor, filtered bias) and preamp_feedback (Rf, Rg as 2 x 2 series units of one res_high_po_1p41 unit, interleaved), with the feedback tap fb and the inverting input inn as separate pins that the top level joins |
+| cds | xschem/cds.sch | layout/cds.tcl | clamp and sample pairs (LVT transmission gates; Cc of eight and Ch of two 0.5 pF MIM units in one common-centroid array with a ring of dummies), one starved phase driver each, and the open detector that closes the clamp again after ts |
+| follower | xschem/follower.sch | | nfet_01v8_lvt source follower with its body on its source, 300 uA nfet_01v8 sink |
+| top level | spice/altcor.spice | | the four blocks and estimated routing loads |
 
 The leaf schematics are drawn in xschem, with the reason for each size written beside the device.
-Until a block is drawn, its schematic carries estimated wire loads.
+The layouts are Magic Tcl scripts that place the kit's device generators and draw every wire;
+doc/note_preamp_layout.rst and doc/note_cds_layout.rst describe their floorplans and matching, and
+doc/preamp_layout.png and doc/cds_layout.png show them.
 
 ## Ports
 
@@ -87,7 +123,9 @@ Until a block is drawn, its schematic carries estimated wire loads.
 | pd | input | power-down, high turns every current off |
 | out | output | CDS output, valid while phs is low, drives the next stage (2 pF) |
 
-The sequencer (clk in, ready out) is not built yet.
+The preamp's feedback tap fb and inverting input inn are pins of the preamp cell only, joined inside
+the top level, so that the stability testbenches can break the loop. The sequencer (clk in, ready
+out) is not built yet.
 
 ## Timing
 
@@ -121,31 +159,43 @@ computed by `altcor/measure.py`, which the decks run as their post script.
 | supply | the pattern running, and power-down with in at 1.1 V and the phases toggling | active_ma, pd_ua |
 | stability | loop gain with cds in the clamp and in the sample state | phase_margin_deg |
 | startup | 10 us and 100 ns supply ramps and a pd release, from the zero-current state | start_us |
-| preamp, cds, bias, follower | each block on its own | f0, settling, headroom, switch resistance, bias current, follower transfer |
+| preamp | the preamp fed by the bias cell from the CCD stage, loaded by cds and the follower: .ac, a 1.0 V step, headroom from node voltages at in = 0.6 V and 1.1 V, and .noise | preamp_f0_mhz, settle_ns, slew_v_per_us, pair_margin_v, tail_margin_v, noise_100k_nv, noise_1m_nv, noise_10m_nv |
+| cds | the pairs with pre from the preamp, phases toggling, and their switches held closed for resistance | r_clamp_ohm, gate edges, gap_ns, reclose_ns, inject_mv, cds_ua, cds_pd_ua |
+| bias, follower | each block on its own, fed by the bias cell | unit_ua, start_ns; follower_inl_mv, follower_gain |
+| preamp_loop (signoff/preamp.toml) | the drawn preamp's loop broken at fb, loaded by cds in the clamp and the sample state | phase_margin_deg |
+| cds_pedestal (signoff/cds.toml) | the drawn cds with pre from the preamp, a 200 mV reset step at pre at a 300 mV signal | pedestal_mv |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines, as well as
-xschem, ngspice and the SKY130 PDK under `$PDK_ROOT`. `signoff/altcor.toml` holds the project's
-configuration. It includes `signoff/altcor.limits.toml`, an equal copy of the locked limits. Only
-a run whose last line is SIGNOFF PASS is signed off. Until then, every row and every part of the
-specification that is not met or not built is listed, with its reason, in `signoff/pending`, and a
-run ends SIGNOFF OPEN.
+xschem, ngspice, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
+line is SIGNOFF PASS is signed off. Until then, every row and every part of the specification that
+is not met or not built is listed, with its reason, in `signoff/pending`, and a run ends SIGNOFF
+OPEN.
 
-Two commands do all the work on a fresh machine:
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/altcor.toml | models | the channel: every row of the specification and the project's block rows, on the extracted preamp and cds; it includes signoff/altcor.limits.toml, an equal copy of the locked limits |
+| signoff/preamp.toml | analog | the drawn preamp: DRC, LVS, extraction and the locked stability row; includes signoff/preamp.limits.toml |
+| signoff/cds.toml | analog | the drawn cds: DRC, LVS, extraction, the locked pedestal row and the planted layout fault; includes signoff/cds.limits.toml |
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics and runs the 40-pixel channel at tt, printing its figures |
-| `make test` | the CI checks: netlists, `signoff run` on every configuration in `signoff/`, then the pytest tests |
+| `make` | netlists the schematics, draws the layouts and runs the 40-pixel channel at tt, printing its figures |
+| `make layout` | runs layout/preamp.tcl and layout/cds.tcl in Magic and writes build/layout/*.gds |
+| `make figures` | renders doc/preamp_layout.png and doc/cds_layout.png from the GDS (doc/render_layout.py, KLayout) |
+| `make test` | the CI checks: netlists, layouts, `signoff run` on every configuration in `signoff/`, then the pytest tests |
+| `make crossings`, `make mismatch` | the runs outside CI recorded in doc/crossings.rst and doc/mismatch.rst |
 
 `.ci/run` installs what these use (make, patch, rsync, numpy, pytest) and then runs `make test`.
-A whole `.ci/run` in a fresh clone, with an empty HOME and the Python packages already installed,
-took 771 s (about 13 minutes) on an 8-core machine: netlisting a few seconds, `signoff run` about
-12.5 minutes (the planted fault 83 s of it), pytest under a second.
+CI_TIME_PLACEHOLDER
 
 ## Planted faults
 
-| fault | patch | must fail |
-|---|---|---|
-| the bias loses its start-up circuit | tests/faults/no_startup.patch | row startup |
+Each patch starts by saying that it is a deliberate test bug. signoff applies it to a copy of the
+project, rebuilds, and expects the named check or row to fail.
+
+| fault | patch | build | must fail |
+|---|---|---|---|
+| the bias loses its start-up circuit | tests/faults/no_startup.patch | `make -B netlist` | row startup (signoff/altcor.toml) |
+| one Cc unit of the cds array wired to hold in place of x | tests/faults/cds_cc_unit_on_hold.patch | `make layout` | LVS (signoff/cds.toml) |
