@@ -54,6 +54,9 @@ signoff: netlist layout
 # signed-off corners leave out, outside CI. One folder a bench, so `make -j4 crossings` runs four.
 CROSSING_BENCHES := bias preamp cds follower startup
 CROSSING_CORNERS := ss_cold_rc_low ss_cold ff_hot_low_supply ff_hot_rc_high
+# The rows that CI samples are sampled at each crossing too; CROSSING_SAMPLES=--samples=0 leaves
+# them out, for a quicker run.
+CROSSING_SAMPLES ?=
 
 crossings: $(CROSSING_BENCHES:%=build/crossings/%.txt)
 
@@ -61,7 +64,7 @@ build/crossings/%.txt: netlist layout
 	@mkdir -p build/crossings
 	rm -f $@ $@.part
 	for corner in $(CROSSING_CORNERS); do \
-	  signoff sim crossings/crossings.toml $* --corner $$corner >> $@.part 2>&1; \
+	  signoff sim crossings/crossings.toml $* --corner $$corner $(CROSSING_SAMPLES) >> $@.part 2>&1; \
 	  echo "exit status $$? at $$corner" >> $@.part; \
 	done
 	mv $@.part $@

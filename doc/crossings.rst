@@ -154,3 +154,122 @@ slowed the phase drivers, and the clamp closed again 16 ns to 27 ns after ts, af
 reset edge, so x followed the reset step above the 1.71 V supply (the failure of
 doc/note_hold_leakage.rst). The cds testbench now prints that time (row clamp_reclose, at most
 8 ns).
+
+After the fixes
+---------------
+
+Run `make -j2 crossings` on commit 3bfc066 (crossings/crossings.toml unchanged since the first
+run), with the preamp and cds extracted and bias and follower schematics. The rows that CI samples
+(preamp_bandwidth, preamp_slew and the low-supply pair and settling rows) were sampled at each
+crossing as well, 30 samples each; their ranges are given after the nominal figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - ss_cold_rc_low
+     - ss_cold
+     - ff_hot_low_supply
+     - ff_hot_rc_high
+   * - bias unit (uA)
+     - 5 to 20
+     - 11.0
+     - 6.94
+     - 14.7
+     - 9.20
+   * - bias start (ns)
+     -
+     - 100
+     - 39
+     - 94
+     - 26
+   * - preamp f0 (MHz)
+     - at least 30
+     - 64.9 (62.4 to 66.8)
+     - 38.4 (37.1 to 39.7)
+     - 52.0 (50.4 to 53.8)
+     - 30.6 (**29.6** to 31.7)
+   * - preamp settling (ns)
+     - at most 70
+     - 32.2
+     - 49.8
+     - 40.1 (37.6 to **92.1**)
+     - 55.1
+   * - preamp slew (V/us)
+     - at least 50
+     - 96.3 (93.1 to 100.1)
+     - 54.0 (50.6 to 58.5)
+     - 83.1 (81.8 to 86.2)
+     - 61.1 (59.0 to 64.8)
+   * - preamp pair margin (V)
+     - at least 0
+     - 0.285
+     - 0.306
+     - 0.033 (0.018 to 0.045)
+     - 0.206
+   * - preamp closed-loop gain
+     -
+     - 1.999
+     - 1.999
+     - 1.998
+     - 2.000
+   * - preamp density at 10 MHz (nV/rtHz)
+     -
+     - 8.04
+     - 8.76
+     - 10.3
+     - 11.4
+   * - clamp path (ohm)
+     - at most 490
+     - 227
+     - 227
+     - 203
+     - 201
+   * - clamp after sample (ns)
+     - at least 1
+     - 3.46
+     - 3.13
+     - 2.06
+     - 1.15
+   * - clamp reclose (ns)
+     - at most 8
+     - 6.93
+     - 7.40
+     - 4.65
+     - 4.34
+   * - slowest gate edge in the cds testbench (ns)
+     -
+     - 1.84
+     - 2.83
+     - 1.53
+     - 2.56
+   * - follower deviation (mV)
+     - at most 0.225
+     - 0.099
+     - 0.053
+     - 0.108
+     - 0.066
+   * - start-up (us)
+     - at most 5
+     - 0.44
+     - 0.64
+     - 0.34
+     - 0.42
+
+The pair margin at ff_hot_low_supply is the nominal preamp testbench at 1.71 V; the range in that
+column is from the project's low-supply rows, which run the same crossing with mismatch.
+
+- The late reclose of the extracted cds is mended (doc/note_cds_reclose.rst), and holds from
+  4.3 ns to 7.4 ns over the crossings. The gap is smallest at ff_hot_rc_high, 1.15 ns against the
+  1 ns row: the high-resistance corner slows the starved gate edges (2.56 ns) more than the
+  detector. No locked corner reaches this crossing; the mismatch run (doc/mismatch.rst) gives the
+  gap's spread at ff_hot.
+- At ff_hot_rc_high the drawn preamp's f0 is 30.6 MHz, above the project's 30 MHz, but 3 of its 30
+  mismatch samples fall below it (29.6 MHz at worst); the step still settles in 55 ns. This stays
+  in signoff/pending as crossing_f0_rc_high.
+- At ff_hot_low_supply one mismatch sample of 30 settles in 92.1 ns (doc/mismatch.rst). It is kept
+  as the project row preamp_settling_low_supply and listed in signoff/pending.
+- The linearity and pedestal testbenches at ff_hot_low_supply are project rows
+  (nonlinearity_low_supply 0.066 %, pedestal_low_supply 0.374 mV, in the run `signoff run
+  signoff/altcor.toml` on commit 3bfc066), so they were not run again here.
