@@ -62,11 +62,17 @@ seeded mismatch samples; a range is over 30 mismatch samples.
 | bias_unit | one bias unit | 5 to 20 | 9.85 | 6.94 | 14.9 | uA | schematic |
 | follower_linearity | follower deviation from a straight line | at most 0.225 | 0.077 | 0.053 | 0.123 | mV | schematic |
 | preamp_pair_headroom_low_supply | the pair at ff, 85 C, 1.71 V (30 samples) | at least 0 | | | 0.018 to 0.045 | V | preamp extracted |
+| preamp_settling_low_supply | the step at ff, 85 C, 1.71 V (30 samples; open, in signoff/pending) | at most 70 | | | 37.6 to **92.1** | ns | preamp extracted |
+| clamp_reclose_mismatch | clamp_reclose over 30 samples at ss_cold | at most 8 | | 7.04 to 7.66 | | ns | cds extracted |
 | nonlinearity_low_supply | nonlinearity at ff, 85 C, 1.71 V | at most 0.2 | | | 0.066 | % | preamp, cds extracted |
 | pedestal_low_supply | pedestal at ff, 85 C, 1.71 V | at most 1 | | | 0.374 | mV | preamp, cds extracted |
 
 In that run preamp_bandwidth and preamp_slew were sampled at tt alone, with ss_cold and ff_hot
-nominal from the preamp testbench; they are now sampled at all three corners (doc/mismatch.rst).
+nominal from the preamp testbench. The mismatch run (doc/mismatch.rst, `make mismatch` on the same
+commit) then gave a slew rate of 50.6 V/us in the worst sample at ss_cold, a reclose of 7.66 ns at
+ss_cold and a late-settling sample at ff, 85 C, 1.71 V, so preamp_bandwidth and preamp_slew are now
+sampled at all three corners, and the rows preamp_settling_low_supply and clamp_reclose_mismatch
+were added; the figures of those two rows above come from the mismatch run.
 The channel testbench also gives the CDS gain, 1.503 (tt), 1.511 (ss_cold) and 1.492 (ff_hot), and
 the pedestal testbench the reset dependence at full-scale signal, 0.41, 0.49 and 0.28 mV.
 
