@@ -78,8 +78,8 @@ N 1200 -300 1220 -300 {}
 
 
 T {OPEN DETECTOR} 1200 -60 0 0 0.3 0.3 {}
-T {open rises about 1.5 ns after gp reaches 90 % of vdd, when gn is at vss as well;
-the clamp closes 2 ns after the sample switch is open and within 8 ns of ts at every corner.
+T {open rises once gp is near vdd, when gn is at vss as well; on the extracted cell the clamp
+closes 1.6 ns (ff_hot) to 3.1 ns (ss_cold) after the sample switch is open, 4.0 ns to 7.4 ns after ts.
 gn carries no detector load.} 1200 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 40 0 0 {name=M6 L=0.5 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 T {long against leakage,
@@ -90,8 +90,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1240 160 0 0 {name=M7 L=0.15 W=0.42 nf=1 model=nf
 T {small, so gp keeps its edge} 1290 190 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1260 160 0 1 {name=l17 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 280 0 0 {name=M8 L=3 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
-T {weak foot, puts the trip point near 80 % of vdd;
-its length sets the gap, 1.5 ns at ff_hot to 2.1 ns at ss_cold} 1290 310 0 0 0.2 0.2 {}
+T {weak foot, puts the trip point high;
+its length sets the gap against the reclose time} 1290 310 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1260 280 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 1260 310 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l20 lab=vdd}
