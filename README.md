@@ -81,7 +81,7 @@ cell:
 
 | configuration | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 78.5 | 78.6 | 77.9 | `signoff run signoff/preamp.toml`, commit 4a95dc9 |
+| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 78.5 | 78.6 | 77.9 | `signoff run signoff/preamp.toml`, commit 3bfc066 |
 | signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | 0.143 | 0.172 | 0.096 | `signoff run signoff/cds.toml`, commit 3bfc066 |
 
 Both end SIGNOFF PASS, with no DRC error in the kit's KLayout deck and Magic's full rules and an
@@ -194,7 +194,8 @@ OPEN.
 | `make crossings`, `make mismatch` | the runs outside CI recorded in doc/crossings.rst and doc/mismatch.rst |
 
 `.ci/run` installs what these use (make, patch, rsync, numpy, pytest) and then runs `make test`.
-CI_TIME_PLACEHOLDER
+A whole `.ci/run` in a fresh clone (git clone, ../shared beside it, empty HOME, Python packages
+already installed) took 2046 s (about 34 minutes) on an 8-core machine, on commit 3734a15.
 
 ## Planted faults
 
