@@ -195,7 +195,9 @@ OPEN.
 
 `.ci/run` installs what these use (make, patch, rsync, numpy, pytest) and then runs `make test`.
 A whole `.ci/run` in a fresh clone (git clone, ../shared beside it, empty HOME, Python packages
-already installed) took 2046 s (about 34 minutes) on an 8-core machine, on commit 3734a15.
+already installed) took 2046 s (about 34 minutes) on an 8-core machine, on commit 3734a15, and
+2173 s (about 36 minutes) on another 8-core machine, on commit 44486f8 (git clone, ../shared beside
+it, empty HOME, Python packages installed by the run).
 
 ## Planted faults
 
