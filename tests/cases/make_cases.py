@@ -44,11 +44,17 @@ def offset_pattern():
     return [Pixel(1.0, 0.0)] * 3
 
 
+def model_gain_pattern():
+    # six signals over the input range, out of order so that a settling tail does not look like gain
+    return [Pixel(1.0, signal) for signal in (0.0, 0.18, 0.06, 0.30, 0.12, 0.24)]
+
+
 CASES = {
     "pattern40": channel_pattern,
     "linearity": linearity_pattern,
     "pedestal": pedestal_pattern,
     "offset": offset_pattern,
+    "model_gain": model_gain_pattern,
 }
 
 
