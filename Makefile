@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout figures channel signoff pytest test cases crossings mismatch clean
+.PHONY: all netlist layout figures channel signoff pytest test cases crossings mismatch records plots clean
 
 all: channel
 
@@ -83,6 +83,25 @@ build/mismatch/%.txt: netlist layout
 	signoff sim mismatch/mismatch.toml $* --samples 30 -j $(MISMATCH_CORES) --out build/mismatch/$* > $@.part 2>&1; \
 	  echo "exit status $$?" >> $@.part
 	mv $@.part $@
+
+# RECORDS
+# The model at the three corners, the CDS transfer, the transfer curves and the wake-up on
+# transistors at tt, outside CI. altcor/records.py writes doc/records/ from these runs and
+# doc/plots.py draws the datasheet's plots from doc/records/.
+RECORD_CORNERS := tt ss_cold ff_hot
+
+records: netlist layout
+	rm -rf build/records
+	for corner in $(RECORD_CORNERS); do \
+	  signoff sim records/records.toml model --corner $$corner --out build/records/model_$$corner || exit 1; \
+	done
+	for bench in cds_transfer linearity wakeup; do \
+	  signoff sim records/records.toml $$bench --corner tt --out build/records/$$bench || exit 1; \
+	done
+	python3 -m altcor.records write build/records doc/records
+
+plots:
+	python3 doc/plots.py
 
 pytest:
 	python3 -m pytest -q tests
