@@ -8,7 +8,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout figures channel signoff pytest test cases crossings mismatch clean
+.PHONY: all netlist layout figures channel signoff pytest test cases crossings mismatch flow clean
 
 all: channel
 
@@ -83,6 +83,12 @@ build/mismatch/%.txt: netlist layout
 	signoff sim mismatch/mismatch.toml $* --samples 30 -j $(MISMATCH_CORES) --out build/mismatch/$* > $@.part 2>&1; \
 	  echo "exit status $$?" >> $@.part
 	mv $@.part $@
+
+# SEQUENCER FLOW
+# The kit's stock OpenROAD flow on the sequencer, outside signoff, into build/flow
+flow:
+	flow/run.sh build/flow
+	python3 -m altcor.flow_report build/flow
 
 pytest:
 	python3 -m pytest -q tests
