@@ -19,5 +19,5 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Hold is repaired with 100 ps to spare, because the final extraction moves the slack a little.
+# Hold is repaired on estimated parasitics, so it keeps 100 ps for the extracted ones.
 export HOLD_SLACK_MARGIN = 0.1

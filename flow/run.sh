@@ -1,5 +1,4 @@
 #!/bin/bash
-# Usage: flow/run.sh DIR (the bench passes $SIGNOFF_DIR, by hand build/flow)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
