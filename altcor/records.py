@@ -54,6 +54,18 @@ def transfer_points(table, frequencies=TRANSFER_FREQUENCIES):
     return points
 
 
+def effective_delta_t(channel, points, candidates=np.arange(90e-9, 110e-9 + 1e-12, 0.05e-9)):
+    """The dt for which the model's transfer best fits the transistor points, and the worst error there."""
+    frequencies, gains = np.array([f for f, _ in points]), np.array([g for _, g in points])
+    original, errors = channel.delta_t, []
+    for delta_t in candidates:
+        channel.delta_t = delta_t
+        errors.append(np.max(np.abs(channel.transfer(frequencies) / gains - 1)))
+    channel.delta_t = original
+    best = int(np.argmin(errors))
+    return float(candidates[best]), 100 * float(errors[best])
+
+
 def transfer(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     columns = ["time", *[f"in{index}" for index in range(1, 6)], *[f"out{index}" for index in range(1, 6)]]
@@ -103,6 +115,9 @@ def write(arguments):
     columns = ["time", *[f"in{index}" for index in range(1, 6)], *[f"out{index}" for index in range(1, 6)]]
     points = transfer_points(read_table(table_path, columns))
     write_csv(doc / "cds_transfer_transistors.csv", ["frequency_hz", "tt"], [[f"{f:.6g}", f"{g:.6g}"] for f, g in points])
+    fitted = effective_delta_t(channels["tt"], points)
+    write_csv(doc / "cds_transfer_fit.csv", ["corner", "effective_delta_t_ns", "worst_error_pct"],
+              [["tt", f"{fitted[0] * 1e9:.2f}", f"{fitted[1]:.2f}"]])
 
     rows = []
     for delta_t in DELTA_TS:

@@ -42,3 +42,20 @@ def test_transfer_points_give_out_over_in_for_each_channel():
     points = records.transfer_points(table)
     assert [frequency for frequency, _ in points] == list(records.TRANSFER_FREQUENCIES)
     assert [gain for _, gain in points] == pytest.approx(gains, rel=1e-3)
+
+
+def test_effective_delta_t_is_found_from_points_made_with_it():
+    class Stub:
+        delta_t = 100e-9
+
+        def transfer(self, frequency):
+            return 1.5 * 2 * np.abs(np.sin(np.pi * frequency * self.delta_t))
+
+    stub = Stub()
+    stub.delta_t = 97e-9
+    points = [(f, float(stub.transfer(f))) for f in records.TRANSFER_FREQUENCIES]
+    stub.delta_t = 100e-9
+    delta_t, error = records.effective_delta_t(stub, points)
+    assert delta_t == pytest.approx(97e-9, abs=0.05e-9)
+    assert error < 0.1
+    assert stub.delta_t == 100e-9
