@@ -1,8 +1,9 @@
 CELLS := bias preamp cds follower
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sequencer.spice
 LAYOUT_CELLS := preamp cds
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -20,6 +21,29 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	rm -f $@
 	$(XSCHEM) -o build/netlist --netlist_filename $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# SEQUENCER
+# Synthesised to sky130_fd_sc_hd cells, then written as a SPICE subcircuit of the kit's cells for
+# the wakeup and supply benches. The lpflow and probe cells are kept out, as the flow's platform
+# settings keep them out.
+STD_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+STD_LIBERTY := $(STD_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+STD_SPICE := $(STD_CELLS)/spice/sky130_fd_sc_hd.spice
+LATCH_MAP := $(FLOW_HOME)/platforms/sky130hd/cells_latch_hd.v
+
+build/netlist/sequencer.v: rtl/sequencer.sv
+	@mkdir -p build/netlist
+	rm -f $@
+	yosys -q -l build/netlist/sequencer.yosys.log -p "read_slang $<; \
+	  synth -top sequencer -flatten; techmap -map $(LATCH_MAP); \
+	  dfflibmap -liberty $(STD_LIBERTY); opt -purge; \
+	  abc -liberty $(STD_LIBERTY) -dont_use *lpflow* -dont_use *probe*; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean -purge; write_verilog -noattr -noexpr $@"
+	@test -s $@ || { echo "yosys wrote no netlist for the sequencer"; exit 1; }
+
+build/netlist/sequencer.spice: build/netlist/sequencer.v rtl/gates_to_spice.py
+	$(PYTHON_EXE) rtl/gates_to_spice.py $< $(STD_SPICE) $@
 
 layout: $(LAYOUTS)
 

@@ -129,6 +129,45 @@ def wake_time(instants, woken, reference, release, tolerance=WAKE_TOLERANCE):
     return float(instants[first] - release)
 
 
+def rising_edges(time, values, threshold):
+    """Instants at which values rise through threshold, by linear interpolation."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("a waveform needs two or more points, as many as its time")
+    below = values < threshold
+    crossings = np.nonzero(below[:-1] & ~below[1:])[0]
+    share = (threshold - values[crossings]) / (values[crossings + 1] - values[crossings])
+    return time[crossings] + share * (time[crossings + 1] - time[crossings])
+
+
+def ready_edge(time, clk, ready, release, threshold):
+    """The instant ready first rises after release, and the rising clk edges from release up to it.
+
+    None when ready is not low at the release or never rises after it.
+    """
+    time, ready = np.asarray(time, dtype=float), np.asarray(ready, dtype=float)
+    if not time[0] <= release < time[-1]:
+        raise MeasureError(f"the release at {release:g} s lies outside the run")
+    if np.interp(release, time, ready) >= threshold:
+        return None
+    rises = rising_edges(time, ready, threshold)
+    rises = rises[rises > release]
+    if not len(rises):
+        return None
+    edges = rising_edges(time, clk, threshold)
+    count = int(np.count_nonzero((edges > release) & (edges <= rises[0])))
+    return count, float(rises[0])
+
+
+def error_after(instants, woken, reference, start):
+    """Largest |woken - reference| over the samples at or after start; None with no such sample."""
+    instants, woken, reference = (np.asarray(values, dtype=float) for values in (instants, woken, reference))
+    chosen = instants >= start
+    if not np.any(chosen):
+        return None
+    return float(np.max(np.abs(woken[chosen] - reference[chosen])))
+
+
 def start_time(time, current, start, design, fraction=START_FRACTION, alive=ALIVE_RANGE):
     """Time from start until the current last rose through fraction of its final value, never negative.
 
@@ -216,14 +255,33 @@ def offset(arguments):
     return {"dark_out_mv": 1e3 * float(np.mean(outputs))}
 
 
+def _supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
 def wakeup(arguments):
+    """wake_us, and the sequencer's ready edge with out's worst error from ready on."""
     pixels = read_pixels(arguments.pattern)
-    table = read_table(_run_folder() / "wakeup.txt", ["time", "reference", "woken"])
+    table = read_table(_run_folder() / "wakeup.txt", ["time", "reference", "woken", "clk", "ready"])
     instants = np.array(sample_times(len(pixels)))
     reference = sample(table["time"], table["reference"], instants)
     woken = sample(table["time"], table["woken"], instants)
+    figures = {}
     wake = wake_time(instants, woken, reference, arguments.release)
-    return {} if wake is None else {"wake_us": wake * 1e6}
+    if wake is not None:
+        figures["wake_us"] = wake * 1e6
+    edge = ready_edge(table["time"], table["clk"], table["ready"], arguments.release, _supply() / 2)
+    if edge is not None:
+        cycles, ready_at = edge
+        figures["ready_cycles"] = cycles
+        figures["ready_us"] = (ready_at - arguments.release) * 1e6
+        error = error_after(instants, woken, reference, ready_at)
+        if error is not None:
+            figures["out_error_at_ready_mv"] = error * 1e3
+    return figures
 
 
 def startup(arguments):

@@ -1,19 +1,23 @@
-ALTCOR supply current, running and in power-down
+ALTCOR supply current, running and in power-down, with the sequencer
 .include ../spice/altcor.spice
+.include ../spice/altcor_clocked.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/netlist/sequencer.spice
 .include ccd_stage.spice
+.include clocked_rig.spice
 .include ../tests/cases/pattern40.spice
 
 * RUNNING
 vsupply_on vdd_on 0 {vdd}
 vpd_on pd_on 0 0
-xon vdd_on level pd_on out_on rig
+xon vdd_on level pd_on out_on clk_on ready_on rig_clocked
 
 * POWER-DOWN
 * in sits at 1.1 V and clk and the phases keep toggling, the worst case for leakage into the pins
 vsupply_off vdd_off 0 {vdd}
 vpd_off pd_off 0 {vdd}
 vlevel_off level_off 0 1.1
-xoff vdd_off level_off pd_off out_off rig
+xoff vdd_off level_off pd_off out_off clk_off ready_off rig_clocked
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -156,6 +157,75 @@ def test_wake_time_of_a_frozen_output_is_none():
     assert measure.wake_time(instants, np.full(6, 0.5), reference, release=0.0) is None
 
 
+# READY EDGE
+
+def clocked_waveforms(ready_edge_index, release=1.0e-6, period=200e-9, first_rise=1.1e-6, stop=9e-6, vdd=1.8):
+    """clk with 2 ns edges, rising first at first_rise, and ready rising 0.5 ns after the given edge."""
+    time = np.arange(0, stop, 0.5e-9)
+    phase = (time - first_rise + period) % period
+    clk = vdd * np.clip(np.minimum(phase / 2e-9, (period / 2 + 2e-9 - phase) / 2e-9), 0, 1)
+    ready_at = first_rise + (ready_edge_index - 1) * period + 1e-9 + 0.5e-9
+    ready = np.where(time >= ready_at, vdd, 0.0)
+    return time, clk, ready, ready_at
+
+
+def test_ready_edge_counts_32_edges():
+    time, clk, ready, ready_at = clocked_waveforms(32)
+    cycles, instant = measure.ready_edge(time, clk, ready, 1.0e-6, 0.9)
+    assert cycles == 32
+    assert instant == pytest.approx(ready_at, abs=1e-9)
+
+
+def test_ready_edge_one_short_and_one_late():
+    for index in (31, 33, 16):
+        time, clk, ready, _ = clocked_waveforms(index)
+        assert measure.ready_edge(time, clk, ready, 1.0e-6, 0.9)[0] == index
+
+
+def test_ready_edge_ignores_edges_before_release():
+    time, clk, ready, _ = clocked_waveforms(32)
+    # releasing one period later drops one edge from the count
+    assert measure.ready_edge(time, clk, ready, 1.2e-6, 0.9)[0] == 31
+
+
+def test_ready_edge_needs_ready_low_at_release():
+    time, clk, _, _ = clocked_waveforms(32)
+    assert measure.ready_edge(time, clk, np.full(len(time), 1.8), 1.0e-6, 0.9) is None
+
+
+def test_ready_edge_of_a_ready_that_never_rises_is_none():
+    time, clk, _, _ = clocked_waveforms(32)
+    assert measure.ready_edge(time, clk, np.zeros(len(time)), 1.0e-6, 0.9) is None
+
+
+def test_ready_edge_release_outside_the_run_fails():
+    time, clk, ready, _ = clocked_waveforms(32)
+    with pytest.raises(measure.MeasureError):
+        measure.ready_edge(time, clk, ready, 20e-6, 0.9)
+
+
+def test_rising_edges_interpolates_and_skips_falls():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.8, 1.8, 0.0, 1.2])
+    assert measure.rising_edges(time, values, 0.9) == pytest.approx([0.5, 3.75])
+    assert measure.rising_edges(time, values, 1.5) == pytest.approx([1.5 / 1.8])
+
+
+def test_rising_edges_of_unequal_lengths_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges([0.0, 1.0, 2.0], [0.0, 1.8], 0.9)
+
+
+def test_error_after_takes_the_worst_sample_from_the_start_on():
+    instants = np.arange(6) * PIXEL
+    reference = np.full(6, 0.7)
+    woken = reference + np.array([0.3, 0.0, -0.0004, 0.0002, 0.0, 0.0])
+    assert measure.error_after(instants, woken, reference, instants[1]) == pytest.approx(0.0004)
+    assert measure.error_after(instants, reference, woken, instants[1]) == pytest.approx(0.0004)
+    assert measure.error_after(instants, woken, reference, 0.0) == pytest.approx(0.3)
+    assert measure.error_after(instants, woken, reference, instants[-1] + 1e-9) is None
+
+
 # START-UP
 
 def test_start_time_of_an_exponential_rise():
@@ -282,3 +352,13 @@ def test_post_script_fails_without_its_data(tmp_path, monkeypatch):
     write_pixels(tmp_path / "pattern.csv", [Pixel(1.0, 0.1)] * 3)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["channel", str(tmp_path / "pattern.csv")]) == 1
+
+
+# WAKE-UP TABLE
+
+def test_wakeup_table_without_clk_and_ready_fails(tmp_path, monkeypatch):
+    (tmp_path / "wakeup.txt").write_text("time reference woken\n0 0.7 0.7\n1e-5 0.7 0.7\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    pattern = Path(__file__).parent / "cases" / "pattern40.csv"
+    assert measure.main(["wakeup", str(pattern), "--release", "1e-6"]) == 1
