@@ -262,10 +262,13 @@ def _supply():
         raise MeasureError("SIGNOFF_VDD is not set to a number") from None
 
 
+WAKEUP_COLUMNS = ["time", "reference", "woken", "clk", "ready", "pd"]   # as benches/wakeup.spice writes them
+
+
 def wakeup(arguments):
     """wake_us, and the sequencer's ready edge with out's worst error from ready on."""
     pixels = read_pixels(arguments.pattern)
-    table = read_table(_run_folder() / "wakeup.txt", ["time", "reference", "woken", "clk", "ready"])
+    table = read_table(_run_folder() / "wakeup.txt", WAKEUP_COLUMNS)
     instants = np.array(sample_times(len(pixels)))
     reference = sample(table["time"], table["reference"], instants)
     woken = sample(table["time"], table["woken"], instants)

@@ -2,6 +2,9 @@
 
     python3 -m altcor.records transfer        post script of the cds_transfer testbench
     python3 -m altcor.records write RUNS DOC  the record files, from the run folders under RUNS
+
+The tables go to DOC and are committed. The wake-up waveform is not: it goes to RUNS/wakeup.csv,
+from which doc/plots.py draws its plot.
 """
 
 import argparse
@@ -14,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from altcor import model
-from altcor.measure import MeasureError, read_table, sample
+from altcor.measure import WAKEUP_COLUMNS, MeasureError, read_table, sample
 from altcor.model_bench import load_channel
 from altcor.pattern import PIXEL, SAMPLE, read_pixels, sample_times
 
@@ -23,6 +26,7 @@ TRANSFER_SETTLED = 1.2e-6        # loops settled after the sine starts
 CORNERS = ("tt", "ss_cold", "ff_hot")
 DELTA_TS = np.arange(50e-9, 150e-9 + 1e-12, 10e-9)
 PLOT_FREQUENCIES = np.linspace(0.05e6, 25e6, 500)
+WAKEUP_STEP = 5e-9               # the wake-up trace for the plot, resampled on this step
 GENERATED = "# Written by altcor/records.py (make records); do not edit."
 
 
@@ -136,6 +140,12 @@ def write(arguments):
     outputs = sample(table["time"], table["out"], sample_times(len(pixels)))
     write_csv(doc / "output_against_input.csv", ["reset_v", "signal_v", "out_v"],
               [[f"{p.reset:.4f}", f"{p.signal:.4f}", f"{o:.6f}"] for p, o in zip(pixels, outputs)])
+
+    table = read_table(runs / "wakeup" / "spec" / "wakeup" / "tt" / "wakeup.txt", WAKEUP_COLUMNS)
+    instants = np.arange(table["time"][0], table["time"][-1], WAKEUP_STEP)
+    traces = [sample(table["time"], table[name], instants) for name in ("reference", "woken", "pd", "ready")]
+    write_csv(runs / "wakeup.csv", ["time_s", "reference_v", "out_v", "pd_v", "ready_v"],
+              [[f"{t:.4g}", *[f"{trace[index]:.5f}" for trace in traces]] for index, t in enumerate(instants)])
     return {}
 
 

@@ -23,9 +23,9 @@ xwoken vdd level woken_pd woken clk ready rig_clocked
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save reference woken clk ready
+save reference woken clk ready woken_pd
 tran 1n 9.1u 0 0.1n
-linearize reference woken clk ready
-wrdata wakeup.txt reference woken clk ready
+linearize reference woken clk ready woken_pd
+wrdata wakeup.txt reference woken clk ready woken_pd
 .endc
 .end

@@ -1,4 +1,5 @@
-"""Writes the datasheet's plots from the records in doc/records/. Run from the project root (make plots)."""
+"""Writes the datasheet's plots from the records in doc/records/ and, for the wake-up waveform, from
+build/records/wakeup.csv, which is not committed. Run from the project root (make records plots)."""
 
 import csv
 import sys
@@ -10,13 +11,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 RECORDS = Path("doc/records")
+RUNS = Path("build/records")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STYLE = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
 SIZE = (5.0, 3.2)
 
 
-def read(name):
-    path = RECORDS / name
+def read(name, folder=RECORDS):
+    path = folder / name
     if not path.is_file():
         sys.exit(f"error: {path} is missing, run make records")
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
@@ -83,7 +85,7 @@ def output_against_input():
 
 
 def wakeup():
-    rows = read("wakeup.csv")
+    rows = read("wakeup.csv", RUNS)
     time = [row["time_s"] * 1e6 for row in rows]
     figure, (out, ready) = plt.subplots(2, 1, figsize=(5.0, 4.0), sharex=True, gridspec_kw={"height_ratios": [3, 1]})
     out.plot(time, [row["reference_v"] for row in rows], color="0.6", linewidth=1, label="never powered down")

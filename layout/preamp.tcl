@@ -288,11 +288,11 @@ load preamp
 set y 0
 
 # mirror M14/M15 interdigitated, with the tail, the second-stage sink and the bias legs
-set units {{M19 nfet_01v8 80 1 8 out nbf vss} {M3 nfet_01v8 60 1 6 tail nbf vss}}
+set units {{M19 nfet_01v8 80 1 8 out nbf vss} {M3 nfet_01v8 76 1 6 tail nbf vss}}
 for {set k 0} {$k < 6} {incr k} {
     lappend units [list M14_$k nfet_01v8 30 1 2 s1 d2 b1] [list M15_$k nfet_01v8 30 1 2 s2 d2 b2]
 }
-lappend units {M7 nfet_01v8 4 1 1 pfold nbr vss} {M11 nfet_01v8 2 1 1 pcas nbr vss} \
+lappend units {M7 nfet_01v8 5.05 1 1 pfold nbr vss} {M11 nfet_01v8 2 1 1 pcas nbr vss} \
     {M16 nfet_01v8 1 3.2 1 ncas ncas vss} {M21 nfet_01v8 0.5 0.15 1 pdb pd vss}
 row {out s1 s2 d2 b1 b2 tail pfold pcas ncas pd pdb vss nbf vdd nbr} p vss $units {
     {resistor R4 sky130_fd_pr__res_high_po_1p41 2 2.5 vss b1 1}
@@ -316,12 +316,12 @@ row {z o1 d2 s1 s2 ncas pfold nbias vss nbf vdd nbr} p vss $units {
 # native input pair, common centroid with end dummies, in its own ring, and beside it the feedback
 # pair interleaved from one unit with end dummies, the fold resistors and the Miller capacitors
 row {out z rf_mid fb rg_mid vref vss inn inp tail f1 f2 a1 a2 vdd ar} mvp vss {
-    {DL nfet_03v3_nvt 10 0.5 1 vss vss vss}
-    {M1_0 nfet_03v3_nvt 10 0.5 1 f1 inp tail}
-    {M2_0 nfet_03v3_nvt 10 0.5 1 f2 inn tail}
-    {M2_1 nfet_03v3_nvt 10 0.5 1 f2 inn tail}
-    {M1_1 nfet_03v3_nvt 10 0.5 1 f1 inp tail}
-    {DR nfet_03v3_nvt 10 0.5 1 vss vss vss}
+    {DL nfet_03v3_nvt 9.5 0.5 1 vss vss vss}
+    {M1_0 nfet_03v3_nvt 9.5 0.5 1 f1 inp tail}
+    {M2_0 nfet_03v3_nvt 9.5 0.5 1 f2 inn tail}
+    {M2_1 nfet_03v3_nvt 9.5 0.5 1 f2 inn tail}
+    {M1_1 nfet_03v3_nvt 9.5 0.5 1 f1 inp tail}
+    {DR nfet_03v3_nvt 9.5 0.5 1 vss vss vss}
 } {
     {resistor RDL sky130_fd_pr__res_high_po_1p41 1.41 4.2 vss vss 0}
     {resistor RF1 sky130_fd_pr__res_high_po_1p41 1.41 4.2 out rf_mid 0}
@@ -332,8 +332,8 @@ row {out z rf_mid fb rg_mid vref vss inn inp tail f1 f2 a1 a2 vdd ar} mvp vss {
     {resistor R1 sky130_fd_pr__res_high_po_1p41 2 1.0 vdd a1 1}
     {resistor R3 sky130_fd_pr__res_high_po_0p69 1 14.6 vdd ar 1}
     {resistor R2 sky130_fd_pr__res_high_po_1p41 2 1.0 vdd a2 1}
-    {capacitor C1 28.6 28.6 z out}
-    {capacitor C2 28.6 28.6 z out}
+    {capacitor C1 30 30 z out}
+    {capacitor C2 30 30 z out}
 }
 
 # PMOS cascodes M8/M9 interdigitated, second stage, bias diodes and power-down

@@ -21,10 +21,10 @@ C {devices/lab_pin.sym} -1080 -490 3 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -1100 -460 0 0 {name=l2 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -1100 -360 0 0 {name=M6 L=1 W=30.8 nf=1 model=pfet_01v8 spiceprefix=X}
 T {fold reference,
-20 uA} -1250 -330 0 0 0.2 0.2 {}
+25 uA} -1250 -330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 -360 0 1 {name=l3 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -1100 -200 0 0 {name=M7 L=1 W=4 nf=1 model=nfet_01v8 spiceprefix=X}
-T {2 units, 20 uA into M6,
+C {sky130_fd_pr/nfet_01v8.sym} -1100 -200 0 0 {name=M7 L=1 W=5.05 nf=1 model=nfet_01v8 spiceprefix=X}
+T {2.5 units, 25 uA into M6,
 from its own filter} -1050 -170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1120 -200 0 0 {name=l4 lab=nbr}
 C {devices/lab_pin.sym} -1080 -200 0 1 {name=l5 lab=vss}
@@ -126,17 +126,18 @@ while the pair slews; wide for a low
 Vdsat at ff_hot and 1.71 V} 190 -330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 180 -360 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 0 -360 3 0 {name=l30 lab=pfold}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} -160 -200 0 1 {name=M2 L=0.5 W=20 nf=2 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -160 -200 0 1 {name=M2 L=0.5 W=19 nf=2 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} -180 -200 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} -140 -200 0 1 {name=l32 lab=inn}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 160 -200 0 0 {name=M1 L=0.5 W=20 nf=2 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 160 -200 0 0 {name=M1 L=0.5 W=19 nf=2 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 180 -200 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 140 -200 0 0 {name=l34 lab=inp}
-T {M1, M2: native pair, 10 um fingers,
-gm/Id about 14 at ss_cold so SR/f0 holds} -300 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M3 L=1 W=60 nf=6 model=nfet_01v8 spiceprefix=X}
-T {tail 30 units, 330 uA,
-57 V/us at ss_cold} 50 -50 0 0 0.2 0.2 {}
+T {M1, M2: native pair, 9.5 um fingers, narrowed
+with the larger tail so f0 stays below 48 MHz at
+ff_hot while the slew current rises} -300 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M3 L=1 W=76 nf=6 model=nfet_01v8 spiceprefix=X}
+T {tail 38 units, about 420 uA,
+slew current for the larger Cc} 50 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l35 lab=nbf}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 20 -50 1 0 {name=l37 lab=vss}
@@ -247,9 +248,9 @@ C {sky130_fd_pr/res_high_po.sym} 1360 -400 3 0 {name=R6 W=1 L=1 model=res_high_p
 T {nulling resistor,
 about 1/gm of M18} 1320 -350 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1360 -380 1 0 {name=l78 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 3 0 {name=C1 model=cap_mim_m3_1 W=28.6 L=28.6 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -480 3 0 {name=C2 model=cap_mim_m3_1 W=28.6 L=28.6 MF=1 spiceprefix=X}
-T {C1, C2: Miller, two units of 1.6 pF, f0 34 to 50 MHz over corners} 1380 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 3 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -480 3 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {C1, C2: Miller, two units of 1.8 pF (the largest MIM unit), model f0 31 to 46 MHz over corners} 1380 -560 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 1440 -400 0 0 {name=l79 lab=z}
 N 460 -190 1300 -190 {}
 N 1300 -190 1300 -250 {}
