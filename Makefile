@@ -5,6 +5,9 @@ LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
+
+# The flow testbench runs under signoff, which gets only what make exports
+export PDK_ROOT FLOW_HOME
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
