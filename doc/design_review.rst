@@ -10,7 +10,9 @@ project; the runs in the last column measure the fixed design.
 
 R12 to R16 came from the review of the first cut, whose failing cases were simulated on its
 schematic. R17 to R21 came from a review of the plan for the corner and layout work, by reading the
-project's files and the sign-off command's help.
+project's files and the sign-off command's help. R22 to R26 came from a review of the plan for the
+model, the sequencer and the datasheet, whose failing cases were worked by hand and, for R22, with
+the model's integration on a known spectrum.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +46,8 @@ project's files and the sign-off command's help.
        cap_mim_m3_1, so the noise at ff_hot was understated.
      - f0 is set at ss_cold by settling, the pair's gm tracks 1/R of the bias, feedback uses
        2.5 kohm per resistor, and the noise is budgeted per corner.
-     - Not yet covered: the model bench prints noise and f0 at every corner once the model exists.
-       The preamp testbench prints f0 at every corner now.
+     - The model testbench prints noise_uv and f0_mhz at every corner (rows noise and model_f0), and
+       the preamp testbench prints its own f0 at every corner.
    * - R4
      - major
      - When phs closes, the old hold value shares charge with x and pulls it by about 92 mV, and
@@ -74,14 +76,15 @@ project's files and the sign-off command's help.
      - The power-down budget left out the sequencer. Seven flops clocked at 5 MHz draw 0.85 uA to
        1.7 uA at ff_hot.
      - The counter's clock is gated off while pd is high, and the logic has its own 0.3 uA line.
-     - Not yet covered: the sequencer is not built. The supply testbench keeps the phases toggling
-       in power-down.
+     - Row pd_current and the stretch row pd_current_corners: the supply testbench runs the
+       synthesised sequencer as standard cells with clk and the phases toggling in power-down.
    * - R8
      - major
      - pd reached the sequencer only through its synchroniser, so ready stayed high after pd rose,
        a pd glitch collapsed the bias while ready stayed high, and ready was unknown at power-up.
      - pd clears the synchroniser, the counter and ready at once and is released synchronously.
-     - Not yet covered: the sequencer and its self-checking testbench are not built.
+     - Rows logic_bench (cases pd glitch, pd mid-count, clk stopped, pd in the setup window) and
+       logic_reset, and row ready_edge on the transistors.
    * - R9
      - major
      - The start-up and wake-up figures could pass a dead circuit and fail a good one.
@@ -103,10 +106,11 @@ project's files and the sign-off command's help.
      - With the supply ramping while pd is already low, pd never toggles, so the synchroniser
        flops, the counter and ready power up in arbitrary states. ready can be high at once, or
        rise after a few clocks, while the bias is still starting.
-     - Not yet covered: the sequencer is not built. Its description requires a power-on clear of
-       the same flops, or a port rule that pd is held high until vdd is valid, and its testbench
-       must start from a supply ramp with pd low.
-     - Listed in signoff/pending under the sequencer.
+     - The port rule of R24: pd must be held high until vdd is valid, as the pin table and the
+       datasheet state. A power-on clear was not built, because it needs an analog block and a port
+       that the design lacks.
+     - Closed by the port rule. logic_bench starts from power-up with pd high and checks that
+       ready is 0 from the first edge.
    * - R12
      - major
      - The block testbenches fed nbias from an ideal 10 uA source, which hides the bias cell's
@@ -134,7 +138,8 @@ project's files and the sign-off command's help.
        slew moved the white density to 9.5 nV/rtHz at tt. The budget's 6.5 nV/rtHz needs about
        twice the preamp current at the same slew rate and f0, more than the active-current limit
        leaves, so the design stops there (doc/note_preamp_noise.rst).
-     - Preamp testbench densities at every corner. Not yet covered: the model's noise rows.
+     - Preamp testbench densities at every corner, and the model's rows noise and noise_stretch
+       (the stretch row is missed).
    * - R15
      - minor
      - The leaf schematics were grids typed out from Python tables, with no wire, so a folded
@@ -168,12 +173,10 @@ project's files and the sign-off command's help.
      - major
      - The noise budget did not close at the old f0 bound of 55 MHz: 6.5 nV/rtHz gives 85 uV, and
        with kT/C and flicker the total is above 95 uV.
-     - The densities are printed with a noiseless source resistor. The bound of 48 MHz at ff_hot
-       is not met: the drawn preamp gives 56.2 MHz there, because a lower f0 would cost the slew
-       rate that ss_cold needs (doc/note_preamp_noise.rst, about 7 % more noise after CDS at
-       ff_hot).
-     - Preamp testbench densities and f0 at every corner. Not yet covered: the model's rows, which
-       will hold f0 and the noise after CDS.
+     - The densities are printed with a noiseless source resistor. The model's f0 is held to
+       48 MHz at ff_hot. The Miller units grew to the largest MIM size with the tail and fold
+       currents, so that the slew rate at ss_cold holds (doc/note_preamp_f0.rst).
+     - Preamp testbench densities at every corner, and the model's rows model_f0 and noise.
    * - R20
      - major
      - A line fitted through pixels whose resets span 0.9 V to 1.1 V carries half the reset
@@ -190,3 +193,47 @@ project's files and the sign-off command's help.
      - A zero limit takes a margin in its own unit (20 mV for headroom), and the mismatch runs
        cover ff_hot as well.
      - doc/mismatch.rst.
+   * - R22
+     - major
+     - noise_uv depended on how .noise is swept. Referred to the testbench's level node through
+       1 kohm and 3 pF, a white amplifier shows a density rising as f² above 53 MHz, and the
+       integral grows with the stop frequency. A two-stage amplifier's own input-referred density
+       also rises above f0, and ngspice's dec 20 grid undersamples 4 sin²(πfΔt), which repeats every
+       10 MHz (85 % of the variance).
+     - The spectrum is referred to the amplifier's own input pin and integrated on a 10 kHz linear
+       grid to a stated 1 GHz stop. Beside noise_uv the model prints noise_out_uv from the output
+       density at pre with no extra pole and the share of the variance above 3·f0.
+     - tests/test_model.py (the CDS transfer at 1/(2Δt) and white noise through one pole from a
+       dec 20 grid, to 1 %); the model testbench's figures at every corner.
+   * - R23
+     - major
+     - The synthesised sequencer in spice/altcor.spice would put about 350 transistors into every
+       deck, several times the analog core, and take CI far past its time.
+     - The analog top level keeps its ports. A wrapper with clk and ready, spice/altcor_clocked.spice,
+       adds the sequencer for the wakeup and supply testbenches only.
+     - Rows ready_edge, ready_after_wake, active_current and pd_current with the sequencer; the
+       CI time in the README.
+   * - R24
+     - major
+     - Power-up with pd low cannot be defined with the ports clk, pd and ready. Every flop starts
+       unknown in Icarus, the counter stays unknown with pd low, and a testbench compared with a
+       reference model that is itself unknown checks nothing.
+     - The port rule: pd is held high until vdd is valid. The testbench case is power-up with pd
+       high, and the testbench compares against known values only.
+     - Rows logic_bench and logic_reset; R11 closed.
+   * - R25
+     - major
+     - A planted slip inside a block is caught by no model row, because the model measures G, k,
+       f0 and the follower gain again from the faulty netlist, so model_gain cannot move, and the
+       noise row needs a large rise.
+     - A project row holds the model's f0 between 30 MHz and 48 MHz at every corner, the bounds of
+       the settling and noise budgets. The planted slip leaves one Miller unit unconnected.
+     - Row model_f0, and the planted fault tests/faults/miller_unit_open.patch, whose doubled f0
+       fails the noise row at 250 uV.
+   * - R26
+     - minor
+     - The datasheet could not give a minimum and maximum for the supply currents, because
+       signoff runs a testbench only at the corners that its rows name.
+     - Stretch rows on supply.active_ma and supply.pd_ua at every corner, printed and gating
+       nothing.
+     - Rows active_current_corners and pd_current_corners; the datasheet's supply lines.

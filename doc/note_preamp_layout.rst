@@ -59,7 +59,7 @@ between out and nbr and 5.7 fF between out and nbf, the latter mostly inside M19
 Matching
 --------
 
-- The input pair is built from four units of one 10 um finger (L = 0.5 um) in the order
+- The input pair is built from four units of one 9.5 um finger (L = 0.5 um) in the order
   M1 M2 M2 M1, with a dummy unit at each end whose terminals are all on vss. The row has its own
   thick-oxide tap ring.
 - The fold sources M4/M5 are fourteen units of 2 x 25 um each, placed M4 M5 M5 M4 seven times,
@@ -88,7 +88,10 @@ Final sizes
 
 The amplifier was resized after the first layout, so that the pair stays in saturation at ff,
 85 C and 1.71 V and the bias nodes settle under mismatch (see the note on preamp slew, settling
-and headroom). The layout follows the schematic as below.
+and headroom). The layout follows the schematic as below. The table gives the sizes of that
+resize. The pair (now 2 x 9.5 um), the tail M3 (now 76 um), the fold reference leg M7 (now
+5.05 um) and the Miller units C1, C2 (now 30 x 30 um) changed again afterwards, to bring the
+model's f0 inside its window (see the note on preamp f0 at the fast corner).
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,8 @@ ALTCOR is a correlated double-sampling read-out channel for a CCD or floating-di
 sensor, built as a SKY130 hard macro. It takes the sensor output directly, amplifies it by 2,
 subtracts the reset level from the signal level on a clamp capacitor, holds the difference and
 buffers it for the next stage. It runs at 5 MS/s on 1.71 V to 1.89 V from -20 C to 85 C and has a
-power-down pin.
+power-down pin, and a small sequencer raises ready 32 pixel clocks after power-down is released. The
+datasheet is doc/datasheet.md.
 
 ```
             vref               vclamp      phc    phs            pd
@@ -110,7 +111,10 @@ crossing of ff, 1.89 V and 85 C with resistors and capacitors high (29.1 MHz, do
 | preamp | xschem/preamp.sch | layout/preamp.tcl | preamp_ota (native nfet_03v3_nvt pair into a folded cascode, PMOS second stage, Miller capacitors with nulling resistor, filtered bias) and preamp_feedback (Rf, Rg as 2 x 2 series units of one res_high_po_1p41 unit, interleaved), with the feedback tap fb and the inverting input inn as separate pins that the top level joins |
 | cds | xschem/cds.sch | layout/cds.tcl | clamp and sample pairs (LVT transmission gates; Cc of eight and Ch of two 0.5 pF MIM units in one common-centroid array with a ring of dummies), one starved phase driver each, and the open detector that closes the clamp again after ts |
 | follower | xschem/follower.sch | | nfet_01v8_lvt source follower with its body on its source, 300 uA nfet_01v8 sink |
+| sequencer | rtl/sequencer.sv | flow/ (OpenROAD, sky130hd) | clock gate, release synchroniser and 5-bit counter that raise ready on the 32nd clk edge after pd falls (doc/note_sequencer.rst) |
 | top level | spice/altcor.spice | | the four blocks and estimated routing loads |
+| top level with the sequencer | spice/altcor_clocked.spice | | altcor and the synthesised sequencer as sky130_fd_sc_hd cells (build/netlist/sequencer.spice, written by rtl/gates_to_spice.py from the Yosys netlist), used by the wakeup and supply testbenches only |
+| model | altcor/model.py | | noise after CDS, dynamic range and CDS gain from the blocks' simulated parameters (altcor/model_bench.py runs them) |
 
 The leaf schematics are drawn in xschem, with the reason for each size written beside the device.
 The layouts are Magic Tcl scripts that place the kit's device generators and draw every wire;
@@ -126,12 +130,14 @@ doc/preamp_layout.png and doc/cds_layout.png show them.
 | vref | input | preamplifier reference, 0.90 V |
 | vclamp | input | clamp level, 1.45 V from a decoupled source |
 | phc, phs | input | clamp and sample phases, high closes the switch |
-| pd | input | power-down, high turns every current off |
+| pd | input | power-down, high turns every current off and clears the sequencer; must be held high until vdd is valid |
+| clk | input | pixel clock, 5 MHz |
+| ready | output | high from the 32nd rising clk edge after pd falls (the 33rd when pd falls inside the first flop's setup window), low at once when pd rises |
 | out | output | CDS output, valid while phs is low, drives the next stage (2 pF) |
 
-The preamp's feedback tap fb and inverting input inn are pins of the preamp cell only, joined inside
-the top level, so that the stability testbenches can break the loop. The sequencer (clk in, ready
-out) is not built yet.
+The sequencer has no power-on reset, so pd must be held high until vdd is valid. The preamp's
+feedback tap fb and inverting input inn are pins of the preamp cell only, joined inside the top
+level, so that the stability testbenches can break the loop.
 
 ## Timing
 
@@ -161,13 +167,17 @@ computed by `altcor/measure.py`, which the decks run as their post script.
 | linearity | 16 signal levels at 0.9 V and at 1.1 V reset | nonlinearity_pct |
 | pedestal | 150 mV signal, reset 0.95 V to 1.05 V and back | pedestal_mv |
 | offset | three dark pixels, 30 mismatch samples a corner | dark_out_mv |
-| wakeup | the pattern with pd held low and with pd released at 1 us | wake_us |
-| supply | the pattern running, and power-down with in at 1.1 V and the phases toggling | active_ma, pd_ua |
+| wakeup | the pattern with pd held low and with pd released at 1 us, with the sequencer and clk toggling | wake_us, ready_cycles, ready_us, out_error_at_ready_mv |
+| supply | the pattern running, and power-down with in at 1.1 V and clk and the phases toggling, with the sequencer | active_ma, pd_ua |
 | stability | loop gain with cds in the clamp and in the sample state | phase_margin_deg |
 | startup | 10 us and 100 ns supply ramps and a pd release, from the zero-current state | start_us |
 | preamp | the preamp fed by the bias cell from the CCD stage, loaded by cds and the follower: .ac, a 1.0 V step, headroom from node voltages at in = 0.6 V and 1.1 V, and .noise | preamp_f0_mhz, settle_ns, slew_v_per_us, pair_margin_v, tail_margin_v, noise_100k_nv, noise_1m_nv, noise_10m_nv |
 | cds | the pairs with pre from the preamp, phases toggling, and their switches held closed for resistance | r_clamp_ohm, gate edges, gap_ns, reclose_ns, inject_mv, cds_ua, cds_pd_ua |
 | bias, follower | each block on its own, fed by the bias cell | unit_ua, start_ns; follower_inl_mv, follower_gain |
+| model | .ac and .noise of the extracted preamp fed by the bias cell with cds in the sample state, a transient for k and the follower gain, and the whole channel on a sampled input for the CDS gain; then altcor/model.py | noise_uv, noise_out_uv, noise_hold_uv, share_above_3f0_pct, ktc_uv, frame_noise_uv, dr_db, gain_error_pct, f0_mhz and the parameters |
+| logic | the sequencer's self-checking testbench and its reset test in Icarus (tests/logic/) | failures, unknown_outputs |
+| flow | the kit's stock OpenROAD flow on the sequencer (flow/run.sh), read by altcor/flow_report.py | route_violations, setup_slack_ns, hold_slack_ns |
+| cds_transfer (records/records.toml) | five channels with a sine at 0.7 MHz to 8.9 MHz on the reset level, outside CI | CDS transfer on transistors |
 | preamp_loop (signoff/preamp.toml) | the drawn preamp's loop broken at fb, loaded by cds in the clamp and the sample state | phase_margin_deg |
 | cds_pedestal (signoff/cds.toml) | the drawn cds with pre from the preamp, a 200 mV reset step at pre at a 300 mV signal | pedestal_mv |
 
@@ -192,8 +202,12 @@ OPEN.
 | `make figures` | renders doc/preamp_layout.png and doc/cds_layout.png from the GDS (doc/render_layout.py, KLayout) |
 | `make test` | the CI checks: netlists, layouts, `signoff run` on every configuration in `signoff/`, then the pytest tests |
 | `make crossings`, `make mismatch` | the runs outside CI recorded in doc/crossings.rst and doc/mismatch.rst |
+| `make records`, `make plots` | the model at three corners and the CDS transfer, transfer curves and wake-up on transistors at tt, outside CI, written to doc/records/ by altcor/records.py; then the datasheet's plots (doc/plots.py, matplotlib) |
+| `make flow` | the sequencer's OpenROAD flow on its own, into build/flow |
 
-`.ci/run` installs what these use (make, patch, rsync, numpy, pytest) and then runs `make test`.
+`.ci/run` installs what these use (make, patch, rsync, numpy, pytest, matplotlib) and then runs
+`make test`. Icarus, Yosys and OpenROAD with its flow scripts (`$FLOW_HOME`, default
+/opt/orfs/flow) come with the machine, like the tools above.
 A whole `.ci/run` in a fresh clone (git clone, ../shared beside it, empty HOME, Python packages
 already installed) took 2046 s (about 34 minutes) on an 8-core machine, on commit 3734a15, and
 2173 s (about 36 minutes) on another 8-core machine, on commit 44486f8 (git clone, ../shared beside
@@ -208,3 +222,5 @@ project, rebuilds, and expects the named check or row to fail.
 |---|---|---|---|
 | the bias loses its start-up circuit | tests/faults/no_startup.patch | `make -B netlist` | row startup (signoff/altcor.toml) |
 | one Cc unit of the cds array wired to hold in place of x | tests/faults/cds_cc_unit_on_hold.patch | `make layout` | LVS (signoff/cds.toml) |
+| one Miller unit of the preamp drawn with both plates on z, so it is not connected | tests/faults/miller_unit_open.patch | `make -B build/layout/preamp.gds` | row noise (signoff/altcor.toml); the model's f0 about doubles |
+| the sequencer's ready loaded one count early, so ready rises on edge 31 | tests/faults/ready_count_one_short.patch | none (the logic testbench reads the RTL) | row logic_bench (signoff/altcor.toml) |
