@@ -31,77 +31,45 @@ the slow corner; the white noise after CDS grows with it (doc/note_preamp_noise.
 ## Results
 
 The preamp and cds are drawn (layout/preamp.tcl, layout/cds.tcl) and every channel row runs on
-their extracted netlists (Magic, capacitance only); bias and follower are schematics with junction
-areas, and the top level carries estimated wire loads between the blocks. The figures come from the
-run `signoff run signoff/altcor.toml` on commit 3bfc066 (its table in build/signoff/altcor/spec/
-when run again). The netlist column says which cells the row's testbench took extracted. signoff
-prints "met on the schematic" for every row of this configuration, also where a cell is extracted.
-Each figure is the worst over its testbench's cases at that corner; dark_offset is the sigma of 30
-seeded mismatch samples; a range is over 30 mismatch samples.
+their extracted netlists (Magic, capacitance only). Bias and follower are schematics with junction
+areas, the top level carries estimated wire loads between the blocks, and the wakeup and supply
+testbenches add the synthesised sequencer as standard cells. The model rows take their parameters
+from the extracted preamp and cds. The datasheet (doc/datasheet.md) lists every row with what it
+measures and where its figure comes from.
 
-| row | what | limit | tt | ss_cold | ff_hot | unit | netlist |
-|---|---|---|---|---|---|---|---|
-| function_tt | pixels of the 40-pixel pattern more than 2 mV off the best-fit line | at most 0 | 0 | | | | preamp, cds extracted |
-| function | the same at every corner | at most 0 | 0 | 0 | 0 | | preamp, cds extracted |
-| worst_pixel | worst pixel off a plane in signal and reset level | at most 0.9 | 0.431 | 0.505 | 0.343 | mV | preamp, cds extracted |
-| nonlinearity | deviation from a best-fit line, of output full scale | at most 0.2 | 0.107 | 0.139 | 0.068 | % | preamp, cds extracted |
-| pedestal | output change for a 100 mV reset step, the larger direction | at most 1 | 0.367 | 0.451 | 0.262 | mV | preamp, cds extracted |
-| dark_offset | sigma of the untrimmed dark output | at most 6.666 | 1.03 | 1.11 | 0.97 | mV | preamp, cds extracted |
-| wakeup | output within 1 mV of a run without power-down | at most 5 | 0.645 | 0.845 | 0.645 | us | preamp, cds extracted |
-| active_current | supply current running the pattern | at most 2.2 | 1.51 | | | mA | preamp, cds extracted |
-| pd_current | supply current in power-down | at most 2 | | | 0.045 | uA | preamp, cds extracted |
-| stability | preamplifier loop phase margin, clamp or sample state | at least 60 | 77.8 | 78.0 | 77.2 | deg | preamp, cds extracted |
-| startup | bias start after supply ramps and pd release | at most 5 | 0.434 | 0.638 | 0.299 | us | preamp, cds extracted |
-| preamp_bandwidth | closed-loop f0 (tt: 30 samples) | at least 30 | 43.2 to 46.4 | 38.4 | 56.2 | MHz | preamp extracted |
-| preamp_settling | 1.0 V step to 0.3 mV | at most 70 | 41.1 | 49.8 | 35.6 | ns | preamp extracted |
-| preamp_slew | slew rate at pre (tt: 30 samples) | at least 50 | 74.9 to 81.4 | 54.0 | 90.2 | V/us | preamp extracted |
-| preamp_pair_headroom | input pair Vds - Vdsat at in = 0.6 V and 1.1 V | at least 0 | 0.259 | 0.306 | 0.183 | V | preamp extracted |
-| preamp_tail_headroom | tail Vds - Vdsat at in = 0.6 V and 1.1 V | at least 0 | 0.372 | 0.309 | 0.432 | V | preamp extracted |
-| clamp_path | clamp switch resistance | at most 490 | 211 | 227 | 201 | ohm | cds extracted |
-| clamp_after_sample | gap from sample switch open to clamp closing | at least 1 | 2.08 | 3.13 | 1.56 | ns | cds extracted |
-| clamp_reclose | from ts to the clamp closed again | at most 8 | 5.32 | 7.40 | 4.02 | ns | cds extracted |
-| bias_unit | one bias unit | 5 to 20 | 9.85 | 6.94 | 14.9 | uA | schematic |
-| follower_linearity | follower deviation from a straight line | at most 0.225 | 0.077 | 0.053 | 0.123 | mV | schematic |
-| preamp_pair_headroom_low_supply | the pair at ff, 85 C, 1.71 V (30 samples) | at least 0 | | | 0.018 to 0.045 | V | preamp extracted |
-| preamp_settling_low_supply | the step at ff, 85 C, 1.71 V (30 samples; open, in signoff/pending) | at most 70 | | | 37.6 to **92.1** | ns | preamp extracted |
-| clamp_reclose_mismatch | clamp_reclose over 30 samples at ss_cold | at most 8 | | 7.04 to 7.66 | | ns | cds extracted |
-| nonlinearity_low_supply | nonlinearity at ff, 85 C, 1.71 V | at most 0.2 | | | 0.066 | % | preamp, cds extracted |
-| pedestal_low_supply | pedestal at ff, 85 C, 1.71 V | at most 1 | | | 0.374 | mV | preamp, cds extracted |
+The table below is written by `python3 doc/datasheet_table.py --by-corner` from two runs on commit
+23fe5c0: the fresh-clone `.ci/run` (its `signoff run signoff/altcor.toml`), and, for the rows of
+the wakeup testbench, `signoff sim signoff/altcor.toml wakeup`, because the CI run timed out at
+30 minutes on the wakeup testbench at ss_cold (see Sign-off). signoff prints "met on the schematic"
+for every row of this configuration, also where a cell is extracted, and the table shortens it to
+"met". A range is over 30 mismatch samples.
 
-In that run preamp_bandwidth and preamp_slew were sampled at tt alone, with ss_cold and ff_hot
-nominal from the preamp testbench. The mismatch run (doc/mismatch.rst, `make mismatch` on the same
-commit) then gave a slew rate of 50.6 V/us in the worst sample at ss_cold, a reclose of 7.66 ns at
-ss_cold and a late-settling sample at ff, 85 C, 1.71 V, so preamp_bandwidth and preamp_slew are now
-sampled at all three corners, and the rows preamp_settling_low_supply and clamp_reclose_mismatch
-were added; the figures of those two rows above come from the mismatch run.
-The channel testbench also gives the CDS gain, 1.503 (tt), 1.511 (ss_cold) and 1.492 (ff_hot), and
-the pedestal testbench the reset dependence at full-scale signal, 0.41, 0.49 and 0.28 mV.
+RESULTS_TABLE
 
 The two drawn cells have their own configurations, each with its locked row, run on the extracted
 cell:
 
 | configuration | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 78.5 | 78.6 | 77.9 | `signoff run signoff/preamp.toml`, commit 3bfc066 |
-| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | 0.143 | 0.172 | 0.096 | `signoff run signoff/cds.toml`, commit 3bfc066 |
+| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 79.2 | 79.2 | 79.4 | `signoff run signoff/preamp.toml`, commit 9a833bf |
+| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | 0.151 | 0.170 | 0.108 | `signoff run signoff/cds.toml`, commit 9a833bf |
 
 Both end SIGNOFF PASS, with no DRC error in the kit's KLayout deck and Magic's full rules and an
-LVS match (preamp 27450 um2, cds 19797 um2).
+LVS match (preamp 27656 um2, cds 19797 um2). The preamp and cds are unchanged between 23fe5c0 and
+9a833bf.
 
-The preamp's input-referred densities, from .noise with the bias cell and a noiseless source (an
-estimate: .noise treats the circuit as linear), are 36.8 / 34.2 / 37.6 nV/rtHz at 100 kHz and
-9.5 / 8.8 / 10.0 nV/rtHz at 10 MHz (tt / ss_cold / ff_hot, extracted, same run). The noise budget's
-6.5 nV/rtHz white and f0 of at most 48 MHz at ff_hot are not met; doc/note_preamp_noise.rst gives
-the current that they would take.
+The noise after CDS is a model estimate from .noise (the datasheet's Noise section gives its three
+readings). The stretch rows on noise (100 uV) and dynamic range (69.5 dB) are missed at every
+corner, and the active current is above 2.2 mA at ff_hot, where the specification holds it at
+typical only. The preamp's f0 window and its noise are traced in doc/note_preamp_f0.rst and
+doc/note_preamp_noise.rst.
 
 Away from the three corners: doc/crossings.rst records each block's testbench at the crossings of
 the operating ranges (`make crossings`), and doc/mismatch.rst the block, linearity and pedestal
-testbenches with 30 mismatch samples at each corner (`make mismatch`). Both run outside CI.
-
-Not measured yet, and listed in `signoff/pending`: noise after CDS and the model's gain (the model
-is not built), the stretch rows on noise and dynamic range (model), and the sequencer's bench, reset
-test and flow rows (the sequencer is not built). The pending list also holds preamp f0 at the
-crossing of ff, 1.89 V and 85 C with resistors and capacitors high (29.1 MHz, doc/crossings.rst).
+testbenches with 30 mismatch samples at each corner (`make mismatch`). Both run outside CI and were
+made before the last change of the preamp (doc/note_preamp_f0.rst gives the preamp testbench at
+the crossing ff_hot_rc_high after it). Still open, and listed in `signoff/pending`: the preamp's
+f0 at that crossing and the three missed stretch rows.
 
 ## Blocks
 
