@@ -44,7 +44,48 @@ the wakeup testbench, `signoff sim signoff/altcor.toml wakeup`, because the CI r
 for every row of this configuration, also where a cell is extracted, and the table shortens it to
 "met". A range is over 30 mismatch samples.
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss_cold | ff_hot | other conditions | status |
+|---|---|---|---|---|---|---|---|
+| function_tt | channel.pixel_errors | at most 0 | 0 |  |  |  | met |
+| function | channel.pixel_errors | at most 0 | 0 | 0 | 0 |  | met |
+| noise | model.noise_uv | at most 250 uV | 205.7 | 199.2 | 216.7 |  | met |
+| nonlinearity | linearity.nonlinearity_pct | at most 0.2 % | 0.1118 | 0.1455 | 0.0701 |  | met |
+| pedestal | pedestal.pedestal_mv | at most 1 mV | 0.3839 | 0.4593 | 0.2855 |  | met |
+| dark_offset | offset.dark_out_mv | at most 6.666 mV | 1.031 | 1.106 | 0.9634 |  | met |
+| wakeup | wakeup.wake_us | at most 5 us | 0.645 | 0.845 | 0.645 |  | met |
+| active_current | supply.active_ma | at most 2.2 mA | 1.666 |  |  |  | met |
+| pd_current | supply.pd_ua | at most 2 uA |  |  | 0.1066 |  | met |
+| model_gain | model.gain_error_pct | at most 1 % | 0.02805 | 0.02259 | 0.04311 |  | met |
+| noise_stretch | model.noise_uv | at most 100 uV | 205.7 | 199.2 | 216.7 |  | missed (stretch) |
+| dynamic_range_stretch | model.dr_db | at least 69.5 dB | 63.28 | 63.56 | 62.82 |  | missed (stretch) |
+| stability | stability.phase_margin_deg | at least 60 deg | 78.59 | 78.65 | 78.71 |  | met |
+| startup | startup.start_us | at most 5 us | 0.3853 | 0.5619 | 0.2689 |  | met |
+| logic_bench | logic.failures | at most 0 | 0 |  |  |  | met |
+| logic_reset | logic.unknown_outputs | at most 0 | 0 |  |  |  | met |
+| flow_route | flow.route_violations | at most 0 | 0 |  |  |  | met |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 57.71 |  |  |  | met |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.1575 |  |  |  | met |
+| worst_pixel | channel.pixel_residual_mv | at most 0.9 mV | 0.4526 | 0.5166 | 0.3688 |  | met |
+| preamp_bandwidth | preamp.preamp_f0_mhz | at least 30 MHz | 42.62 to 45.19 | 35.03 to 37.87 | 51.87 to 54.57 |  | met |
+| preamp_settling | preamp.settle_ns | at most 70 ns | 42.11 | 51.1 | 36.91 |  | met |
+| preamp_slew | preamp.slew_v_per_us | at least 50 V/us | 76.13 to 81.63 | 50.6 to 58.96 | 88.55 to 92.75 |  | met |
+| preamp_pair_headroom | preamp.pair_margin_v | at least 0 V | 0.2975 | 0.3348 | 0.2366 |  | met |
+| preamp_tail_headroom | preamp.tail_margin_v | at least 0 V | 0.3505 | 0.2932 | 0.4025 |  | met |
+| clamp_path | cds.r_clamp_ohm | at most 490 ohm | 210.5 | 226.6 | 201.5 |  | met |
+| clamp_after_sample | cds.gap_ns | at least 1 ns | 2.084 | 3.131 | 1.555 |  | met |
+| clamp_reclose | cds.reclose_ns | at most 8 ns | 5.325 | 7.401 | 4.024 |  | met |
+| clamp_reclose_mismatch | cds.reclose_ns | at most 8 ns |  | 7.041 to 7.661 |  |  | met |
+| bias_unit | bias.unit_ua | 5 to 20 uA | 9.846 | 6.938 | 14.89 |  | met |
+| follower_linearity | follower.follower_inl_mv | at most 0.225 mV | 0.07687 | 0.0533 | 0.1227 |  | met |
+| model_f0 | model.f0_mhz | 30 to 48 MHz | 37.56 | 30.89 | 46.29 |  | met |
+| active_current_corners | supply.active_ma | at most 2.2 mA | 1.666 | 1.208 | 2.481 |  | missed (stretch) |
+| pd_current_corners | supply.pd_ua | at most 2 uA | 0.03581 | 0.03116 | 0.1066 |  | met (stretch) |
+| ready_edge | wakeup.ready_cycles | 32 to 32 | 32 | 32 | 32 |  | met |
+| ready_after_wake | wakeup.out_error_at_ready_mv | at most 1 mV | 0.000359 | 0.0003228 | 0.0003404 |  | met |
+| preamp_pair_headroom_low_supply | preamp.pair_margin_v | at least 0 V |  |  | 0.06707 to 0.09408 | vdd = 1.71 | met |
+| preamp_settling_low_supply | preamp.settle_ns | at most 70 ns |  |  | 38.18 to 46.48 | vdd = 1.71 | met |
+| nonlinearity_low_supply | linearity.nonlinearity_pct | at most 0.2 % |  |  | 0.07082 | vdd = 1.71 | met |
+| pedestal_low_supply | pedestal.pedestal_mv | at most 1 mV |  |  | 0.4341 | vdd = 1.71 | met |
 
 The two drawn cells have their own configurations, each with its locked row, run on the extracted
 cell:
