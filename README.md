@@ -37,12 +37,10 @@ testbenches add the synthesised sequencer as standard cells. The model rows take
 from the extracted preamp and cds. The datasheet (doc/datasheet.md) lists every row with what it
 measures and where its figure comes from.
 
-The table below is written by `python3 doc/datasheet_table.py --by-corner` from two runs on commit
-23fe5c0: the fresh-clone `.ci/run` (its `signoff run signoff/altcor.toml`), and, for the rows of
-the wakeup testbench, `signoff sim signoff/altcor.toml wakeup`, because the CI run timed out at
-30 minutes on the wakeup testbench at ss_cold (see Sign-off). signoff prints "met on the schematic"
-for every row of this configuration, also where a cell is extracted, and the table shortens it to
-"met". A range is over 30 mismatch samples.
+The table below is written by `python3 doc/datasheet_table.py --by-corner` from the run `signoff
+run signoff/altcor.toml` in the fresh-clone `.ci/run` on commit 35f2bf5, which ended SIGNOFF PASS.
+signoff prints "met on the schematic" for every row of this configuration, also where a cell is
+extracted, and the table shortens it to "met". A range is over 30 mismatch samples.
 
 | row | figure | limit | tt | ss_cold | ff_hot | other conditions | status |
 |---|---|---|---|---|---|---|---|
@@ -92,12 +90,11 @@ cell:
 
 | configuration | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 79.2 | 79.2 | 79.4 | `signoff run signoff/preamp.toml`, commit 9a833bf |
-| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | 0.151 | 0.170 | 0.108 | `signoff run signoff/cds.toml`, commit 9a833bf |
+| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 79.2 | 79.2 | 79.4 | `signoff run signoff/preamp.toml`, commit 35f2bf5 |
+| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | 0.151 | 0.170 | 0.108 | `signoff run signoff/cds.toml`, commit 35f2bf5 |
 
 Both end SIGNOFF PASS, with no DRC error in the kit's KLayout deck and Magic's full rules and an
-LVS match (preamp 27656 um2, cds 19797 um2). The preamp and cds are unchanged between 23fe5c0 and
-9a833bf.
+LVS match (preamp 27656 um2, cds 19797 um2), in the same fresh-clone run.
 
 The noise after CDS is a model estimate from .noise (the datasheet's Noise section gives its three
 readings). The stretch rows on noise (100 uV) and dynamic range (69.5 dB) are missed at every
@@ -217,10 +214,13 @@ OPEN.
 `.ci/run` installs what these use (make, patch, rsync, numpy, pytest, matplotlib) and then runs
 `make test`. Icarus, Yosys and OpenROAD with its flow scripts (`$FLOW_HOME`, default
 /opt/orfs/flow) come with the machine, like the tools above.
-A whole `.ci/run` in a fresh clone (git clone, ../shared beside it, empty HOME, Python packages
-already installed) took 2046 s (about 34 minutes) on an 8-core machine, on commit 3734a15, and
-2173 s (about 36 minutes) on another 8-core machine, on commit 44486f8 (git clone, ../shared beside
-it, empty HOME, Python packages installed by the run).
+A whole `.ci/run` in a fresh clone (git clone, ../shared beside it, an empty HOME and an
+environment holding only PATH, Python packages already installed) took 2179 s (about 36 minutes)
+on an 8-core machine, on commit 35f2bf5, and ended SIGNOFF PASS for all three configurations. This
+is above the 30 minutes that CI aims at. The wakeup testbench takes most of it: with the sequencer
+as about 350 transistors it runs about 21 minutes a corner alone, so its time limit is raised to
+60 minutes in signoff/altcor.toml. An earlier fresh-clone run on commit 23fe5c0, with other
+simulations loading the machine, timed out on it at ss_cold under the default 30 minutes.
 
 ## Planted faults
 

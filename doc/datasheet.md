@@ -82,10 +82,11 @@ greatest figure over the corners (and mismatch samples, where the row has them).
 specification's, or the project's own for the block rows. Stretch rows are printed and gate
 nothing. The source column says whether a figure comes from the model, from transistors with the
 extracted preamp and cds, or from a schematic. The table is written by doc/datasheet_table.py from
-signoff's values.csv and table.md of the runs named below, both on the same design (the wakeup
-testbench was run again because the CI run timed out on it at ss_cold).
+signoff's values.csv and table.md of the run named below, which ended SIGNOFF PASS. An earlier
+fresh-clone run on commit 23fe5c0, with the same circuits, gave the same figures, except that the
+wakeup testbench timed out at ss_cold there.
 
-Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on commit 23fe5c0, and for the wakeup rows `signoff sim signoff/altcor.toml wakeup`. A range is over mismatch samples or over the row's own cases.
+Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on commit 35f2bf5. A range is over mismatch samples or over the row's own cases.
 
 | row | what | limit | typ (tt) | min | max | over | source | status |
 |---|---|---|---|---|---|---|---|---|
