@@ -19,9 +19,9 @@ datasheet is doc/datasheet.md.
 
 The subtraction is a correlated clamp and sample. The clamp capacitor Cc is clamped to vclamp at
 the reset level and then, through the sample switch, carries the signal level onto the hold
-capacitor Ch. The held value is vclamp + k (pre(ts) - pre(tc)) with k = Cc / (Cc + Ch + Cx), about
-0.78 with the drawn array, so the CDS gain from the input to out is about 2 x 0.78 x 0.98 = 1.53 by
-hand; the channel testbench measured 1.503 at tt (run below). The sample phase starts while the
+capacitor Ch. The held value is vclamp + k (pre(ts) - pre(tc)) with k = Cc / (Cc + Ch + Cx), 0.764
+at tt with the drawn array (model testbench), so the CDS gain from the input to out is about
+2 x 0.764 x 0.985 = 1.50; the channel testbench measured 1.503 at tt (extracted, run below). The sample phase starts while the
 clamp is still closed, so hold is reset to the clamp level in every pixel and keeps no memory of
 the previous one. Once the sample switch is open, the clamp closes again within 8 ns, before the
 next reset edge, so x never follows the next reset step above vdd (doc/note_hold_leakage.rst,
