@@ -6,9 +6,10 @@ of the settling and noise budgets (design review R19 and R25). The model's f0, t
 the sample state, was 38.3 / 32.4 / 48.6 MHz (tt / ss_cold / ff_hot, extracted), so ff_hot was just
 above the window, and the preamp testbench's own f0 was 44.8 / 38.4 / 56.2 MHz. The design now has
 Miller units of the largest MIM size, a tail and fold current 27 % higher and a pair 5 % narrower.
-The model's f0 is 37.6 / 30.9 / 46.3 MHz, the slew rate holds at ss_cold, the noise after CDS is
-within 4 % of what it was, and the settling row at ff, 85 C and 1.71 V, open before, is met. The
-price is 0.16 mA of supply current at tt. Seven attempts were made. The seventh is kept.
+The model's f0 is 37.6 / 30.9 / 46.3 MHz, and the slew rate holds at ss_cold. The noise after CDS
+is 2 % higher at tt, 5 % higher at ss_cold and 2 % lower at ff_hot, and the settling row at ff,
+85 C and 1.71 V, open before, is met. The price is 0.16 mA of supply current at tt. Seven attempts
+were made. The seventh is kept.
 
 Operating point
 ---------------

@@ -73,7 +73,7 @@ edges.
 | CCD charge transfer, with feedthrough | 95 ns to 100 ns |
 | out valid for the next stage, which samples it at 245 ns | 190 ns to 250 ns |
 | ready after pd falls | 32 rising clk edges (33 in the setup window) |
-| out within 1 mV of a channel never powered down, after pd falls | see wakeup in the table |
+| out within 1 mV of a channel never powered down, after pd falls | 0.645 us to 0.845 us (row wakeup, at most 5 us) |
 
 ## Electrical characteristics
 
