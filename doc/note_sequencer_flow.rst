@@ -17,6 +17,12 @@ The script empties the flow's results, logs, reports and objects under DIR first
 would take old results as up to date. Every tool runs on one thread (NUM_CORES = 1), and the tools'
 output goes to DIR/flow.log so that only the reader prints lines of the form name = number.
 
+The script needs $FLOW_HOME. In an environment holding only PATH, as a fresh-clone CI run can have,
+the Makefile's default (/opt/orfs/flow) reached make's own recipes but not the bench, because make
+passes a variable set in the Makefile to its commands only when it is exported, and signoff starts
+the bench from `make test`. The Makefile now exports PDK_ROOT and FLOW_HOME. The miss was found by
+reading the script before the run, and the fresh-clone runs since have passed the flow rows.
+
 The reader takes:
 
 - route_violations from the last violation count (DRT-0199) of the detailed router's log, after the
