@@ -393,11 +393,13 @@ preamp.
      - 50.6
      - 46.5
 
-The noise figures are estimates from .noise, as the model prints them. Each attempt passed `signoff
-run signoff/preamp.toml` (DRC, LVS and the stability rows) before it was simulated, except attempt 5,
-whose first drawing asked for 30.8 um Miller units. The kit's MIM device stops at 30 um, so the
-layout came out at 30 um and LVS failed on the area. The units are 30 um in the design, and the
-model figures of attempt 5 are those of the 30 um layout.
+The noise figures are estimates from .noise, as the model prints them. Attempts 5 to 7 passed
+`signoff run signoff/preamp.toml` (DRC, LVS and the stability rows). The first drawing of attempt 5
+asked for 30.8 um Miller units. The kit's MIM device stops at 30 um, so the layout came out at
+30 um and LVS failed on the area. The units are 30 um in the design, and the model figures of
+attempt 5 are those of the 30 um layout, simulated before the schematic was corrected. The run of
+signoff/preamp.toml on attempt 4 was cut off before its LVS result and was not repeated, because
+the attempt was dropped on its model figures.
 
 - **Attempt 4** kept the slew current and narrowed the pair less than attempt 2, with the smaller
   Miller units. The pair's gm fell by as much as Cc, so f0 did not move and the noise rose by 9 %.
