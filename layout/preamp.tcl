@@ -22,29 +22,40 @@ proc centred {layer x y width height} {
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-# Contacts are painted before their metals, so the metal keeps the contact below it.
-proc mcon {x y} {
-    centred mcon $x $y 0.17 0.17
-    centred m1 $x $y 0.23 0.29
+# CONTACT AREAS
+# Magic fills a contact area with cuts at minimum pitch. The metals are grown past the area by what
+# the cut's own border leaves short of the enclosure rules, along the area's longer side (or the
+# side given). Contacts are painted before their metals, so the metal keeps the contact below it.
+
+set enclosures {
+    mcon {m1 0.03 0.06}
+    via1 {m1 0 0.03 m2 0 0.03}
+    via2 {m2 0 0.045 m3 0.025 0.025}
+    via3 {m3 0 0.05 m4 0.005 0.005}
 }
 
-proc via1 {x y} {
-    centred via1 $x $y 0.26 0.26
-    centred m1 $x $y 0.26 0.32
-    centred m2 $x $y 0.26 0.32
+proc contact {type x1 y1 x2 y2 {along ""}} {
+    global enclosures
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    if {$along eq ""} {
+        set along [expr {$right - $left > $top - $bottom ? "x" : "y"}]
+    }
+    rect $type $left $bottom $right $top
+    foreach {metal across lengthwise} [dict get $enclosures $type] {
+        set grow_x [expr {$along eq "x" ? $lengthwise : $across}]
+        set grow_y [expr {$along eq "x" ? $across : $lengthwise}]
+        rect $metal [expr {$left - $grow_x}] [expr {$bottom - $grow_y}] \
+            [expr {$right + $grow_x}] [expr {$top + $grow_y}]
+    }
 }
 
-proc via2 {x y} {
-    centred via2 $x $y 0.28 0.28
-    centred m2 $x $y 0.28 0.37
-    centred m3 $x $y 0.33 0.33
-}
-
-proc via3 {x y} {
-    centred via3 $x $y 0.32 0.32
-    centred m3 $x $y 0.42 0.32
-    centred m4 $x $y 0.33 0.33
-}
+proc mcon {x y} {contact mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]}
+proc via1 {x y} {contact via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] y}
+proc via2 {x y} {contact via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] y}
+proc via3 {x y} {contact via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] x}
 
 # DEVICE CELLS
 # One cell per distinct device, placed by its origin. gencell clamps the fixed-width res_high_po
@@ -89,27 +100,40 @@ proc place {def name x y} {
 
 # PINS
 # Every device terminal ends in a pin: a via1 from which a metal2 line drops straight down to the
-# track of its net in the channel under the row.
+# track of its net in the channel under the row. Nets that carry bias or supply current get a
+# column of via1 cuts along the stripe and a wider drop.
 
-proc pin {net x y} {
+set power {vdd vss tail a1 a2 ar b1 b2}
+
+proc pin {net x y {height 0.26} {width 0.26}} {
     global row_pins
-    via1 $x $y
-    lappend row_pins [list $net $x $y]
+    contact via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y - 0.13 + $height}] y
+    lappend row_pins [list $net $x [expr {$y - 0.13 + $height}] $width]
+}
+
+proc pin_at_m2 {net x y {width 0.26} {double ""}} {
+    global row_pins
+    lappend row_pins [list $net $x $y $width $double]
 }
 
 # MOS UNIT
-# The gates are contacted at the bottom only and joined by a metal1 strap that runs out to a gate
-# pin left of the unit. Stripes alternate drain and source from the left. The offsets are those of
-# the generator's drawing: with the gate contacts at the bottom the diffusion sits shift above the
+# The gates are contacted at the bottom and joined by a metal1 strap that runs out to a gate pin
+# left of the unit. Stripes alternate drain and source from the left. The offsets are those of the
+# generator's drawing: with the gate contacts at the bottom the diffusion sits shift above the
 # cell's origin, the gate pads contact below the diffusion, and the stripes repeat every L + 0.29.
+# A unit marked both is contacted at the top as well, and a metal1 bar left of the unit joins the
+# two straps.
 
 set stripe_gap 1.4
+set placed [dict create]
 
-proc mos_unit {name model width length fingers drain gate source x base} {
-    global stripe_gap
+proc mos_unit {unit x base} {
+    global stripe_gap power placed
+    lassign $unit name model width length fingers drain gate source ends
+    set both [expr {$ends eq "both"}]
     set finger [expr {$width / double($fingers)}]
     set nmos [string match n* $model]
-    set shift [expr {$nmos ? 0.155 : 0.18}]
+    set shift [expr {$both ? 0 : ($nmos ? 0.155 : 0.18)}]
     set contact [expr {$nmos ? 0.275 : 0.32}]
     set pitch [expr {$length + 0.29}]
 
@@ -117,26 +141,44 @@ proc mos_unit {name model width length fingers drain gate source x base} {
     set cx [expr {$first + $fingers * $pitch / 2.0}]
     set cy [expr {$base - $shift + $finger / 2.0}]
     set def [device_cell sky130_fd_pr__${model} [list w $finger l $length nf $fingers m 1 \
-        topc 0 botc 1 guard 0 full_metal 1]]
+        topc $both botc 1 guard 0 full_metal 1]]
     place $def $name $cx $cy
 
     set pad [expr {$base - $contact}]
     set gate_x [expr {$first - 0.75}]
     set last_gate [expr {$cx + ($fingers / 2.0 - 0.5) * $pitch}]
     rect m1 [expr {$gate_x - 0.13}] [expr {$pad - 0.115}] [expr {$last_gate + $length / 2.0 - 0.02}] [expr {$pad + 0.115}]
+    if {$both} {
+        set top_pad [expr {$base + $finger + $contact}]
+        rect m1 [expr {$gate_x - 0.13}] [expr {$top_pad - 0.115}] [expr {$last_gate + $length / 2.0 - 0.02}] [expr {$top_pad + 0.115}]
+        rect m1 [expr {$gate_x - 0.13}] $pad [expr {$gate_x + 0.13}] $top_pad
+    }
     pin $gate $gate_x $pad
 
+    # current-carrying stripes get a via column and a 0.6 um drop where the pitch leaves room
     set via_y [expr {$base + min(0.35, $finger / 2.0)}]
+    set column [expr {max(0.26, min($finger - 0.5, 2.5))}]
     for {set k 0} {$k <= $fingers} {incr k} {
-        pin [expr {$k % 2 ? $source : $drain}] [expr {$first + $k * $pitch}] $via_y
+        set net [expr {$k % 2 ? $source : $drain}]
+        set stripe [expr {$first + $k * $pitch}]
+        if {$net in $power} {
+            pin $net $stripe [expr {$base + 0.25}] $column [expr {$pitch >= 0.7 ? 0.6 : 0.26}]
+        } else {
+            pin $net $stripe $via_y
+        }
     }
-    return [list [expr {$first + $fingers * $pitch + $stripe_gap - 0.95}] [expr {$base + $finger}]]
+    set last [expr {$first + $fingers * $pitch}]
+    dict set placed $name [list $first $last]
+    return [list [expr {$last + $stripe_gap - 0.95}] [expr {$base + $finger + ($both ? 2 * $contact : 0)}]]
 }
 
 # RESISTOR UNIT
-# The bottom head is its own pin. The top head comes out on metal1 to a pin beside the body.
+# The bottom head is its own pin. The top head comes out on metal1 to a pin beside the body. A unit
+# between supply or degeneration nets carries a square via array on each head, and both its drops
+# run in metal1 and metal2, wider than the unit, so its wiring stays well under 1 ohm a head.
 
 proc resistor {name procedure width length bottom top direct x base} {
+    global power
     set body [expr {$length / 2.0 - 0.08}]
     set cx [expr {$x + $width / 2.0 + 0.3}]
     set cy [expr {$base + $body + 2.13}]
@@ -148,10 +190,35 @@ proc resistor {name procedure width length bottom top direct x base} {
     place $def $name $cx $cy
 
     set head [expr {$body + 1.0775}]
-    pin $bottom $cx [expr {$cy - $head}]
+    set span [expr {max(0.26, $width - 0.6)}]
+    set half [expr {$span / 2.0}]
+    set low [expr {$cy - $head}]
+    set high [expr {$cy + $head}]
+
+    if {$bottom in $power && $top in $power} {
+        set drop [expr {$width + 0.6}]
+        set side [expr {$cx + $drop / 2.0 + 1.14}]
+        contact via1 [expr {$cx - $half}] [expr {$low - $half}] [expr {$cx + $half}] [expr {$low + $half}] y
+        pin_at_m2 $bottom $cx [expr {$low + $half}] $drop double
+        rect m1 [expr {$cx - $half}] [expr {$high - $half - 0.03}] [expr {$side + 1.0}] [expr {$high + $half + 0.03}]
+        contact via1 [expr {$side - 1.0}] [expr {$high - $half}] [expr {$side + 1.0}] [expr {$high + $half}] y
+        pin_at_m2 $top $side [expr {$high + $half}] 2.0 double
+        return [list [expr {$side + 1.6}] [expr {$cy + $body + 2.13}]]
+    }
+
+    contact via1 [expr {$cx - $half}] [expr {$low - 0.13}] [expr {$cx + $half}] [expr {$low + 0.13}] x
+    pin_at_m2 $bottom $cx [expr {$low + 0.13}]
+    lset ::row_pins end 3 $span
     set side [expr {$cx + max($width / 2.0, 0.66) + 0.55}]
-    rect m1 $cx [expr {$cy + $head - 0.16}] $side [expr {$cy + $head + 0.16}]
-    pin $top $side [expr {$cy + $head}]
+    set strap [expr {$width >= 1.4 ? 0.3 : 0.16}]
+    rect m1 [expr {$cx - $half}] [expr {$high - $strap}] [expr {$side + 0.3}] [expr {$high + $strap}]
+    if {$width >= 1.4} {
+        contact via1 [expr {$side - 0.29}] [expr {$high - 0.29}] [expr {$side + 0.29}] [expr {$high + 0.29}] y
+        pin_at_m2 $top $side [expr {$high + 0.29}]
+        lset ::row_pins end 3 0.58
+    } else {
+        pin $top $side $high
+    }
     return [list [expr {$side + 1.2}] [expr {$cy + $body + 2.13}]]
 }
 
@@ -179,15 +246,17 @@ proc capacitor {name width length top bottom x base} {
     return [list [expr {$cx + $width / 2.0 + 2.5}] [expr {$edge + $length + 0.4}]]
 }
 
-proc pin_at_m2 {net x y} {
-    global row_pins
-    lappend row_pins [list $net $x $y]
-}
-
 # TAP RING
-# A tap ring around a row's transistors, tied to its supply through a pin at the lower left.
+# The kit draws the ring in local interconnect only. It is strapped here in metal1 with contacts
+# at minimum pitch all round. The left and right sides are tied through a via1 line along the side
+# and a metal2 strap down to the supply track of the row's channel. The bottom side is tied where a
+# supply drop crosses it and by short ties in between, the top side by ties up into the next
+# channel, at most tie_pitch apart.
+
+set tie_pitch 10.0
 
 proc ring {kind net left bottom right top} {
+    global row_pins ring_bottom
     box values [um $left] [um $bottom] [um $right] [um $top]
     switch $kind {
         p {sky130::subconn_guard_draw}
@@ -203,50 +272,125 @@ proc ring {kind net left bottom right top} {
         rect mvpsd [expr {$left - 0.35}] [expr {$bottom - 0.35}] [expr {$left + 0.35}] [expr {$top + 0.35}]
         rect mvpsd [expr {$right - 0.35}] [expr {$bottom - 0.35}] [expr {$right + 0.35}] [expr {$top + 0.35}]
     }
-    set x [expr {$left + 0.6}]
-    centred li $x $bottom 0.5 0.4
-    mcon $x $bottom
-    pin $net $x $bottom
+
+    # metal1 strap; the side contacts stop short of the corners to keep the cut grid clean
+    foreach y [list $bottom $top] {
+        contact mcon [expr {$left - 0.085}] [expr {$y - 0.085}] [expr {$right + 0.085}] [expr {$y + 0.085}]
+        rect m1 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
+    }
+    foreach x [list $left $right] {
+        contact mcon [expr {$x - 0.085}] [expr {$bottom + 0.3}] [expr {$x + 0.085}] [expr {$top - 0.3}]
+        rect m1 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
+        contact via1 [expr {$x - 0.13}] [expr {$bottom + 0.4}] [expr {$x + 0.13}] [expr {$top - 0.4}] y
+        rect m2 [expr {$x - 0.2}] [expr {$bottom - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
+        lappend row_pins [list $net $x [expr {$top + 0.2}] 0.4]
+    }
+    set ring_bottom [list $net $left $bottom $right]
+}
+
+# Tie positions along a side from left to right, at most tie_pitch apart and clear of every drop.
+# Drops of the ring's own net that cross the side count as ties.
+proc tie_positions {net left right drops own} {
+    global tie_pitch
+    set blocked {}
+    foreach drop $drops {
+        lassign $drop other x top width
+        set reach [expr {max($width, 0.28) / 2.0 + 0.14 + 0.14}]
+        lappend blocked [list [expr {$x - $reach}] [expr {$x + $reach}]]
+    }
+    set fixed [lsort -real [concat $left $right $own]]
+    set ties {}
+    foreach start [lrange $fixed 0 end-1] end [lrange $fixed 1 end] {
+        if {$end - $start <= $tie_pitch} continue
+        set count [expr {int(ceil(($end - $start) / $tie_pitch)) - 1}]
+        for {set k 1} {$k <= $count} {incr k} {
+            set target [expr {$start + $k * ($end - $start) / ($count + 1.0)}]
+            set best ""
+            for {set step 0} {$step < 800} {incr step} {
+                foreach candidate [list [expr {$target + $step * 0.005}] [expr {$target - $step * 0.005}]] {
+                    if {$candidate <= $start + 1.0 || $candidate >= $end - 1.0} continue
+                    set free 1
+                    foreach interval $blocked {
+                        if {$candidate > [lindex $interval 0] && $candidate < [lindex $interval 1]} {set free 0; break}
+                    }
+                    if {$free} {set best $candidate; break}
+                }
+                if {$best ne ""} break
+            }
+            if {$best eq ""} {error "no room for a $net tie near $target"}
+            lappend ties $best
+        }
+    }
+    return $ties
 }
 
 # ROWS AND CHANNELS
 # Rows are stacked from the bottom, each above its own channel of metal3 tracks. A track runs from
-# its leftmost pin to its rightmost, or on to the net's metal4 trunk right of the rows. In every
-# channel a supply track lies between the swinging nets and the bias nets. nbf lies between two
-# supplies and nbr is the top track above one, because a few fF from out onto nbf stretch the
-# settling tail at ff_hot by tens of ns. A supply track with no pin in its row is a shield and runs
-# the whole channel.
+# its leftmost pin to its rightmost, or on to the net's metal4 trunk right of the rows or its spine
+# over them. In every channel a supply track lies between the swinging nets and the bias nets. nbf
+# lies between two supplies and nbr is the top track above one, because a few fF from out onto nbf
+# stretch the settling tail at ff_hot by tens of ns. A supply track with no pin in its row is a
+# shield and runs the whole channel. A track is given as net or net:width.
 
-set wide {vdd vss}
+set widths {vdd 3.0 vss 3.0 a1 4.0 a2 4.0 tail 1.5 ar 1.0 b1 2.0 b2 2.0}
 set segments {}
+set channels {}
 set row_right 0
+set row_ends {}
+set previous_ring ""
 
 proc track_width {net} {
-    global wide
-    return [expr {$net in $wide ? 0.8 : 0.3}]
+    global widths
+    return [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.3}]
 }
 
-proc row {tracks ring_kind ring_net transistors others} {
-    global y row_pins segments row_right
+# A doubled drop runs in metal1 as well and joins its metal2 through a via array above the track.
+proc drop_to {net px top width ty track {double 0}} {
+    set left [expr {$px - $width / 2.0}]
+    set right [expr {$px + $width / 2.0}]
+    rect m2 $left $ty $right $top
+    if {$width > 0.3 && $track >= 0.6} {
+        set half [expr {($track - 0.1) / 2.0}]
+        contact via2 $left [expr {$ty - $half}] $right [expr {$ty + $half}] y
+    } else {
+        set half 0.14
+        via2 $px $ty
+    }
+    if {$double} {
+        set joint [expr {$ty + $half + 0.3}]
+        contact via1 $left $joint $right [expr {$joint + 1.0}] y
+        rect m1 $left $joint $right $top
+    }
+}
+
+proc row {tracks ring_kind ring_net transistors others {gap 1.4}} {
+    global y row_pins segments row_right row_ends stripe_gap previous_ring channels ring_bottom
 
     # channel
     set row_pins {}
     set track_y [dict create]
+    set track_w [dict create]
     set level [expr {$y + 0.3}]
-    foreach net $tracks {
-        set half [expr {[track_width $net] / 2.0}]
-        dict set track_y $net [expr {$level + $half}]
-        set level [expr {$level + 2 * $half + 0.6}]
+    foreach entry $tracks {
+        lassign [split $entry :] net width
+        if {$width eq ""} {set width [track_width $net]}
+        dict set track_y $net [expr {$level + $width / 2.0}]
+        dict set track_w $net $width
+        set level [expr {$level + $width + 0.6}]
     }
+    lappend channels $track_y
     set base [expr {$level + 1.2}]
 
     # transistors inside the ring
+    set stripe_gap $gap
     set x 1.2
     set top $base
     foreach unit $transistors {
-        lassign [mos_unit {*}$unit $x $base] x height
+        lassign [mos_unit $unit $x $base] x height
         set top [expr {max($top, $height)}]
     }
+    set ring_bottom ""
+    set ring_top ""
     if {$ring_kind ne ""} {
         set ring_right [expr {$x + 1.6}]
         set ring_top [expr {$top + 0.9}]
@@ -262,21 +406,54 @@ proc row {tracks ring_kind ring_net transistors others} {
         set top [expr {max($top, $height)}]
     }
     set row_right [expr {max($row_right, $x)}]
+    lappend row_ends $x
+
+    # ties of this ring's bottom side down to its supply track
+    set ties {}
+    if {$ring_bottom ne ""} {
+        lassign $ring_bottom net left side_y right
+        set own {}
+        foreach drop $row_pins {
+            lassign $drop other px
+            if {$other eq $net && $px > $left + 0.5 && $px < $right - 0.5} {
+                via1 $px $side_y
+                lappend own $px
+            }
+        }
+        foreach tie [tie_positions $net $left $right $row_pins $own] {
+            via1 $tie $side_y
+            lappend ties [list $net $tie [expr {$side_y + 0.13}] 0.26]
+        }
+    }
+
+    # ties of the ring below up into this channel
+    if {$previous_ring ne ""} {
+        lassign $previous_ring net left side_y right
+        foreach tie [tie_positions $net $left $right [concat $row_pins $ties] {}] {
+            via1 $tie $side_y
+            set ty [dict get $track_y $net]
+            rect m2 [expr {$tie - 0.13}] [expr {$side_y - 0.13}] [expr {$tie + 0.13}] $ty
+            via2 $tie $ty
+            lappend ties [list $net $tie "" 0.26]
+        }
+    }
+    set previous_ring [expr {$ring_top eq "" ? "" : [list $ring_net 0 $ring_top [lindex $ring_bottom 3]]}]
 
     # drops to the tracks
     set spans [dict create]
-    foreach entry $row_pins {
-        lassign $entry net px py
+    foreach entry [concat $row_pins $ties] {
+        lassign $entry net px py width double
         if {![dict exists $track_y $net]} {error "no track for $net in row at $y"}
-        set ty [dict get $track_y $net]
-        rect m2 [expr {$px - 0.13}] $ty [expr {$px + 0.13}] $py
-        via2 $px $ty
+        if {$py ne ""} {
+            drop_to $net $px $py $width [dict get $track_y $net] [dict get $track_w $net] [expr {$double eq "double"}]
+        }
         dict lappend spans $net $px
     }
     set channel_left [tcl::mathfunc::min {*}[concat {*}[dict values $spans]]]
-    foreach net $tracks {
+    foreach net [dict keys $track_y] {
         set xs [expr {[dict exists $spans $net] ? [dict get $spans $net] : $channel_left}]
-        lappend segments [list $net [dict get $track_y $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        lappend segments [list $net [dict get $track_y $net] [dict get $track_w $net] \
+            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
     set y [expr {$top + 1.0}]
 }
@@ -287,14 +464,15 @@ cellname create preamp
 load preamp
 set y 0
 
-# mirror M14/M15 interdigitated, with the tail, the second-stage sink and the bias legs
+# mirror M14/M15 interdigitated, with the tail, the second-stage sink and the bias legs, on one
+# local ground with their bias reference
 set units {{M19 nfet_01v8 80 1 8 out nbf vss} {M3 nfet_01v8 76 1 6 tail nbf vss}}
 for {set k 0} {$k < 6} {incr k} {
     lappend units [list M14_$k nfet_01v8 30 1 2 s1 d2 b1] [list M15_$k nfet_01v8 30 1 2 s2 d2 b2]
 }
 lappend units {M7 nfet_01v8 5.05 1 1 pfold nbr vss} {M11 nfet_01v8 2 1 1 pcas nbr vss} \
     {M16 nfet_01v8 1 3.2 1 ncas ncas vss} {M21 nfet_01v8 0.5 0.15 1 pdb pd vss}
-row {out s1 s2 d2 b1 b2 tail pfold pcas ncas pd pdb vss nbf vdd nbr} p vss $units {
+row {out s1 s2 d2 b1 b2 tail pfold pcas ncas pd pdb vss nbf vdd:0.8 nbr} p vss $units {
     {resistor R4 sky130_fd_pr__res_high_po_1p41 2 2.5 vss b1 1}
     {resistor R5 sky130_fd_pr__res_high_po_1p41 2 2.5 vss b2 1}
 }
@@ -311,17 +489,18 @@ row {z o1 d2 s1 s2 ncas pfold nbias vss nbf vdd nbr} p vss $units {
     {capacitor C3 28 28 nbf vss}
     {capacitor C5 20 20 nbr vss}
     {capacitor C4 20 20 pfold vdd}
-}
+} 2.0
 
-# native input pair, common centroid with end dummies, in its own ring, and beside it the feedback
-# pair interleaved from one unit with end dummies, the fold resistors and the Miller capacitors
-row {out z rf_mid fb rg_mid vref vss inn inp tail f1 f2 a1 a2 vdd ar} mvp vss {
-    {DL nfet_03v3_nvt 9.5 0.5 1 vss vss vss}
-    {M1_0 nfet_03v3_nvt 9.5 0.5 1 f1 inp tail}
-    {M2_0 nfet_03v3_nvt 9.5 0.5 1 f2 inn tail}
-    {M2_1 nfet_03v3_nvt 9.5 0.5 1 f2 inn tail}
-    {M1_1 nfet_03v3_nvt 9.5 0.5 1 f1 inp tail}
-    {DR nfet_03v3_nvt 9.5 0.5 1 vss vss vss}
+# native input pair, common centroid with end dummies and its gates contacted at both ends, in its
+# own ring, and beside it the feedback pair interleaved from one unit with end dummies and the
+# Miller capacitors
+row {out z rf_mid fb rg_mid vref vss inn inp tail f1 f2} mvp vss {
+    {DL nfet_03v3_nvt 9.5 0.5 1 vss vss vss both}
+    {M1_0 nfet_03v3_nvt 9.5 0.5 1 f1 inp tail both}
+    {M2_0 nfet_03v3_nvt 9.5 0.5 1 f2 inn tail both}
+    {M2_1 nfet_03v3_nvt 9.5 0.5 1 f2 inn tail both}
+    {M1_1 nfet_03v3_nvt 9.5 0.5 1 f1 inp tail both}
+    {DR nfet_03v3_nvt 9.5 0.5 1 vss vss vss both}
 } {
     {resistor RDL sky130_fd_pr__res_high_po_1p41 1.41 4.2 vss vss 0}
     {resistor RF1 sky130_fd_pr__res_high_po_1p41 1.41 4.2 out rf_mid 0}
@@ -329,12 +508,9 @@ row {out z rf_mid fb rg_mid vref vss inn inp tail f1 f2 a1 a2 vdd ar} mvp vss {
     {resistor RF2 sky130_fd_pr__res_high_po_1p41 1.41 4.2 fb rf_mid 0}
     {resistor RG2 sky130_fd_pr__res_high_po_1p41 1.41 4.2 vref rg_mid 0}
     {resistor RDR sky130_fd_pr__res_high_po_1p41 1.41 4.2 vss vss 0}
-    {resistor R1 sky130_fd_pr__res_high_po_1p41 2 1.0 vdd a1 1}
-    {resistor R3 sky130_fd_pr__res_high_po_0p69 1 14.6 vdd ar 1}
-    {resistor R2 sky130_fd_pr__res_high_po_1p41 2 1.0 vdd a2 1}
     {capacitor C1 30 30 z out}
     {capacitor C2 30 30 z out}
-}
+} 2.0
 
 # PMOS cascodes M8/M9 interdigitated, second stage, bias diodes and power-down
 set units {}
@@ -344,9 +520,10 @@ for {set k 0} {$k < 6} {incr k} {
 lappend units {M18 pfet_01v8 200 0.35 20 out o1 vdd} {M10 pfet_01v8_lvt 2.0 2 1 pcas pcas vdd} \
     {M17 pfet_01v8 5 1 1 ncas pbias vdd} {M20 pfet_01v8 1 0.15 1 pdb pd vdd} \
     {M22 pfet_01v8 1 0.15 1 o1 pdb vdd}
-row {out o1 d2 f1 f2 vdd pcas ncas pbias pd pdb} n vdd $units {}
+row {vss out o1 d2 f1 f2 vdd pcas ncas pbias pd pdb} n vdd $units {}
 
-# fold sources M4/M5 interdigitated ABBA with the fold reference
+# fold sources M4/M5 interdigitated ABBA with the fold reference, and beside them their
+# degeneration on the row's vdd track
 set units {}
 for {set k 0} {$k < 14} {incr k 2} {
     set next [expr {$k + 1}]
@@ -354,14 +531,31 @@ for {set k 0} {$k < 14} {incr k 2} {
         [list M5_$next pfet_01v8 50 1 2 f2 pfold a2] [list M4_$next pfet_01v8 50 1 2 f1 pfold a1]
 }
 lappend units {M6 pfet_01v8 30.8 1 2 pfold pfold ar}
-row {f1 f2 a1 a2 vdd pfold ar} n vdd $units {}
+row {f1 f2 vdd:4 pfold ar a1 a2} n vdd $units {
+    {resistor R1 sky130_fd_pr__res_high_po_1p41 2 1.0 vdd a1 1}
+    {resistor R3 sky130_fd_pr__res_high_po_0p69 1 14.6 vdd ar 1}
+    {resistor R2 sky130_fd_pr__res_high_po_1p41 2 1.0 vdd a2 1}
+}
 
-# TRUNKS AND PORTS
-# Metal4 trunks right of the rows join the tracks of one net. The ports are labelled on them.
+# vdd strap over the top row, which ties its ring's top side
+row {vdd} "" "" {} {}
 
-# Trunk order keeps the signal and bias groups apart, with nbf between vss and vdd and nbr beside vdd.
+# SPINES, TRUNKS AND PORTS
+# Metal4 trunks right of the rows join the tracks of one net. Two metal4 spines run over the rows
+# instead: tail, from the tail M3 straight up to the pair, and vss, between the tail and the
+# mirror, which joins every vss track and is where row 1's current enters the cell. The ports are
+# labelled on their trunk or spine, but vdd on the top row's vdd track just right of R1 to R3,
+# where the fold sources' current enters.
+
+lassign [dict get $placed M19] m19_first m19_last
+lassign [dict get $placed M3] m3_first m3_last
+lassign [dict get $placed M14_0] m14_first m14_last
+set spines [dict create \
+    tail [list [expr {($m19_last + $m3_first) / 2.0}] 1.6] \
+    vss [list [expr {($m3_last + $m14_first) / 2.0}] 3.0]]
+
 set ports {vdd vss inp inn fb vref out pd nbias pbias}
-set trunk_order {out z o1 d2 s1 s2 f1 f2 a1 a2 fb vref inp inn tail vss nbf vdd nbr nbias pbias ncas pcas pfold ar pd pdb}
+set trunk_order {out z o1 d2 s1 s2 f1 f2 fb vref inp inn vss nbf vdd nbr nbias pbias ncas pcas pfold pd pdb}
 set trunk_x [expr {$row_right + 1.5}]
 set trunks [dict create]
 set rows_of [dict create]
@@ -369,7 +563,8 @@ foreach segment $segments {
     dict lappend rows_of [lindex $segment 0] [lindex $segment 1]
 }
 foreach net [dict keys $rows_of] {
-    if {([llength [dict get $rows_of $net]] > 1 || $net in $ports) && $net ni $trunk_order} {
+    if {([llength [dict get $rows_of $net]] > 1 || $net in $ports) && $net ni $trunk_order \
+        && ![dict exists $spines $net]} {
         error "$net needs a place in the trunk order"
     }
 }
@@ -379,30 +574,93 @@ foreach net $trunk_order {
     set trunk_x [expr {$trunk_x + 2 * $half + 0.6}]
 }
 
+# Every joint of a wide track with its trunk or spine gets a via3 array across the full overlap.
+# Inner nets are labelled on their tracks, so a resistance extraction names them. The supply
+# straps are logged for the same report.
+proc joint {x ty trunk track} {
+    if {$track > 0.3 && $trunk > 0.3} {
+        set half_x [expr {($trunk - 0.1) / 2.0}]
+        set half_y [expr {($track - 0.1) / 2.0}]
+        contact via3 [expr {$x - $half_x}] [expr {$ty - $half_y}] [expr {$x + $half_x}] [expr {$ty + $half_y}]
+    } else {
+        via3 $x $ty
+    }
+}
+
 foreach segment $segments {
-    lassign $segment net ty left right
-    set half [expr {[track_width $net] / 2.0}]
+    lassign $segment net ty width left right
+    set half [expr {$width / 2.0}]
     if {[dict exists $trunks $net]} {
         set right [dict get $trunks $net]
-        via3 $right $ty
+        joint $right $ty [track_width $net] $width
+    }
+    if {[dict exists $spines $net]} {
+        lassign [dict get $spines $net] spine_x spine_width
+        set left [expr {min($left, $spine_x)}]
+        set right [expr {max($right, $spine_x)}]
+        joint $spine_x $ty $spine_width $width
     }
     rect m3 [expr {$left - 0.2}] [expr {$ty - $half}] [expr {$right + 0.2}] [expr {$ty + $half}]
+    if {$net ni $ports} {
+        box values [um [expr {$left - 0.2}]] [um [expr {$ty - $half}]] [um [expr {$left + 0.3}]] [um [expr {$ty + $half}]]
+        label $net c m3
+    }
+    if {$net in {vdd vss}} {
+        puts "strap $net m3 [expr {$left - 0.2}] [expr {$ty - $half}] [expr {$right + 0.2}] [expr {$ty + $half}]"
+    }
 }
+
+proc port_label {net x1 y1 x2 y2 {layer m4}} {
+    global ports
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c $layer
+    port make [expr {[lsearch $ports $net] + 1}]
+}
+
+set port_at [dict create vss [dict get [lindex $channels 0] vss]]
+set fold_vdd [dict get [lindex $channels 4] vdd]
+set fold_end [lindex $row_ends 4]
+port_label vdd $fold_end [expr {$fold_vdd - 1.5}] [expr {$fold_end + 1.0}] [expr {$fold_vdd + 1.5}] m3
 
 foreach net [dict keys $trunks] {
     set x [dict get $trunks $net]
     set half [expr {[track_width $net] / 2.0}]
     set ys [dict get $rows_of $net]
-    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    if {$net in $ports} {
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3 - $half}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3 + $half}]
+    if {$net in $ports && $net ne "vdd" && ![dict exists $port_at $net]} {
         set high [expr {max($high, $low + 2.0)}]
     }
     rect m4 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    if {$net in {vdd vss}} {
+        puts "strap $net m4 [expr {$x - $half}] $low [expr {$x + $half}] $high"
+    }
+    if {$net in $ports && $net ne "vdd" && ![dict exists $spines $net]} {
+        if {[dict exists $port_at $net]} {
+            set ty [dict get $port_at $net]
+            port_label $net [expr {$x - $half}] [expr {$ty - $half}] [expr {$x + $half}] [expr {$ty + $half}]
+        } else {
+            port_label $net [expr {$x - $half}] [expr {$high - 1.0}] [expr {$x + $half}] $high
+        }
+    }
+}
+
+# The vss spine reaches down to the cell's lower edge, so the level above can join it there.
+foreach net [dict keys $spines] {
+    lassign [dict get $spines $net] x width
+    set half [expr {$width / 2.0}]
+    set ys [dict get $rows_of $net]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3 - [track_width $net] / 2.0}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3 + [track_width $net] / 2.0}]
+    if {$net eq "vss"} {set low 0}
+    rect m4 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    if {$net in {vdd vss}} {
+        puts "strap $net m4 [expr {$x - $half}] $low [expr {$x + $half}] $high"
+    }
     if {$net in $ports} {
-        box values [um [expr {$x - $half}]] [um [expr {$high - 1.0}]] [um [expr {$x + $half}]] [um $high]
-        label $net c m4
-        port make [expr {[lsearch $ports $net] + 1}]
+        set ty [dict get $port_at $net]
+        set track [track_width $net]
+        port_label $net [expr {$x - $half}] [expr {$ty - $track / 2.0}] [expr {$x + $half}] [expr {$ty + $track / 2.0}]
     }
 }
 
