@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout figures channel signoff pytest test cases crossings mismatch records plots flow clean
+.PHONY: all netlist layout figures channel signoff pytest test cases crossings mismatch records plots flow resistance clean
 
 all: channel
 
@@ -129,6 +129,15 @@ records: netlist layout
 
 plots:
 	python3 doc/plots.py
+
+# RESISTANCE
+# Magic's resistance extraction of the drawn preamp, run outside the sign-off and solved at the tt
+# and ff_hot operating points. The report goes to build/resistance/report.txt.
+resistance: build/layout/preamp.gds build/netlist/preamp.spice build/netlist/bias.spice layout/resistance.py
+	rm -rf build/resistance
+	mkdir -p build/resistance
+	$(PYTHON_EXE) layout/resistance.py build/resistance > build/resistance/report.txt; \
+	  status=$$?; cat build/resistance/report.txt; exit $$status
 
 # SEQUENCER FLOW
 # The kit's stock OpenROAD flow on the sequencer, outside signoff, into build/flow
