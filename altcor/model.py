@@ -14,8 +14,10 @@ DELTA_T = 100e-9             # clamp instant to sample instant, s
 PIXEL_TIME = 200e-9          # 5 MS/s
 FULL_SCALE = 0.300           # input signal range, V
 GRID_STEP = 10e3             # linear integration grid, Hz
-STOP_FREQUENCY = 1e9         # upper end of every noise integral, Hz
 FRAME_PIXELS = 1024 * 1024   # 0.21 s at 5 MS/s
+TAIL_SPAN = math.sqrt(10)    # the tail is fitted over the sweep's last half decade
+TAIL_SLOPE = 1.5             # the envelope must fall at least this fast there
+TAIL_SHARE = 0.10            # largest share of the amplifier's variance left to the tail
 
 
 class ModelError(ValueError):
@@ -53,23 +55,26 @@ def check_spectrum(frequency, density):
     return frequency, density
 
 
-def on_linear_grid(frequency, density, stop=STOP_FREQUENCY, step=GRID_STEP):
-    """The density on a linear grid from the sweep's first point to stop, interpolated in log-log.
+def on_linear_grid(frequency, density, step=GRID_STEP):
+    """The density on a linear grid from the sweep's first point to its last, interpolated in log-log.
 
     ngspice sweeps noise on a logarithmic grid, which undersamples 4 sin^2(pi f dt) (it repeats
     every 1/dt), so the weighting is applied on this linear grid and only the smooth density is
     interpolated. A power law (white, 1/f, f^2) is interpolated exactly.
     """
     frequency, density = check_spectrum(frequency, density)
-    if stop > frequency[-1] * (1 + 1e-9):
-        raise ModelError(f"the sweep ends at {frequency[-1]:g} Hz, below the stop frequency {stop:g} Hz")
-    grid = np.arange(frequency[0], stop + step / 2, step)
+    grid = np.arange(frequency[0], frequency[-1] + step / 2, step)
+    grid[-1] = min(grid[-1], frequency[-1])
     return grid, log_interpolate(grid, frequency, density)
 
 
-def refer_to_input(output_density, response):
-    """An output density referred to the input through the closed-loop response at each frequency."""
-    return np.asarray(output_density, dtype=float) / np.abs(np.asarray(response)) ** 2
+def refer_to_input(output_density, gain, f0, frequency):
+    """An output density referred to the input through the model's own G / (1 + j f / f0).
+
+    The simulated response is not used: above about 1 GHz parasitic feedthrough sets it, and a
+    density referred through it would measure coupling rather than noise.
+    """
+    return np.asarray(output_density, dtype=float) / (gain ** 2 * one_pole(frequency, f0))
 
 
 def log_interpolate(points, frequency, density):
@@ -83,39 +88,75 @@ def integrate(frequency, values):
 
 # NOISE AFTER CDS
 
-def amplifier_variance(frequency, density, f0, delta_t=DELTA_T, stop=STOP_FREQUENCY, above=0.0):
+def tail(frequency, density, f0):
+    """Variance above the sweep's end, and the envelope's slope over its last half decade.
+
+    The envelope 2 S(f) / (1 + (f/f0)^2) is the weighted density with 4 sin^2 at its mean, so it
+    does not vanish where 4 sin^2 does (at the end of a sweep to 10 GHz, f dt = 1000). A power law
+    a f^-n fitted to it there is integrated from the end to infinity.
+    """
+    frequency, density = check_spectrum(frequency, density)
+    end = frequency[-1]
+    last = frequency >= end / TAIL_SPAN * (1 - 1e-9)
+    if np.count_nonzero(last) < 3:
+        raise ModelError("the sweep has fewer than three points in its last half decade")
+    envelope = 2 * density[last] * one_pole(frequency[last], f0)
+    slope, intercept = np.polyfit(np.log(frequency[last]), np.log(envelope), 1)
+    falls = -slope
+    if falls < TAIL_SLOPE:
+        raise ModelError(f"the envelope falls as f^-{falls:.2f} over the last half decade, slower than f^-{TAIL_SLOPE}")
+    return math.exp(intercept) * end ** (1 - falls) / (falls - 1), falls
+
+
+def amplifier_variance(frequency, density, f0, delta_t=DELTA_T, above=0.0):
     """The input-referred density S(f) integrated against 4 sin^2(pi f dt) / (1 + (f/f0)^2).
 
-    With above > 0, only the part above that frequency.
+    The integral runs to the sweep's end and the fitted tail is added; a tail above a tenth of the
+    whole fails. With above > 0, only the part above that frequency.
     """
-    grid, values = on_linear_grid(frequency, density, stop)
+    grid, values = on_linear_grid(frequency, density)
     weighted = values * cds_response(grid, f0, delta_t)
+    above_end, _ = tail(frequency, density, f0)
+    whole = integrate(grid, weighted) + above_end
+    if above_end > TAIL_SHARE * whole:
+        raise ModelError(f"the tail above the sweep is {100 * above_end / whole:.1f} % of the variance")
     if above > 0:
-        weighted = np.where(grid >= above, weighted, 0.0)
-    return integrate(grid, weighted)
+        return integrate(grid, np.where(grid >= above, weighted, 0.0)) + above_end
+    return whole
 
 
-def output_variance(frequency, output_density, gain, delta_t=DELTA_T, stop=STOP_FREQUENCY):
-    """The output density at pre integrated against 4 sin^2(pi f dt) with no extra pole, over G^2."""
-    grid, values = on_linear_grid(frequency, output_density, stop)
-    return integrate(grid, values * cds_weight(grid, delta_t)) / gain ** 2
+def tail_share(frequency, density, f0, delta_t=DELTA_T):
+    return tail(frequency, density, f0)[0] / amplifier_variance(frequency, density, f0, delta_t)
 
 
-def network_variance(frequency, output_density, gain, network, delta_t=DELTA_T, stop=STOP_FREQUENCY):
-    """As output_variance, weighted by the sample network's response from pre to hold.
+def network_variance(frequency, output_density, gain, network, delta_t=DELTA_T):
+    """The output density at pre through the sample network to hold, after CDS, over G^2.
 
     network is |hold / pre| in the sample state, normalised to 1 where it is flat; it falls at the
-    bandwidth of the sample switch with Cc and Ch, which the one-pole reading does not see.
+    bandwidth of the sample switch with Cc and Ch, which the one-pole reading does not see. The
+    integral runs to the sweep's end, where the network has long rolled off.
     """
-    grid, values = on_linear_grid(frequency, output_density, stop)
+    grid, values = on_linear_grid(frequency, output_density)
     weight = np.interp(np.log(grid), np.log(frequency), np.asarray(network, dtype=float)) ** 2
     return integrate(grid, values * cds_weight(grid, delta_t) * weight) / gain ** 2
 
 
-def ktc_variance(clamp_capacitance, hold_capacitance, temperature_c, gain):
-    """kT/Cc + kT/Ch, referred to the input by the preamp gain."""
+def ktc_variance(clamp_capacitance, hold_capacitance, cross_capacitance, temperature_c, gain, k):
+    """The clamp's and the sample switch's kT/C at hold, referred to the input by G k.
+
+    At the clamp instant kT is left on Cc + Ch + Cx. At the sample instant kT/Ch is left on hold,
+    shared with Cc + Cx through the floating x.
+    """
     kt = BOLTZMANN * (temperature_c + 273.15)
-    return (kt / clamp_capacitance + kt / hold_capacitance) / gain ** 2
+    total = clamp_capacitance + hold_capacitance + cross_capacitance
+    clamp = kt / total
+    sample = kt / hold_capacitance * (clamp_capacitance + cross_capacitance) / total
+    return (clamp + sample) / (gain * k) ** 2
+
+
+def cross_capacitance(clamp_capacitance, hold_capacitance, k):
+    """Cx of x from k = Cc / (Cc + Ch + Cx)."""
+    return clamp_capacitance / k - clamp_capacitance - hold_capacitance
 
 
 def white_one_pole_variance(density, f0, delta_t=DELTA_T):
@@ -129,16 +170,17 @@ def dynamic_range_db(noise, full_scale=FULL_SCALE):
 
 # FRAME NOISE
 
-def frame_mean_variance(frequency, density, f0, pixels=FRAME_PIXELS, pixel_time=PIXEL_TIME,
-                        delta_t=DELTA_T, stop=STOP_FREQUENCY):
+def frame_mean_variance(frequency, density, f0, pixels=FRAME_PIXELS, pixel_time=PIXEL_TIME, delta_t=DELTA_T):
     """Variance of the mean of a frame of CDS samples, taken one a pixel.
 
     The mean of N samples spaced T apart weights the CDS spectrum with
     D(f) = sin^2(pi f N T) / (N^2 sin^2(pi f T)), whose lobes repeat every 1/T. The spectrum is
     folded into 0 to 1/(2T), and D is used as it is up to 50 lobe widths and by its average above,
-    where it swings far faster than the folded spectrum.
+    where it swings far faster than the folded spectrum. The tail above the sweep is left out,
+    because it is white from pixel to pixel and averages away as 1/N.
     """
     frequency, density = check_spectrum(frequency, density)
+    stop = frequency[-1]
     nyquist = 1 / (2 * pixel_time)
     lobe = 1 / (pixels * pixel_time)
     near = np.linspace(0, 50 * lobe, 2001)
@@ -177,15 +219,22 @@ class Channel:
     hold_capacitance: float      # Ch, F
     temperature: float           # C
     frequency: np.ndarray        # noise sweep, Hz
-    input_density: np.ndarray    # S(f) at the preamp's own input pin, V^2/Hz
     output_density: np.ndarray   # at pre, V^2/Hz
     network: np.ndarray          # |hold / pre| in the sample state, flat part 1
     delta_t: float = DELTA_T
-    stop: float = STOP_FREQUENCY
 
     @property
     def cds_gain(self):
         return self.gain * self.k * self.follower_gain
+
+    @property
+    def cross_capacitance(self):
+        return cross_capacitance(self.clamp_capacitance, self.hold_capacitance, self.k)
+
+    @property
+    def input_density(self):
+        """S(f): the density at pre referred to the input through G / (1 + j f / f0)."""
+        return refer_to_input(self.output_density, self.gain, self.f0, self.frequency)
 
     def output(self, signal):
         """out for a signal below the reset level; out falls as the signal grows."""
@@ -196,10 +245,14 @@ class Channel:
         return self.cds_gain * np.sqrt(cds_response(frequency, self.f0, self.delta_t))
 
     def ktc(self):
-        return ktc_variance(self.clamp_capacitance, self.hold_capacitance, self.temperature, self.gain)
+        return ktc_variance(self.clamp_capacitance, self.hold_capacitance, self.cross_capacitance,
+                            self.temperature, self.gain, self.k)
 
     def amplifier(self, above=0.0):
-        return amplifier_variance(self.frequency, self.input_density, self.f0, self.delta_t, self.stop, above)
+        return amplifier_variance(self.frequency, self.input_density, self.f0, self.delta_t, above)
+
+    def tail_share(self):
+        return tail_share(self.frequency, self.input_density, self.f0, self.delta_t)
 
     def pixel_variance(self):
         return self.amplifier() + self.ktc()
@@ -208,14 +261,9 @@ class Channel:
         """Input-referred noise after CDS, V rms."""
         return math.sqrt(self.pixel_variance())
 
-    def noise_from_output(self):
-        """The same from the output density at pre, with no extra pole."""
-        amplifier = output_variance(self.frequency, self.output_density, self.gain, self.delta_t, self.stop)
-        return math.sqrt(amplifier + self.ktc())
-
     def noise_at_hold(self):
         """The same through the sample network's own response, with no extra pole."""
-        amplifier = network_variance(self.frequency, self.output_density, self.gain, self.network, self.delta_t, self.stop)
+        amplifier = network_variance(self.frequency, self.output_density, self.gain, self.network, self.delta_t)
         return math.sqrt(amplifier + self.ktc())
 
     def share_above(self, frequency):
@@ -227,5 +275,5 @@ class Channel:
 
     def frame_noise(self, pixels=FRAME_PIXELS):
         """Noise of the mean of a frame of pixels, input-referred, V rms; kT/C is white from pixel to pixel."""
-        amplifier = frame_mean_variance(self.frequency, self.input_density, self.f0, pixels, PIXEL_TIME, self.delta_t, self.stop)
+        amplifier = frame_mean_variance(self.frequency, self.input_density, self.f0, pixels, PIXEL_TIME, self.delta_t)
         return math.sqrt(amplifier + self.ktc() / pixels)

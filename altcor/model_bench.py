@@ -18,17 +18,15 @@ import numpy as np
 
 from altcor import model
 from altcor.measure import MeasureError, fit_line, read_table, sample
-from altcor.pattern import PIXEL, LEAD_PIXELS, read_pixels, sample_times
+from altcor.pattern import read_pixels, sample_times
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 GAIN_PATTERN = ROOT / "tests" / "cases" / "model_gain.csv"
 
-CLAMP_INSTANT = 91e-9        # phc falling edge, mid-swing
-SAMPLE_INSTANT = 191e-9      # phs falling edge, mid-swing
-HOLD_READ = 240e-9           # hold before the next pixel's sample phase
 LOW_FREQUENCY = 10e3         # where the closed-loop gain is read
 NETWORK_FLAT = 1e6           # where |hold / pre| is flat, between the floating DC and the switch pole
+CLAMP_LEVEL = 1.45           # vclamp, the hold level of a dark pixel
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
@@ -73,27 +71,56 @@ def run_ngspice(folder, name, deck, outputs):
 
 # CAPACITORS
 
-def clamp_and_hold_units(netlist):
-    """MIM instance sizes of the cds cell: those from x to pre (Cc) and from hold to vss (Ch)."""
-    units = {"clamp": [], "hold": []}
-    inside = False
+def read_subcircuits(netlist):
+    """Each subcircuit's ports and instance lines, with continuation lines joined."""
+    joined = []
     for line in Path(netlist).read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    cells, name = {}, None
+    for line in joined:
         words = line.split()
-        if not words:
-            continue
         if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "cds"
+            name = words[1]
+            cells[name] = ([word for word in words[2:] if "=" not in word], [])
         elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and MIM in words:
-            nodes = tuple(words[1:words.index(MIM)])
-            sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
-            if set(nodes) == {"x", "pre"}:
-                units["clamp"].append(sizes)
-            elif set(nodes) == {"hold", "vss"}:
-                units["hold"].append(sizes)
+            name = None
+        elif name and words[0][0].lower() == "x":
+            cells[name][1].append(words)
+    return cells
+
+
+def clamp_and_hold_units(netlist, cell="cds"):
+    """MIM instance sizes of the cds cell: those from x to pre (Cc) and from hold to vss (Ch).
+
+    The drawn cell is flat; the schematic holds its units in the clamp and sample subcircuits, so
+    their nets are followed down through every instance.
+    """
+    cells = read_subcircuits(netlist)
+    if cell not in cells:
+        raise BenchError(f"{netlist}: no cell {cell}")
+    units = {"clamp": [], "hold": []}
+
+    def walk(name, nets, path):
+        for words in cells[name][1]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            if MIM in words:
+                ends = {nets.get(node, f"{path}/{node}") for node in words[1:words.index(MIM)]}
+                sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+                if ends == {"x", "pre"}:
+                    units["clamp"].append(sizes)
+                elif ends == {"hold", "vss"}:
+                    units["hold"].append(sizes)
+            elif nodes and nodes[-1] in cells:
+                ports = cells[nodes[-1]][0]
+                inner = {port: nets.get(node, f"{path}/{node}") for port, node in zip(ports, nodes[:-1])}
+                walk(nodes[-1], inner, f"{path}/{words[0]}")
+
+    walk(cell, {port: port for port in cells[cell][0]}, cell)
     if not units["clamp"] or not units["hold"]:
-        raise BenchError(f"{netlist}: no Cc or Ch units in cell cds")
+        raise BenchError(f"{netlist}: no Cc or Ch units in cell {cell}")
     return units
 
 
@@ -121,14 +148,13 @@ def read_capacitances(text):
 # NOISE AND RESPONSE
 
 def read_noise(folder):
-    """Frequency, closed-loop response from the input pin to pre, and output density at pre."""
+    """Frequency, closed-loop response from the input pin to pre, output density at pre, |hold / pre|."""
     response = read_table(folder / "model_response.txt", ["frequency", "response_re", "response_im", "network"])
     noise = read_table(folder / "model_noise.txt", ["frequency", "output_density"])
     if response["frequency"].shape != noise["frequency"].shape or not np.allclose(response["frequency"], noise["frequency"], rtol=1e-6):
         raise BenchError("the .ac and .noise sweeps are not on one grid")
     closed = response["response_re"] + 1j * response["response_im"]
-    flat = float(np.interp(math.log(NETWORK_FLAT), np.log(response["frequency"]), response["network"]))
-    return noise["frequency"], closed, noise["output_density"], response["network"] / flat
+    return noise["frequency"], closed, noise["output_density"], response["network"]
 
 
 def gain_and_f0(frequency, closed):
@@ -145,25 +171,31 @@ def gain_and_f0(frequency, closed):
     return gain, f0
 
 
+def division(frequency, network):
+    """k, the flat |hold / pre| in the sample state with the follower and its next stage on hold."""
+    return float(np.interp(math.log(NETWORK_FLAT), np.log(frequency), network))
+
+
+# FOLLOWER
+
+def follower_transfer(folder, clamp_level=CLAMP_LEVEL):
+    """Gain from a line through out against hold, and out at the dark hold level."""
+    table = read_table(folder / "model_follower.txt", ["sweep", "hold", "output"])
+    gain, intercept, _ = fit_line(table["hold"], table["output"])
+    if not table["hold"].min() <= clamp_level <= table["hold"].max():
+        raise BenchError(f"the follower sweep does not reach the clamp level {clamp_level} V")
+    return gain, gain * clamp_level + intercept
+
+
 # CHANNEL TRANSIENT
 
-def channel_transfer(folder, pattern=GAIN_PATTERN):
-    """k, the follower gain, the dark output and the transistors' CDS gain from the short pattern."""
+def channel_gain(folder, pattern=GAIN_PATTERN):
+    """The transistors' CDS gain: minus the slope of the sampled out against the pixels' signals."""
     pixels = read_pixels(pattern)
-    table = read_table(folder / "model_channel.txt", ["time", "input", "pre", "hold", "output"])
-    starts = np.array([(LEAD_PIXELS + index) * PIXEL for index in range(len(pixels))])
-    at = lambda column, offset: sample(table["time"], table[column], starts + offset)
-    difference = at("pre", SAMPLE_INSTANT) - at("pre", CLAMP_INSTANT)
-    input_difference = at("input", SAMPLE_INSTANT) - at("input", CLAMP_INSTANT)
-    hold = at("hold", HOLD_READ)
+    table = read_table(folder / "model_channel.txt", ["time", "output"])
     output = sample(table["time"], table["output"], sample_times(len(pixels)))
-    signals = np.array([pixel.signal for pixel in pixels])
-    k, _, _ = fit_line(difference, hold)
-    follower_gain, _, _ = fit_line(hold, output)
-    preamp_gain, _, _ = fit_line(input_difference, difference)
-    slope, dark_out, _ = fit_line(signals, output)
-    return {"k": k, "follower_gain": follower_gain, "preamp_gain_tran": preamp_gain,
-            "dark_out": dark_out, "channel_gain": -slope}
+    slope, _, _ = fit_line([pixel.signal for pixel in pixels], output)
+    return -slope
 
 
 # PARAMETERS FOR THE RECORDS
@@ -178,7 +210,7 @@ def save_parameters(path, channel, channel_gain):
 def load_channel(path):
     values = json.loads(Path(path).read_text())
     values.pop("channel_gain", None)
-    for name in ("frequency", "input_density", "output_density", "network"):
+    for name in ("frequency", "output_density", "network"):
         values[name] = np.array(values[name])
     return model.Channel(**values)
 
@@ -204,41 +236,43 @@ def measure():
     run_ngspice(folder, "model_noise", compose_deck("model_noise.spice", header, netlist), ["model_response.txt", "model_noise.txt"])
     frequency, closed, output_density, network = read_noise(folder)
     gain, f0 = gain_and_f0(frequency, closed)
-    input_density = model.refer_to_input(output_density, closed)
+    k = division(frequency, network)
+
+    run_ngspice(folder, "model_follower", compose_deck("model_follower.spice", header, netlist), ["model_follower.txt"])
+    follower_gain, dark_out = follower_transfer(folder)
 
     run_ngspice(folder, "model_channel", compose_deck("model_channel.spice", header, netlist), ["model_channel.txt"])
-    transfer = channel_transfer(folder)
+    transistors = channel_gain(folder)
 
-    channel = model.Channel(gain=gain, f0=f0, k=transfer["k"], follower_gain=transfer["follower_gain"],
-                            dark_out=transfer["dark_out"], clamp_capacitance=clamp_capacitance,
-                            hold_capacitance=hold_capacitance, temperature=temperature,
-                            frequency=frequency, input_density=input_density, output_density=output_density,
-                            network=network)
+    channel = model.Channel(gain=gain, f0=f0, k=k, follower_gain=follower_gain, dark_out=dark_out,
+                            clamp_capacitance=clamp_capacitance, hold_capacitance=hold_capacitance,
+                            temperature=temperature, frequency=frequency, output_density=output_density,
+                            network=network / k)
     noise = channel.noise()
-    cx = clamp_capacitance / channel.k - clamp_capacitance - hold_capacitance
-    save_parameters(folder / "model_parameters.json", channel, transfer["channel_gain"])
+    tail_variance, tail_slope = model.tail(frequency, channel.input_density, f0)
+    save_parameters(folder / "model_parameters.json", channel, transistors)
     return {
         "noise_uv": 1e6 * noise,
-        "noise_out_uv": 1e6 * channel.noise_from_output(),
+        "tail_pct": 100 * tail_variance / channel.amplifier(),
+        "tail_slope": tail_slope,
         "noise_hold_uv": 1e6 * channel.noise_at_hold(),
         "share_above_3f0_pct": 100 * channel.share_above(3 * f0),
         "ktc_uv": 1e6 * math.sqrt(channel.ktc()),
         "frame_noise_uv": 1e6 * channel.frame_noise(),
         "dr_db": channel.dynamic_range(),
-        "gain_error_pct": 100 * abs(channel.cds_gain - transfer["channel_gain"]) / transfer["channel_gain"],
+        "gain_error_pct": 100 * abs(channel.cds_gain - transistors) / transistors,
         "model_cds_gain": channel.cds_gain,
-        "channel_cds_gain": transfer["channel_gain"],
+        "channel_cds_gain": transistors,
         "f0_mhz": f0 / 1e6,
         "preamp_gain": gain,
-        "preamp_gain_tran": transfer["preamp_gain_tran"],
-        "k": channel.k,
-        "follower_gain": channel.follower_gain,
-        "dark_out_v": channel.dark_out,
+        "k": k,
+        "follower_gain": follower_gain,
+        "dark_out_v": dark_out,
         "cc_pf": 1e12 * clamp_capacitance,
         "ch_pf": 1e12 * hold_capacitance,
-        "cx_pf": 1e12 * cx,
-        "density_10m_nv": 1e9 * math.sqrt(float(model.log_interpolate(10e6, frequency, input_density))),
-        "stop_mhz": model.STOP_FREQUENCY / 1e6,
+        "cx_pf": 1e12 * channel.cross_capacitance,
+        "density_10m_nv": 1e9 * math.sqrt(float(model.log_interpolate(10e6, frequency, channel.input_density))),
+        "sweep_end_ghz": frequency[-1] / 1e9,
     }
 
 

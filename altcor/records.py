@@ -100,13 +100,13 @@ def write(arguments):
     rows = []
     for corner in CORNERS:
         channel = channels[corner]
-        rows.append([corner, f"{channel.noise() * 1e6:.1f}", f"{channel.noise_from_output() * 1e6:.1f}",
+        rows.append([corner, f"{channel.noise() * 1e6:.1f}", f"{100 * channel.tail_share():.2f}",
                      f"{channel.noise_at_hold() * 1e6:.1f}", f"{100 * channel.share_above(3 * channel.f0):.0f}",
                      f"{math.sqrt(channel.ktc()) * 1e6:.1f}", f"{channel.frame_noise() * 1e9:.0f}",
                      f"{channel.noise() / math.sqrt(model.FRAME_PIXELS) * 1e9:.0f}", f"{channel.dynamic_range():.1f}",
                      f"{channel.f0 / 1e6:.1f}", f"{channel.gain:.4f}", f"{channel.k:.4f}", f"{channel.follower_gain:.4f}",
                      f"{channel.cds_gain:.4f}", f"{channel.dark_out:.4f}"])
-    write_csv(doc / "model_figures.csv", ["corner", "noise_uv", "noise_out_uv", "noise_hold_uv", "share_above_3f0_pct",
+    write_csv(doc / "model_figures.csv", ["corner", "noise_uv", "tail_pct", "noise_hold_uv", "share_above_3f0_pct",
                                           "ktc_uv", "frame_noise_nv", "pixel_over_root_n_nv", "dr_db", "f0_mhz",
                                           "preamp_gain", "k", "follower_gain", "cds_gain", "dark_out_v"], rows)
 

@@ -1,4 +1,4 @@
-ALTCOR model, short channel transient for k, the follower gain and the CDS gain
+ALTCOR model, short channel transient for the transistors' CDS gain
 .include ../spice/altcor.spice
 .include ccd_stage.spice
 .include ../tests/cases/model_gain.spice
@@ -12,13 +12,10 @@ xrig vdd level pd out rig
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xrig.in xrig.xdut.pre xrig.xdut.hold out
+save out
 tran 0.5n 2.3u 0 0.1n
-linearize xrig.in xrig.xdut.pre xrig.xdut.hold out
-let input = v(xrig.in)
-let pre = v(xrig.xdut.pre)
-let hold = v(xrig.xdut.hold)
+linearize out
 let output = v(out)
-wrdata model_channel.txt input pre hold output
+wrdata model_channel.txt output
 .endc
 .end
