@@ -14,6 +14,12 @@ project's files and the sign-off command's help. R22 to R26 came from a review o
 model, the sequencer and the datasheet, whose failing cases were worked by hand and, for R22, with
 the model's integration on a known spectrum.
 
+R27 to R34 came from a review of the signed-off channel, which reran the model's noise integral
+from the model testbench's own files, read the model testbench against the specification's gain
+row, and read the drawn preamp with a resistance extraction made outside the sign-off. R35 to R39
+came from a review of the plan for the main-figure stage, which reran the model's decks with
+variants; their fixes amend those of R27, R28 and R30.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 9 30 24 32
@@ -202,7 +208,8 @@ the model's integration on a known spectrum.
        10 MHz (85 % of the variance).
      - The spectrum is referred to the amplifier's own input pin and integrated on a 10 kHz linear
        grid to a stated 1 GHz stop. Beside noise_uv the model prints noise_out_uv from the output
-       density at pre with no extra pole and the share of the variance above 3·f0.
+       density at pre with no extra pole and the share of the variance above 3·f0. The stop and
+       the referral were later replaced by those of R27 and R35.
      - tests/test_model.py (the CDS transfer at 1/(2Δt) and white noise through one pole from a
        dec 20 grid, to 1 %); the model testbench's figures at every corner.
    * - R23
@@ -237,3 +244,111 @@ the model's integration on a known spectrum.
      - Stretch rows on supply.active_ma and supply.pd_ua at every corner, printed and gating
        nothing.
      - Rows active_current_corners and pd_current_corners; the datasheet's supply lines.
+   * - R27
+     - blocker
+     - noise_uv stopped its integral at 1 GHz, where the weighted density is still on a plateau.
+       From the model testbench's own files the formula gave 205.7 / 199.2 / 216.7 uV to 1 GHz and
+       271.1 / 255.2 / 297.2 uV to 10 GHz (tt / ss_cold / ff_hot). Even for white noise the 1 GHz
+       stop drops 2·f0/(π·stop) of the variance, 3.2 % at 50 MHz.
+     - The .ac and .noise sweeps reach 10 GHz and the integral runs to their end, with the tail
+       beyond added from a power law fitted to the envelope 2·S_pre/G² over the last half decade.
+       The testbench prints tail_pct and fails when the envelope falls slower than f^-1.5 there or
+       the tail is above 10 % of the variance. The preamp is reworked for its noise above 3·f0.
+     - tests/test_model.py (one-pole white noise at f0 = 50 MHz from a dec 20 sweep stopped at 1
+       GHz, recovered to 1 % with its 3.2 % tail; an envelope that does not fall fails; a tail
+       above 10 % fails); row noise at every corner.
+   * - R28
+     - major
+     - Row model_gain compared the channel run with itself: k and the follower gain were fitted
+       from the same transient whose out against signal is the transistors' CDS gain, so the
+       errors were 0.02 % to 0.04 % and no error in the switch-capacitor network or the follower
+       could fail it.
+     - k from the AC division hold/pre in the sample state with the follower and its 2 pF next
+       stage (R38), the follower gain from a DC sweep of the follower alone
+       (benches/model_follower.spice), G from the preamp's .ac. The channel transient gives the
+       CDS gain and nothing else.
+     - Row model_gain at every corner; tests/test_model.py (follower and channel readers).
+   * - R29
+     - minor
+     - kT/C was referred to the input by G, while the charge sits at x and hold, where the gain
+       from the input is G·k: 36.0 / 31.1 / 41.9 uV instead of 42.1 / 36.3 / 49.4 uV.
+     - kT/(Cc + Ch + Cx) at the clamp instant plus kT/Ch·(Cc + Cx)/(Cc + Ch + Cx) at the sample
+       instant, both referred by G·k, with Cx from the AC division of R38.
+     - tests/test_model.py (known answers); ktc_uv in the model testbench, 42.0 / 36.2 / 49.2 uV
+       on the signed-off cell.
+   * - R30
+     - major
+     - The fold sources M4 and M5 sat at the edge of saturation at ss_cold, a1 − f1 − Vdsat of −3
+       mV to +3 mV, and no row read it.
+     - f1 down or a1 up by the means of R39; the preamp testbench prints fold_margin_v from node
+       voltages.
+     - Rows fold_margin and fold_margin_low_supply, 30 mismatch samples.
+   * - R31
+     - blocker
+     - The drawn preamp's supplies were 0.8 um metal3 tracks joined to metal4 trunks by one via3
+       each, with the ports at one corner. A resistance extraction put the sources of the tail M3
+       and the sink M19 about 18 mV above the vss port, and the tail lost about 20 % of its
+       current, which the capacitance-only sign-off cannot see.
+     - Supply straps sized for the current at ff_hot with via arrays at every joint, the vss port
+       where row 1's current enters, one local ground for M3, M19, M7, M11 and the bias reference.
+     - The recorded resistance extraction (`make resistance`, note on the preamp's supply
+       resistance); preamp rows on the extracted cell.
+   * - R32
+     - major
+     - R1 and R2 sat two rows below the fold sources, about 58 Ω of track away, and the fold
+       current fell about 13 %; the tail reached the pair through about 88 Ω.
+     - R1 to R3 beside M4 to M6 on one vdd strap, a1 and a2 short and wide with several vias a
+       head, a direct wide strap from the tail to the pair.
+     - The recorded resistance extraction; preamp rows.
+   * - R33
+     - major
+     - The tap rings were bare local interconnect tied to their supply at one corner, up to 2.15
+       kΩ from the far side to the supply.
+     - Every ring strapped in metal1 with contacts at minimum pitch and tied to its supply on
+       every side, every 10 um to 15 um.
+     - DRC in signoff/preamp.toml; the recorded resistance extraction.
+   * - R34
+     - minor
+     - The pair's gate fingers were contacted at one end, about 305 Ω effective, which no
+       simulation sees because the kit's models have no gate resistance.
+     - Both ends of the pair's gates contacted.
+     - Reading of layout/preamp.tcl.
+   * - R35
+     - blocker
+     - Above 1 GHz the density referred through the simulated response measures coupling, not
+       noise: the magnitude of pre/inp falls to 0.063 at 1 GHz and 0.007 at 10 GHz, set by feedthrough, and a
+       noiseless 5 fF from inp to pre moved the figure from 271.1 to 242.8 uV.
+     - S_pre is referred through the model's own G/(1 + jf/f0), so the integrand is S_pre(f)·4
+       sin²(πfΔt)/G².
+     - tests/test_model.py (a response with a feedthrough floor above f0 leaves noise_uv within 1
+       %); row noise.
+   * - R36
+     - major
+     - The schematic read the noise 19 % to 21 % low against the extracted cell and put f0 at
+       ss_cold below the window, so attempts judged on the schematic would mislead.
+     - Each attempt is judged on the extracted cell, or on a schematic annotated from the
+       extraction at inp, o1, z and pre and shown to agree within 5 % first.
+     - The attempt table of the note on the preamp's high-frequency noise.
+   * - R37
+     - major
+     - The weighted integrand is exactly zero at 10 GHz, so a power law fitted to it is undefined;
+       a slope near f^-2 with an 8 % to 10 % tail fails a 5 % rule; a white-noise test with a 0.3
+       % tail passes with the tail missing.
+     - The tail is fitted to the envelope 2·S_pre/G², the rule is the slope and a 10 % share, and
+       the known answer stops at 1 GHz so that its 3.2 % tail must be recovered.
+     - tests/test_model.py.
+   * - R38
+     - major
+     - k from the cds cell's capacitances left out the follower's input and the switch devices,
+       about 2.5 % high against a 1 % row.
+     - k and Cx from the AC division hold/pre in the sample state with the follower and its next
+       stage attached.
+     - Row model_gain; k in the model testbench, 0.7663 / 0.7701 / 0.7617.
+   * - R39
+     - major
+     - Lowering pcas by 0.1 V to free the fold sources takes the pair margin at ff, 85 C, 1.71 V
+       from 0.071 V to about −0.03 V; fold and pair margins there share about 0.105 V.
+     - A cascode bias that tracks the fold source, or a smaller drop across R1 and R2 with its
+       noise cost recorded, keeping the pair's worst sample 20 mV above its row at the low-supply
+       crossing.
+     - Rows fold_margin, fold_margin_low_supply and preamp_pair_headroom_low_supply.

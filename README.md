@@ -180,7 +180,7 @@ computed by `altcor/measure.py`, which the decks run as their post script.
 | preamp | the preamp fed by the bias cell from the CCD stage, loaded by cds and the follower: .ac, a 1.0 V step, headroom from node voltages at in = 0.6 V and 1.1 V, and .noise | preamp_f0_mhz, settle_ns, slew_v_per_us, pair_margin_v, tail_margin_v, noise_100k_nv, noise_1m_nv, noise_10m_nv |
 | cds | the pairs with pre from the preamp, phases toggling, and their switches held closed for resistance | r_clamp_ohm, gate edges, gap_ns, reclose_ns, inject_mv, cds_ua, cds_pd_ua |
 | bias, follower | each block on its own, fed by the bias cell | unit_ua, start_ns; follower_inl_mv, follower_gain |
-| model | .ac and .noise of the extracted preamp fed by the bias cell with cds in the sample state, a transient for k and the follower gain, and the whole channel on a sampled input for the CDS gain; then altcor/model.py | noise_uv, noise_out_uv, noise_hold_uv, share_above_3f0_pct, ktc_uv, frame_noise_uv, dr_db, gain_error_pct, f0_mhz and the parameters |
+| model | .ac and .noise to 10 GHz of the extracted preamp fed by the bias cell with cds in the sample state and the follower on hold (G, f0, k, Cx and the density at pre), a DC sweep of the follower alone (its gain and the dark output), and the whole channel on a sampled input for the transistors' CDS gain; then altcor/model.py | noise_uv, tail_pct, tail_slope, noise_hold_uv, share_above_3f0_pct, ktc_uv, frame_noise_uv, dr_db, gain_error_pct, f0_mhz and the parameters |
 | logic | the sequencer's self-checking testbench and its reset test in Icarus (tests/logic/) | failures, unknown_outputs |
 | flow | the kit's stock OpenROAD flow on the sequencer (flow/run.sh), read by altcor/flow_report.py | route_violations, setup_slack_ns, hold_slack_ns |
 | cds_transfer (records/records.toml) | five channels with a sine at 0.7 MHz to 8.9 MHz on the reset level, outside CI | CDS transfer on transistors |

@@ -141,39 +141,50 @@ signoff files them under tt.
 
 Every noise figure here is an estimate from ngspice's .noise, which treats the switches as
 continuous and misses the sampled kT/C, and whose devices are silent in a transient. The model
-(altcor/model.py) adds the sampled kT/C by hand. It takes the preamp's input-referred density S(f)
-at the amplifier's own input pin, from .noise of the extracted preamp fed by the bias cell with
-the cds in the sample state, and its closed-loop f0 from .ac. The per-pixel variance is
+(altcor/model.py) adds the sampled kT/C by hand. It states the preamp as gain G with one pole at
+f0, both from .ac of the extracted preamp fed by the bias cell with cds in the sample state and the
+follower on hold. The output density at pre, S_pre(f), comes from .noise of the same circuit with
+a noiseless source, and it is referred to the input through that same G/(1 + jf/f0). The
+per-pixel variance is
 
-    S(f) · 4 sin²(πfΔt) / (1 + (f/f0)²), integrated to 1 GHz,  +  (kT/Cc + kT/Ch) / G²
+    ∫ S_pre(f) · 4 sin²(πfΔt) / G² df  +  kT/(Cc + Ch + Cx) / (G·k)²  +  kT/Ch · (Cc + Cx)/(Cc + Ch + Cx) / (G·k)²
 
-with Δt = 100 ns, on a 10 kHz linear grid. The input-referred noise is its square root, and the
-dynamic range is 20·log10(300 mV / noise). Beside that figure (noise_uv, which the specification's
-row holds) the model prints two readings that do without the one-pole weight: noise_out_uv, from
-the output density at pre with no extra pole, and noise_hold_uv, from the same density through
-the sample network from pre to hold, which falls by 3 dB near 80 MHz. It also prints the share of
-the variance above 3·f0.
+with Δt = 100 ns, on a 0.5 MHz or finer linear grid to the end of the sweep at 10 GHz. The tail
+beyond 10 GHz is added from a power law fitted to the envelope 2·S_pre/G² over the last half
+decade, and the testbench fails when that envelope falls slower than f^-1.5 or the tail is above
+10 % of the variance. The first kT/C term is the clamp's at the clamp instant and the second the
+sample switch's at the sample instant, both held at hold, so both are referred by G·k, where k and
+Cx come from the AC division hold/pre in the sample state. The input-referred noise (noise_uv,
+which the specification's row holds) is the square root, and the dynamic range is
+20·log10(300 mV / noise). Beside it the model prints noise_hold_uv, the same density through the
+simulated sample network from pre to hold, which falls by 3 dB near 80 MHz, and the share of the
+variance above 3·f0.
 
 | figure (model, extracted preamp and cds) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| noise after CDS, noise_uv (uV rms) | 205.7 | 199.2 | 216.7 |
-| from the output density at pre, noise_out_uv (uV rms) | 184.8 | 171.3 | 200.0 |
-| through the sample network to hold, noise_hold_uv (uV rms) | 99.1 | 82.5 | 118.6 |
-| share of the variance above 3·f0 (%) | 78 | 83 | 72 |
-| kT/C part, referred to the input (uV rms) | 36.0 | 31.1 | 41.9 |
-| dynamic range (dB) | 63.3 | 63.6 | 62.8 |
+| noise after CDS, noise_uv (uV rms) | 237.3 | 213.5 | 267.4 |
+| tail beyond 10 GHz, tail_pct (% of the variance) | 3.5 | 3.1 | 3.8 |
+| through the sample network to hold, noise_hold_uv (uV rms) | 101.6 | 84.5 | 121.6 |
+| share of the variance above 3·f0 (%) | 83 | 84 | 81 |
+| kT/C part, referred to the input by G·k (uV rms) | 42.0 | 36.2 | 49.2 |
+| dynamic range (dB) | 62.0 | 63.0 | 61.0 |
 | closed-loop f0 (MHz) | 37.6 | 30.9 | 46.3 |
-| mean of a frame of 1024 x 1024 pixels (nV rms) | 201 | 194 | 211 |
+| noise_uv of the same cell with the earlier reading, stopped at 1 GHz (uV rms) | 205.7 | 199.2 | 216.7 |
 
-From `make records` (model at each corner) on commit 23fe5c0. The same noise_uv and f0 came out
-of the run named under Electrical characteristics.
+From `signoff sim signoff/altcor.toml model` at each corner on commit 1ba7137, the preamp as
+signed off before its rework. The earlier reading stopped the integral at 1 GHz, where the
+weighted density is still on a plateau, and referred the density through the simulated response,
+which above 1 GHz is set by parasitic feedthrough and not by the amplifier, so it read low.
 
-Most of the variance lies above 3·f0, where the input-referred density of the two-stage amplifier
-rises and the one-pole weight falls too slowly to describe the closed loop. noise_uv is therefore
-the largest of the three readings, and noise_hold_uv, which rolls off with the sample network, is
-the one closest to what the channel samples. It still treats the switch as continuous. The stretch
-row's 100 uV would be met at tt and ss_cold by noise_hold_uv, but the row holds noise_uv, so it is
-missed at every corner.
+Most of the variance lies above 3·f0, where the loop no longer holds down the output noise at
+pre of the second stage, its sink, the nulling resistor, the mirror and the cascodes. That part
+behaves like kT/C at pre and falls with the capacitance there. noise_hold_uv, which rolls off with
+the sample network, is the reading closest to what the channel samples, but it still treats the
+switch as continuous, and the row holds noise_uv.
+
+On the schematic the density at pre is not rolled off by the wiring's capacitance, its envelope
+falls as about f^-1.6 at 10 GHz and the tail is 23 % of the variance at tt, so the testbench stops
+there by its own rule (`signoff sim signoff/altcor.toml model --corner tt --schematic`).
 
 The mean over a frame of 1024 x 1024 pixels at 5 MS/s is the per-pixel figure over √N within 1 %.
 The flicker that CDS leaves does not dominate it in this model, because the CDS weight falls as
@@ -192,7 +203,9 @@ CDS transfer from a sine on the reset level to out, the model's |1 - exp(-j2πf�
 and the closed-loop pole at each corner, with five points from the transistors at tt (extracted
 preamp and cds, `signoff sim records/records.toml cds_transfer --corner tt`). The points fit the
 model with an effective Δt of 98.25 ns, within 0.33 %. The transfer peaks at odd multiples of
-5 MHz and is zero at DC and at multiples of 10 MHz.
+5 MHz and is zero at DC and at multiples of 10 MHz. The output is sampled once a pixel, as the
+channel's next stage reads it; a held output watched continuously would carry the hold's sinc as
+well.
 
 ![Noise and dynamic range against Δt](plot_noise_delta_t.png)
 
