@@ -77,8 +77,9 @@ signoff: netlist layout
 	@echo "== signoff/pending"; cat signoff/pending
 
 # CROSSINGS
-# Each block's bench, the startup bench and the model at the crossings of the specification's ranges that the
-# signed-off corners leave out, outside CI. One folder a bench, so `make -j4 crossings` runs four.
+# Each block's bench, the startup bench and the model at the crossings of the specification's
+# ranges that the signed-off corners leave out, outside CI. One folder a bench, so
+# `make -j4 crossings` runs four.
 CROSSING_BENCHES := bias preamp cds follower startup model
 CROSSING_CORNERS := ss_cold_rc_low ss_cold ff_hot_low_supply ff_hot_rc_high
 # The rows that CI samples are sampled at each crossing too; CROSSING_SAMPLES=--samples=0 leaves
