@@ -257,6 +257,7 @@ set tie_pitch 10.0
 
 proc ring {kind net left bottom right top} {
     global row_pins ring_bottom
+    puts "ring $net $left $bottom $right $top"
     box values [um $left] [um $bottom] [um $right] [um $top]
     switch $kind {
         p {sky130::subconn_guard_draw}

@@ -1,4 +1,6 @@
 import argparse
+import heapq
+import math
 import os
 import re
 import subprocess
@@ -327,6 +329,46 @@ def straps(layout_log):
     return found
 
 
+def rings(layout_log):
+    found = []
+    for line in Path(layout_log).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 6 and fields[0] == "ring":
+            found.append((fields[1], *map(float, fields[2:])))
+    return found
+
+
+# The rings carry no DC current, so each is judged by its resistance to the supply port. The
+# shortest path through the network is an upper bound on that resistance.
+def ring_resistance(ring_list, resistors, positions):
+    graph = defaultdict(list)
+    for first, second, value in resistors:
+        graph[first].append((second, value))
+        graph[second].append((first, value))
+    results = []
+    for net, left, bottom, right, top in ring_list:
+        distance = {net: 0.0}
+        queue = [(0.0, net)]
+        while queue:
+            reach, node = heapq.heappop(queue)
+            if reach > distance.get(node, math.inf):
+                continue
+            for other, value in graph[node]:
+                if reach + value < distance.get(other, math.inf):
+                    distance[other] = reach + value
+                    heapq.heappush(queue, (reach + value, other))
+        worst = 0.0
+        for node, (x, y) in positions.items():
+            if net_of(node) != net or node not in distance:
+                continue
+            inside = left - 0.5 <= x <= right + 0.5 and bottom - 0.5 <= y <= top + 0.5
+            edge = min(abs(x - left), abs(x - right), abs(y - bottom), abs(y - top)) <= 0.5
+            if inside and edge:
+                worst = max(worst, distance[node])
+        results.append((net, left, bottom, right, top, worst))
+    return results
+
+
 def strap_currents(strap_list, resistors, positions, voltages):
     branches = []
     for first, second, value in resistors:
@@ -426,6 +468,13 @@ def main(argv=None):
                   f"{current * 1e3:7.3f} {density:7.3f} {limit:6.1f}")
             if density > limit:
                 failed = True
+
+    resistors = networks["wiring"][3]
+    print("\ntap rings, largest resistance from the ring's metal to its supply port")
+    print(f"{'net':4} {'from x,y um':>16} {'to x,y um':>16} {'ohm':>7}")
+    for net, left, bottom, right, top, worst in ring_resistance(rings(arguments.layout_log), resistors,
+                                                                 positions):
+        print(f"{net:4} {left:7.2f},{bottom:7.2f} {right:7.2f},{top:7.2f} {worst:7.1f}")
 
     print("\nlimits from", TECH_LEF.name, "(DC average at Tj = 90 C):",
           ", ".join(f"{layer} {value} {'mA per cut' if 'con' in layer or 'via' in layer else 'mA/um'}"
