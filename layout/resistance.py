@@ -424,9 +424,9 @@ def main(argv=None):
     lef_layer = {"m1": "met1", "m2": "met2", "m3": "met3", "m4": "met4"}
     strap_list = straps(arguments.layout_log)
 
-    # two networks, the wiring alone and the wiring with the device contacts
+    # the wiring network and the kit's own, with the device contacts
     networks = {}
-    for kind, tech in (("wiring", wiring_tech(arguments.folder)), ("contacts", TECH)):
+    for kind, tech in (("wiring", wiring_tech(arguments.folder)), ("kit", TECH)):
         folder = arguments.folder / kind
         netlist = extract(folder, arguments.gds, tech)
         devices, resistors = parse_netlist(netlist)
@@ -442,18 +442,18 @@ def main(argv=None):
             voltages, vdd = simulate(folder, netlist, corner)
             results[kind] = (voltages, drops(devices, resistors, voltages, vdd), tail_drop(devices, voltages))
         voltages, rows, tail = results["wiring"]
-        contact_rows = results["contacts"][1]
+        kit_rows = results["kit"][1]
         print(f"\n{corner}: drop from the supply port to the source of each device")
-        print(f"{'device':8} {'through':8} {'current uA':>11} {'wiring mV':>10} {'with contacts mV':>17}")
+        print(f"{'device':8} {'through':8} {'current uA':>11} {'wiring mV':>10} {'kit file mV':>12}")
         for name in sorted(rows, key=lambda n: (len(n), n)):
             row = rows[name]
-            with_contacts = contact_rows[name]["drop"] if name in contact_rows else float("nan")
+            with_kit = kit_rows[name]["drop"] if name in kit_rows else float("nan")
             print(f"{name:8} {row['via'] or '-':8} {row['current'] * 1e6:11.1f} {row['drop'] * 1e3:10.3f} "
-                  f"{with_contacts * 1e3:17.3f}")
+                  f"{with_kit * 1e3:12.3f}")
             if corner == "tt" and row["drop"] * 1e3 > DROP_LIMIT_MV:
                 failed = True
         print(f"tail strap, pair sources to M3 drains: {tail * 1e3:.3f} mV wiring, "
-              f"{results['contacts'][2] * 1e3:.3f} mV with contacts")
+              f"{results['kit'][2] * 1e3:.3f} mV with the kit file")
 
         resistors = networks["wiring"][3]
         supply_resistors = [r for r in resistors if net_of(r[0]) in SUPPLIES]
