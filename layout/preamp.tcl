@@ -197,12 +197,13 @@ proc resistor {name procedure width length bottom top direct x base} {
 
     if {$bottom in $power && $top in $power} {
         set drop [expr {$width + 0.6}]
-        set side [expr {$cx + $drop / 2.0 + 1.14}]
-        contact via1 [expr {$cx - $half}] [expr {$low - $half}] [expr {$cx + $half}] [expr {$low + $half}] y
-        pin_at_m2 $bottom $cx [expr {$low + $half}] $drop double
-        rect m1 [expr {$cx - $half}] [expr {$high - $half - 0.03}] [expr {$side + 1.0}] [expr {$high + $half + 0.03}]
-        contact via1 [expr {$side - 1.0}] [expr {$high - $half}] [expr {$side + 1.0}] [expr {$high + $half}] y
-        pin_at_m2 $top $side [expr {$high + $half}] 2.0 double
+        set side [expr {$cx + $drop / 2.0 + ($drop > 3 ? 1.3 : 1.14)}]
+        set tall [expr {min($half, 0.7)}]
+        contact via1 [expr {$cx - $half}] [expr {$low - $tall}] [expr {$cx + $half}] [expr {$low + $tall}] y
+        pin_at_m2 $bottom $cx [expr {$low + $tall}] $drop double
+        rect m1 [expr {$cx - $half}] [expr {$high - $tall - 0.03}] [expr {$side + 1.0}] [expr {$high + $tall + 0.03}]
+        contact via1 [expr {$side - 1.0}] [expr {$high - $tall}] [expr {$side + 1.0}] [expr {$high + $tall}] y
+        pin_at_m2 $top $side [expr {$high + $tall}] 2.0 double
         return [list [expr {$side + 1.6}] [expr {$cy + $body + 2.13}]]
     }
 
