@@ -14,14 +14,14 @@ C {devices/ipin.sym} -1200 -120 0 0 {name=p7 lab=nbias}
 C {devices/ipin.sym} -900 -60 0 0 {name=p8 lab=pbias}
 
 T {FOLD REFERENCE} -1160 -580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} -1080 -460 0 0 {name=R3 W=1 L=14.6 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -1080 -460 0 0 {name=R3 W=1 L=1.85 model=res_high_po spiceprefix=X}
 T {scaled with R1
 for the reference} -1060 -430 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 -490 3 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -1100 -460 0 0 {name=l2 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -1100 -360 0 0 {name=M6 L=1 W=30.8 nf=1 model=pfet_01v8 spiceprefix=X}
-T {fold reference,
-25 uA} -1250 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -360 0 0 {name=M6 L=1 W=43 nf=1 model=pfet_01v8 spiceprefix=X}
+T {fold reference, 25 uA,
+at the density of M4} -1250 -330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 -360 0 1 {name=l3 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -1100 -200 0 0 {name=M7 L=1 W=5.05 nf=1 model=nfet_01v8 spiceprefix=X}
 T {2.5 units, 25 uA into M6,
@@ -73,9 +73,10 @@ N -1080 270 -1080 330 {}
 N -1080 300 -1000 300 {}
 
 T {CASCODE BIAS} -860 -580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -360 0 0 {name=M10 L=2 W=2.0 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-T {weak diode, f1 high enough for
-the pair at ff_hot and 1.71 V} -770 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -360 0 0 {name=M10 L=2.4 W=2.0 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {weak diode, f1 low enough for M4 at
+ss_cold, high enough for the pair
+at ff_hot and 1.71 V} -770 -330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -780 -390 3 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} -780 -360 0 1 {name=l14 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -200 0 0 {name=M11 L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -108,13 +109,13 @@ N -840 20 -780 20 {}
 N -780 0 -700 0 {}
 
 T {INPUT PAIR AND FOLDED CASCODE} -400 -580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} -180 -460 0 1 {name=R2 W=2 L=1.0 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -180 -460 0 1 {name=R2 W=12 L=1.0 model=res_high_po spiceprefix=X}
 T {matches R1} -200 -430 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 -490 3 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} -160 -460 0 1 {name=l25 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 180 -460 0 0 {name=R1 W=2 L=1.0 model=res_high_po spiceprefix=X}
-T {about 0.23 k, 0.1 V drop,
-leaves M4 its Vsd at ss_cold} 200 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 180 -460 0 0 {name=R1 W=12 L=1.0 model=res_high_po spiceprefix=X}
+T {about 60 ohm, 24 mV at tt, a small
+drop so M4 keeps its Vsd at ss_cold} 200 -430 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 180 -490 3 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 160 -460 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -160 -360 0 1 {name=M5 L=1 W=700 nf=28 model=pfet_01v8 spiceprefix=X}
@@ -244,9 +245,9 @@ T {sink 40 units, 400 uA} 1450 35 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l75 lab=nbf}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 1420 30 1 0 {name=l77 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1360 -400 3 0 {name=R6 W=1 L=1 model=res_high_po spiceprefix=X}
-T {nulling resistor,
-about 1/gm of M18} 1320 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1360 -400 3 0 {name=R6 W=1 L=1.3 model=res_high_po spiceprefix=X}
+T {nulling resistor, about 0.8 k,
+holds f0 below 48 MHz at ff_hot with C6} 1320 -350 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1360 -380 1 0 {name=l78 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -400 3 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -480 3 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
@@ -266,4 +267,9 @@ N 1530 -480 1600 -480 {}
 N 1600 -480 1600 -130 {}
 N 1420 -220 1420 -30 {}
 N 1420 -130 1800 -130 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -70 0 0 {name=C6 model=cap_mim_m3_1 W=24.5 L=24.5 MF=1 spiceprefix=X}
+T {1.2 pF on out, the load that holds
+the output noise down above f0} 1720 -30 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1700 -40 1 0 {name=l80 lab=vss}
+N 1700 -130 1700 -100 {}
 
