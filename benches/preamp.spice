@@ -36,21 +36,25 @@ set sqrnoise
 
 * HEADROOM
 * Node voltages against stated saturation allowances, because device parameters do not survive
-* extraction: 0.17 V for the pair and 0.26 V for the tail, above the worst vdsat of either over the
-* corners on the schematic (0.16 V and 0.25 V at ff_hot, in = 1.1 V).
+* extraction: 0.17 V for the pair, 0.26 V for the tail and 0.18 V for the fold sources, above the
+* worst vdsat of each over the corners on the schematic (0.16 V, 0.25 V and 0.17 V at ff_hot).
 alter vlevel dc = 0.6
 op
 let pair_low = v(xdut.x1.f1) - v(xdut.x1.tail) - 0.17
 let pair_low2 = v(xdut.x1.f2) - v(xdut.x1.tail) - 0.17
 let tail_low = v(xdut.x1.tail) - 0.26
+let fold_low = min(v(xdut.x1.a1) - v(xdut.x1.f1), v(xdut.x1.a2) - v(xdut.x1.f2)) - 0.18
 alter vlevel dc = 1.1
 op
 let pair_high = min(v(xdut.x1.f1), v(xdut.x1.f2)) - v(xdut.x1.tail) - 0.17
 let tail_high = v(xdut.x1.tail) - 0.26
+let fold_high = min(v(xdut.x1.a1) - v(xdut.x1.f1), v(xdut.x1.a2) - v(xdut.x1.f2)) - 0.18
 let pair_margin_v = min(min(op1.pair_low, op1.pair_low2), pair_high)
 let tail_margin_v = min(op1.tail_low, tail_high)
+let fold_margin_v = min(op1.fold_low, fold_high)
 echo "pair_margin_v = $&pair_margin_v"
 echo "tail_margin_v = $&tail_margin_v"
+echo "fold_margin_v = $&fold_margin_v"
 alter vlevel dc = 1.0
 
 * CLOSED-LOOP RESPONSE
