@@ -7,6 +7,13 @@ proc um {value} {
     return [format %.3fum [expr {round($value / $grid) * $grid}]]
 }
 
+# A head centre lies on a half step of the grid. Vias around it are drawn from a snapped centre,
+# or their edges round apart and Magic writes no cut.
+proc on_grid {value} {
+    global grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
         [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
@@ -107,6 +114,8 @@ set power {vdd vss tail a1 a2 ar b1 b2}
 
 proc pin {net x y {height 0.26} {width 0.26}} {
     global row_pins
+    set x [on_grid $x]
+    set y [on_grid $y]
     contact via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y - 0.13 + $height}] y
     lappend row_pins [list $net $x [expr {$y - 0.13 + $height}] $width]
 }
@@ -192,8 +201,8 @@ proc resistor {name procedure width length bottom top direct x base} {
     set head [expr {$body + 1.0775}]
     set span [expr {max(0.26, $width - 0.6)}]
     set half [expr {$span / 2.0}]
-    set low [expr {$cy - $head}]
-    set high [expr {$cy + $head}]
+    set low [on_grid [expr {$cy - $head}]]
+    set high [on_grid [expr {$cy + $head}]]
 
     if {$bottom in $power && $top in $power} {
         set drop [expr {$width + 0.6}]
@@ -485,7 +494,7 @@ for {set k 0} {$k < 4} {incr k} {
     lappend units [list M12_$k nfet_01v8 15 0.5 2 o1 ncas s1] [list M13_$k nfet_01v8 15 0.5 2 d2 ncas s2]
 }
 row {z o1 d2 s1 s2 ncas pfold nbias vss nbf vdd nbr} p vss $units {
-    {resistor R6 sky130_fd_pr__res_high_po_0p69 1 1 o1 z 1}
+    {resistor R6 sky130_fd_pr__res_high_po_0p69 1 1.3 o1 z 1}
     {resistor R7 sky130_fd_pr__res_high_po_0p35 0.35 3 nbias nbf 0}
     {resistor R8 sky130_fd_pr__res_high_po_0p35 0.35 3 nbias nbr 0}
     {capacitor C3 28 28 nbf vss}
@@ -512,6 +521,7 @@ row {out z rf_mid fb rg_mid vref vss inn inp tail f1 f2} mvp vss {
     {resistor RDR sky130_fd_pr__res_high_po_1p41 1.41 4.2 vss vss 0}
     {capacitor C1 30 30 z out}
     {capacitor C2 30 30 z out}
+    {capacitor C6 24.5 24.5 out vss}
 } 2.0
 
 # PMOS cascodes M8/M9 interdigitated, second stage, bias diodes and power-down
@@ -519,7 +529,7 @@ set units {}
 for {set k 0} {$k < 6} {incr k} {
     lappend units [list M8_$k pfet_01v8_lvt 20 1 2 o1 pcas f1] [list M9_$k pfet_01v8_lvt 20 1 2 d2 pcas f2]
 }
-lappend units {M18 pfet_01v8 200 0.35 20 out o1 vdd} {M10 pfet_01v8_lvt 2.0 2 1 pcas pcas vdd} \
+lappend units {M18 pfet_01v8 200 0.35 20 out o1 vdd} {M10 pfet_01v8_lvt 2.0 2.4 1 pcas pcas vdd} \
     {M17 pfet_01v8 5 1 1 ncas pbias vdd} {M20 pfet_01v8 1 0.15 1 pdb pd vdd} \
     {M22 pfet_01v8 1 0.15 1 o1 pdb vdd}
 row {vss out o1 d2 f1 f2 vdd pcas ncas pbias pd pdb} n vdd $units {}
@@ -532,11 +542,11 @@ for {set k 0} {$k < 14} {incr k 2} {
     lappend units [list M4_$k pfet_01v8 50 1 2 f1 pfold a1] [list M5_$k pfet_01v8 50 1 2 f2 pfold a2] \
         [list M5_$next pfet_01v8 50 1 2 f2 pfold a2] [list M4_$next pfet_01v8 50 1 2 f1 pfold a1]
 }
-lappend units {M6 pfet_01v8 30.8 1 2 pfold pfold ar}
+lappend units {M6 pfet_01v8 43 1 2 pfold pfold ar}
 row {f1 f2 vdd:4 pfold ar a1 a2} n vdd $units {
-    {resistor R1 sky130_fd_pr__res_high_po_1p41 2 1.0 vdd a1 1}
-    {resistor R3 sky130_fd_pr__res_high_po_0p69 1 14.6 vdd ar 1}
-    {resistor R2 sky130_fd_pr__res_high_po_1p41 2 1.0 vdd a2 1}
+    {resistor R1 sky130_fd_pr__res_high_po_1p41 12 1.0 vdd a1 1}
+    {resistor R3 sky130_fd_pr__res_high_po_0p69 1 1.85 vdd ar 1}
+    {resistor R2 sky130_fd_pr__res_high_po_1p41 12 1.0 vdd a2 1}
 }
 
 # vdd strap over the top row, which ties its ring's top side
