@@ -493,7 +493,7 @@ set units {}
 for {set k 0} {$k < 4} {incr k} {
     lappend units [list M12_$k nfet_01v8 15 0.5 2 o1 ncas s1] [list M13_$k nfet_01v8 15 0.5 2 d2 ncas s2]
 }
-row {z o1 d2 s1 s2 ncas pfold nbias vss nbf vdd nbr} p vss $units {
+row {z o1 d2 s1 s2 ncas pfold nbias vss:0.8 nbf vdd:0.8 nbr} p vss $units {
     {resistor R6 sky130_fd_pr__res_high_po_0p69 1 1.3 o1 z 1}
     {resistor R7 sky130_fd_pr__res_high_po_0p35 0.35 3 nbias nbf 0}
     {resistor R8 sky130_fd_pr__res_high_po_0p35 0.35 3 nbias nbr 0}
@@ -505,7 +505,7 @@ row {z o1 d2 s1 s2 ncas pfold nbias vss nbf vdd nbr} p vss $units {
 # native input pair, common centroid with end dummies and its gates contacted at both ends, in its
 # own ring, and beside it the feedback pair interleaved from one unit with end dummies and the
 # Miller capacitors
-row {out z rf_mid fb rg_mid vref vss inn inp tail f1 f2} mvp vss {
+row {out z rf_mid fb rg_mid vref vss:0.8 inn inp tail f1 f2} mvp vss {
     {DL nfet_03v3_nvt 9.5 0.5 1 vss vss vss both}
     {M1_0 nfet_03v3_nvt 9.5 0.5 1 f1 inp tail both}
     {M2_0 nfet_03v3_nvt 9.5 0.5 1 f2 inn tail both}
@@ -532,7 +532,7 @@ for {set k 0} {$k < 6} {incr k} {
 lappend units {M18 pfet_01v8 200 0.35 20 out o1 vdd} {M10 pfet_01v8_lvt 2.0 2.4 1 pcas pcas vdd} \
     {M17 pfet_01v8 5 1 1 ncas pbias vdd} {M20 pfet_01v8 1 0.15 1 pdb pd vdd} \
     {M22 pfet_01v8 1 0.15 1 o1 pdb vdd}
-row {vss out o1 d2 f1 f2 vdd pcas ncas pbias pd pdb} n vdd $units {}
+row {vss:0.8 out o1 d2 f1 f2 vdd:1.5 pcas ncas pbias pd pdb} n vdd $units {}
 
 # fold sources M4/M5 interdigitated ABBA with the fold reference, and beside them their
 # degeneration on the row's vdd track
@@ -543,7 +543,7 @@ for {set k 0} {$k < 14} {incr k 2} {
         [list M5_$next pfet_01v8 50 1 2 f2 pfold a2] [list M4_$next pfet_01v8 50 1 2 f1 pfold a1]
 }
 lappend units {M6 pfet_01v8 43 1 2 pfold pfold ar}
-row {f1 f2 vdd:4 pfold ar a1 a2} n vdd $units {
+row {pfold ar vdd:4 a1 a2 f1 f2} n vdd $units {
     {resistor R1 sky130_fd_pr__res_high_po_1p41 12 1.0 vdd a1 1}
     {resistor R3 sky130_fd_pr__res_high_po_0p69 1 1.85 vdd ar 1}
     {resistor R2 sky130_fd_pr__res_high_po_1p41 12 1.0 vdd a2 1}
