@@ -50,7 +50,11 @@ A hand estimate from these densities, not the model's integral: white noise e th
 closed-loop pole gives e²·πf0·(1 − exp(−2πf0Δt)), flicker with K = S(100 kHz)·100 kHz after CDS
 gives about 2K(ln(2πf0Δt) + 0.58), and kT/Cc + kT/Ch over G² is 36 uV at tt and 42 uV at ff_hot.
 This gives about 100 uV at ss_cold, 117 uV at tt and 136 uV at ff_hot, of which flicker is 28 uV
-to 31 uV. The specification's limit of 250 uV holds with room; the stretch row's 100 uV does not.
+to 31 uV. The estimate leaves out the output noise above 3·f0, where the loop no longer holds it
+down. The model's converged integral counts it, and read 237.3 / 213.5 / 267.4 uV at tt / ss_cold /
+ff_hot on the cell drawn before C6 was added (`signoff sim signoff/altcor.toml model --corner C`,
+extracted, commit 3e3220a), above the limit of 250 uV at ff_hot. The note on the preamp's noise
+above the loop's bandwidth covers that part and its fix.
 
 The trade
 ---------
