@@ -179,8 +179,11 @@ five largest shares of its power, at tt.
 Attempt 1 put f0 at 47.0 MHz at ff_hot on the annotated schematic, about 48.8 MHz on a drawn cell,
 above the window. Attempt 2 left the worst of 30 samples of the fold margin at ss_cold at
 0.021 V, on its row's 0.02 V, and attempt 3 raised it to 0.039 V (note on the fold sources at
-ss_cold). Attempt 3 is
-committed as 40152a1. Its summaries at the other corners:
+ss_cold). Attempt 3 is committed as 40152a1.
+
+A larger C6 gains little beyond it. With R6 lengthened to 1.45 um and 1.55 um to hold f0, 1.6 pF
+gives 174.6 / 152.9 / 203.0 uV and 2.0 pF 171.1 / 149.6 / 199.3 uV, at 45.3 MHz and 45.9 MHz at
+ff_hot, for 33 % and 67 % more area. Attempt 3's summaries at the other corners:
 
 .. list-table::
    :header-rows: 1
@@ -303,8 +306,18 @@ signoff/altcor.toml BENCH --schematic --corner C` (with `--samples 30` for the p
    * - active current (mA)
      - at most 2.2 at tt
      - 1.663
+     - 1.211
+     - 2.476
+   * - dark offset, sigma of 30 samples (mV)
+     - at most 6.666
      - not run
-     - not run
+     - 1.046
+     - 0.915
+   * - power-down current (uA)
+     - at most 2 at ff_hot
+     - 0.035
+     - 0.030
+     - 0.111
 
 At ff, 85 C and 1.71 V (`--corner ff_hot`, which runs the low-supply rows) the settling over 30
 samples is 42.6 ns to 49.4 ns against 70 ns, the pedestal 0.619 mV against 1 mV (0.439 mV before)
@@ -317,6 +330,6 @@ On the annotated schematic the rising step settles about 4 ns later than before 
 The likely cause is that M19, a sink of fixed current, now discharges C6 along with the load. This
 was not traced node by node, and no row reads the falling step.
 
-Not run: the extracted cell, which waits for the layout drawn from these sizes, the offset and
-wake-up rows, and the supply rows at ss_cold and ff_hot. The model's figures on the redrawn cell
-decide the rows noise and model_f0.
+The active current at ff_hot was 2.48 mA before as well, and its stretch row stays missed. Not run:
+the extracted cell, which waits for the layout drawn from these sizes, and the wake-up row. The
+model's figures on the redrawn cell decide the rows noise and model_f0.
