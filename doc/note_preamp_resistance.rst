@@ -26,8 +26,9 @@ Method
   its MOS models are fitted on contacted devices, and local interconnect here only lands contacts
   under metal1. The second network uses the kit's file as it is. There Magic joins a resistor's
   terminal to its head metal through the head's local interconnect, about 7 ohm for a 2 um head
-  in a trial on one unit, and counts a long contact strip as a few cuts. Its drops are therefore
-  an upper bound and are given for comparison only. The 2 mV limit applies to the wiring network.
+  in a trial on one unit, and gives a long strip of diffusion contacts the resistance of one cut.
+  Its drops are an upper bound and are given for comparison only. The 2 mV limit applies to the
+  wiring network.
 - Each vdd and vss strap (the metal3 tracks, the metal4 trunk and the spine) is cut every 0.5 um,
   and the largest current across a cut is compared with the DC average limit of the kit's
   technology LEF (``sky130_fd_sc_hd__nom.tlef``, Iavg_max at Tj = 90 C): 6.8 mA/um for met3 and
@@ -38,28 +39,170 @@ Method
 Results
 -------
 
-``make resistance`` on commit COMMIT, drawn cell, tt and ff_hot:
+``make resistance`` on commit 2e39212, the drawn cell with the reworked sizes. Every drop at tt is
+below 2 mV in the wiring network, the largest being 1.25 mV at M4. The power-down devices M20 to
+M22 carry no current in operation and are left out of the table.
 
-TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 14 16 14 18
 
-All straps are far below their limits. The most loaded is STRAP.
+   * - device
+     - through
+     - current at tt (uA)
+     - drop at tt (mV)
+     - kit's file at tt (mV)
+     - current at ff_hot (uA)
+     - drop at ff_hot (mV)
+   * - M3
+     -
+     - 413
+     - 0.60
+     - 1.51
+     - 600
+     - 0.88
+   * - M4
+     - R1
+     - 393
+     - 1.25
+     - 2.47
+     - 595
+     - 1.88
+   * - M5
+     - R2
+     - 394
+     - 1.11
+     - 2.35
+     - 596
+     - 1.68
+   * - M6
+     - R3
+     - 25
+     - 0.50
+     - 1.52
+     - 38
+     - 0.74
+   * - M7
+     -
+     - 25
+     - 0.40
+     - 0.85
+     - 38
+     - 0.61
+   * - M10
+     -
+     - 10
+     - 0.95
+     - 3.17
+     - 15
+     - 1.37
+   * - M11
+     -
+     - 10
+     - 0.38
+     - 1.29
+     - 15
+     - 0.58
+   * - M14
+     - R4
+     - 187
+     - 1.21
+     - 4.11
+     - 295
+     - 1.90
+   * - M15
+     - R5
+     - 187
+     - 1.20
+     - 4.10
+     - 295
+     - 1.88
+   * - M16
+     -
+     - 10
+     - 0.46
+     - 1.29
+     - 15
+     - 0.70
+   * - M17
+     -
+     - 10
+     - 0.92
+     - 3.02
+     - 15
+     - 1.33
+   * - M18
+     -
+     - 476
+     - 1.19
+     - 2.59
+     - 678
+     - 1.71
+   * - M19
+     -
+     - 437
+     - 0.56
+     - 1.42
+     - 634
+     - 0.81
 
-The vias were not checked cut by cut in the script. The largest current through one joint is that
-of R1 or R2 at ff_hot, about 0.6 mA, through 16 via1 cuts at each head (0.04 mA a cut against
-0.29 mA) and about 40 via2 cuts onto the track.
+The wiring from the tail M3 to the pair's sources drops 1.23 mV at tt and 1.79 mV at ff_hot. The
+tail is no supply and has no limit here, but the drop takes that much from the tail headroom.
 
-The wiring between the tail M3 and the pair's sources drops TAIL mV at tt. The tail is no
-supply, so it has no limit here, but the drop lowers the pair's tail headroom by that much.
+The most loaded straps at ff_hot are below a tenth of their limit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - strap
+     - width (um)
+     - current (mA)
+     - density (mA/um)
+     - limit (mA/um)
+   * - vss spine, metal4, into row 1
+     - 3.0
+     - 1.89
+     - 0.63
+     - 6.8
+   * - vdd track under the fold row, metal3
+     - 4.0
+     - 1.52
+     - 0.38
+     - 6.8
+   * - vss track under row 1, metal3
+     - 3.0
+     - 1.12
+     - 0.37
+     - 6.8
+   * - vdd track under row 4, metal3
+     - 1.5
+     - 0.31
+     - 0.20
+     - 6.8
+   * - vss tracks under rows 2 and 3, metal3
+     - 0.8
+     - 0.08
+     - 0.10
+     - 6.8
+
+The vias were not checked cut by cut in the script. The most loaded joints are those of R1 and R2,
+about 0.6 mA each at ff_hot. Counted in the GDS, their head on a1 or a2 has 24 via1 cuts, the side
+drop joins its metal2 through 18 via1 cuts and the track through 50 via2 cuts, at most 0.033 mA a
+cut against 0.29 mA. The head on vdd has 140 via1 cuts and 310 via2 cuts.
+
+Every tap ring is within 17 ohm to 21 ohm of its supply port, from any point of its metal.
 
 First extraction
 ----------------
 
 The redraw as first found, before it was committed, read 9.8 mV at M4 and M5 and 5.6 mV at M14
-and M15 with the kit's technology file, and 4.1 mV and 3.0 mV in the wiring network. The
-heads of R1, R2, R4 and R5 came down to their tracks through one row of via1 cuts, a 1.4 um
-metal2 drop and, for the top head, a 0.58 um side drop with a 2 x 2 via array, about 3 ohm to
-5 ohm a head, and b1 and b2 were 1 um tracks. The supply and degeneration resistors now carry a
-square via array over each head, a drop in metal1 and metal2 as wide as the unit plus 0.6 um, and a
-2 um side drop in both metals. a1 and a2 are 4 um tracks, b1 and b2 2 um, the vdd track under the
-fold row 4 um, and the vdd port is on that track beside R1 to R3. M4 went from 4.1 mV to 1.3 mV in
-the wiring network, with the same currents.
+and M15 with the kit's technology file, and 4.1 mV and 3.0 mV in the wiring network. Each head of
+R1, R2, R4 and R5 came down to its track through one row of via1 cuts, a 1.4 um metal2 drop and,
+for the top head, a 0.58 um side drop with 2 x 2 via1 cuts, about 3 ohm to 5 ohm a head, and b1
+and b2 were 1 um tracks. The supply and degeneration resistors now carry a via array over each
+head and both their drops in metal1 and metal2, the head drop 0.6 um wider than the unit and the
+side drop 2 um. a1 and a2 are 4 um tracks, b1 and b2 2 um, the vdd track under the fold row 4 um,
+and the vdd port is on that track beside R1 to R3. With the earlier sizes (R1 and R2 2 um wide),
+``make resistance`` on commit 3d2d489 then read 1.32 mV at M4 in the wiring network, at about the
+same current.
