@@ -503,8 +503,8 @@ row {z o1 d2 s1 s2 ncas pfold nbias vss:0.8 nbf vdd:0.8 nbr} p vss $units {
 } 2.0
 
 # native input pair, common centroid with end dummies and its gates contacted at both ends, in its
-# own ring, and beside it the feedback pair interleaved from one unit with end dummies and the
-# Miller capacitors
+# own ring, and beside it the feedback pair interleaved from one unit with end dummies, the Miller
+# capacitors and the output capacitor
 row {out z rf_mid fb rg_mid vref vss:0.8 inn inp tail f1 f2} mvp vss {
     {DL nfet_03v3_nvt 9.5 0.5 1 vss vss vss both}
     {M1_0 nfet_03v3_nvt 9.5 0.5 1 f1 inp tail both}
@@ -535,7 +535,8 @@ lappend units {M18 pfet_01v8 200 0.35 20 out o1 vdd} {M10 pfet_01v8_lvt 2.0 2.4 
 row {vss:0.8 out o1 d2 f1 f2 vdd:1.5 pcas ncas pbias pd pdb} n vdd $units {}
 
 # fold sources M4/M5 interdigitated ABBA with the fold reference, and beside them their
-# degeneration on the row's vdd track
+# degeneration on the row's vdd track. f1 and f2 are the tracks nearest the row, so the drains'
+# drops cross none of the wide tracks, whose capacitance on the fold nodes raises f0.
 set units {}
 for {set k 0} {$k < 14} {incr k 2} {
     set next [expr {$k + 1}]
@@ -557,7 +558,8 @@ row {vdd} "" "" {} {}
 # instead: tail, from the tail M3 straight up to the pair, and vss, between the tail and the
 # mirror, which joins every vss track and is where row 1's current enters the cell. The ports are
 # labelled on their trunk or spine, but vdd on the top row's vdd track just right of R1 to R3,
-# where the fold sources' current enters.
+# where the fold sources' current enters. Trunk order keeps the signal and bias groups apart, with
+# nbf between vss and vdd and nbr beside vdd.
 
 lassign [dict get $placed M19] m19_first m19_last
 lassign [dict get $placed M3] m3_first m3_last
@@ -588,7 +590,7 @@ foreach net $trunk_order {
 
 # Every joint of a wide track with its trunk or spine gets a via3 array across the full overlap.
 # Inner nets are labelled on their tracks, so a resistance extraction names them. The supply
-# straps are logged for the same report.
+# straps are logged for the same report, as are the rings.
 proc joint {x ty trunk track} {
     if {$track > 0.3 && $trunk > 0.3} {
         set half_x [expr {($trunk - 0.1) / 2.0}]
