@@ -36,47 +36,48 @@ vpdpre prepd 0 1.0
 xpd vddpd 0 prepd xpd_x xpd_hold vclamp phc phs vddpd nbias_pd cds
 
 * CLAMP RESISTANCE
-* Both switches closed, 10 uA into x, vclamp at 1.45 and 1.30 V.
+* Both switches closed, 10 uA into x, vclamp at 1.45 V, then 1.30 V.
 vrpre rpre 0 1.0
-vrc145 rc145_vcl 0 1.45
-vrc130 rc130_vcl 0 1.30
-irc145 0 rc145_x 10u
-irc130 0 rc130_x 10u
-xrc145 vddr 0 rpre rc145_x rc145_hold rc145_vcl vddr vddr 0 nbias cds
-xrc130 vddr 0 rpre rc130_x rc130_hold rc130_vcl vddr vddr 0 nbias cds
+vrc rc_vcl 0 1.45
+irc 0 rc_x 10u
+xrc vddr 0 rpre rc_x rc_hold rc_vcl vddr vddr 0 nbias cds
 
 * SAMPLE RESISTANCE
-* Sample switch closed, hold held by a source, 10 uA into x.
-vrs098 rs098_hold 0 0.98
-vrs120 rs120_hold 0 1.20
-vrs145 rs145_hold 0 1.45
-irs098 0 rs098_x 10u
-irs120 0 rs120_x 10u
-irs145 0 rs145_x 10u
-xrs098 vddr 0 rpre rs098_x rs098_hold vclamp 0 vddr 0 nbias cds
-xrs120 vddr 0 rpre rs120_x rs120_hold vclamp 0 vddr 0 nbias cds
-xrs145 vddr 0 rpre rs145_x rs145_hold vclamp 0 vddr 0 nbias cds
+* Sample switch closed, hold held by a source at 1.45 V, then 1.20 V and 0.98 V, 10 uA into x.
+vrs rs_hold 0 1.45
+irs 0 rs_x 10u
+xrs vddr 0 rpre rs_x rs_hold vclamp 0 vddr 0 nbias cds
 
 .ic v(x)=1.45 v(hold)=1.45 v(xpd_x)=1.45 v(xpd_hold)=1.45
 
 .control
 set num_threads=1
-save v(rc145_x) v(rc145_vcl) v(rc130_x) v(rc130_vcl) v(rs098_x) v(rs098_hold) v(rs120_x) v(rs120_hold) v(rs145_x) v(rs145_hold) v(vdd) v(x) v(hold) i(vdd) i(vddpd) v(xdut.xclamp.gn) v(xdut.xsample.gn) v(xdut.xclamp.gp) v(xdut.xsample.gp)
+save v(rc_x) v(rc_vcl) v(rs_x) v(rs_hold) v(vdd) v(x) v(hold) i(vdd) i(vddpd) v(xdut.xclamp.gn) v(xdut.xsample.gn) v(xdut.xclamp.gp) v(xdut.xsample.gp)
 
 * SWITCH RESISTANCE
+* One operating point a level, so that the transient carries two held-closed cells, not five.
+* Each op starts a new plot, so the figures are printed as they come.
 op
-let r_clamp_145 = (v(rc145_x) - v(rc145_vcl)) / 10u
-let r_clamp_130 = (v(rc130_x) - v(rc130_vcl)) / 10u
-let r_clamp_ohm = max(abs(r_clamp_145), abs(r_clamp_130))
-let r_sample_098_ohm = abs(v(rs098_x) - v(rs098_hold)) / 10u
-let r_sample_120_ohm = abs(v(rs120_x) - v(rs120_hold)) / 10u
-let r_sample_145_ohm = abs(v(rs145_x) - v(rs145_hold)) / 10u
+let r_clamp_145 = (v(rc_x) - v(rc_vcl)) / 10u
+let r_sample_145_ohm = abs(v(rs_x) - v(rs_hold)) / 10u
 echo "r_clamp_145_ohm = $&r_clamp_145"
+echo "r_sample_145_ohm = $&r_sample_145_ohm"
+set clamp_145 = $&r_clamp_145
+
+alter vrc dc=1.30
+alter vrs dc=1.20
+op
+let r_clamp_130 = (v(rc_x) - v(rc_vcl)) / 10u
+let r_clamp_ohm = max(abs($clamp_145), abs(r_clamp_130))
+let r_sample_120_ohm = abs(v(rs_x) - v(rs_hold)) / 10u
 echo "r_clamp_130_ohm = $&r_clamp_130"
 echo "r_clamp_ohm = $&r_clamp_ohm"
-echo "r_sample_098_ohm = $&r_sample_098_ohm"
 echo "r_sample_120_ohm = $&r_sample_120_ohm"
-echo "r_sample_145_ohm = $&r_sample_145_ohm"
+
+alter vrs dc=0.98
+op
+let r_sample_098_ohm = abs(v(rs_x) - v(rs_hold)) / 10u
+echo "r_sample_098_ohm = $&r_sample_098_ohm"
 
 * PIXELS
 * The held value moves by a few uV with the integration error, so this run is tighter than the default.
@@ -116,10 +117,15 @@ echo "gap_ns = $&gap_ns"
 let reclose_ns = (min(clamp_n_close, clamp_p_close) - 390n) * 1e9
 echo "reclose_ns = $&reclose_ns"
 
-* supply current over three pixels
+* supply current over three pixels, running and in power-down
+* The power-down figure is a leakage below a nanoampere, within the integration's own scatter over
+* any whole number of pixels, so it is taken from this run rather than a second, longer one.
 meas tran iact avg i(vdd) from=200n to=800n
+meas tran ipd avg i(vddpd) from=200n to=800n
 let cds_ua = abs(iact) * 1e6
+let cds_pd_ua = abs(ipd) * 1e6
 echo "cds_ua = $&cds_ua"
+echo "cds_pd_ua = $&cds_pd_ua"
 
 * x pulled by the old hold at 250 ns, and what is left of it at tc
 meas tran xmin250 min v(x) from=250n to=289n
@@ -153,11 +159,5 @@ echo "inject_mv = $&inject_mv"
 echo "k_cds = $&k_cds"
 echo "hold_offset_mv = $&hold_offset_mv"
 
-* POWER-DOWN
-option reltol=1e-4
-tran 0.5n 3u 0 2n
-meas tran ipd avg i(vddpd) from=2u to=3u
-let cds_pd_ua = abs(ipd) * 1e6
-echo "cds_pd_ua = $&cds_pd_ua"
 .endc
 .end
