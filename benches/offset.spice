@@ -13,7 +13,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out
-tran 1n 1.7u 0 0.1n
+* Every pixel is dark, so the gate edges inject the same charge each time and a 0.5 ns step moves
+* the dark output by less than 20 uV against 0.1 ns, at a third of the run time.
+tran 1n 1.7u 0 0.5n
 linearize out
 wrdata offset.txt out
 .endc
