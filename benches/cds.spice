@@ -55,8 +55,9 @@ set num_threads=1
 save v(rc_x) v(rc_vcl) v(rs_x) v(rs_hold) v(vdd) v(x) v(hold) i(vdd) i(vddpd) v(xdut.xclamp.gn) v(xdut.xsample.gn) v(xdut.xclamp.gp) v(xdut.xsample.gp)
 
 * SWITCH RESISTANCE
-* One operating point a level, so that the transient carries two held-closed cells, not five.
-* Each op starts a new plot, so the figures are printed as they come.
+* One cell a switch, stepped through its levels by alter, because the pixel transient below
+* evaluates every cell at each step. Each op starts a new plot, so the figures are printed as they
+* come.
 op
 let r_clamp_145 = (v(rc_x) - v(rc_vcl)) / 10u
 let r_sample_145_ohm = abs(v(rs_x) - v(rs_hold)) / 10u
@@ -118,8 +119,8 @@ let reclose_ns = (min(clamp_n_close, clamp_p_close) - 390n) * 1e9
 echo "reclose_ns = $&reclose_ns"
 
 * supply current over three pixels, running and in power-down
-* The power-down figure is a leakage below a nanoampere, within the integration's own scatter over
-* any whole number of pixels, so it is taken from this run rather than a second, longer one.
+* The power-down figure is a leakage of tens of picoamperes, below the integration's own scatter
+* over any whole number of pixels, so a longer run of its own would not make it more exact.
 meas tran iact avg i(vdd) from=200n to=800n
 meas tran ipd avg i(vddpd) from=200n to=800n
 let cds_ua = abs(iact) * 1e6
