@@ -119,7 +119,7 @@ let reclose_ns = (min(clamp_n_close, clamp_p_close) - 390n) * 1e9
 echo "reclose_ns = $&reclose_ns"
 
 * supply current over three pixels, running and in power-down
-* The power-down figure is a leakage of tens of picoamperes, below the integration's own scatter
+* The power-down figure is a leakage below a nanoampere, within the integration's own scatter
 * over any whole number of pixels, so a longer run of its own would not make it more exact.
 meas tran iact avg i(vdd) from=200n to=800n
 meas tran ipd avg i(vddpd) from=200n to=800n
