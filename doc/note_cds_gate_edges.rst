@@ -128,8 +128,9 @@ against the same command on commit b29feb2.
      - 0.000003 (0.00041)
 
 In power-down, M11 is off with nbias at vss, and M15 is off with pb pulled to vdd by M19, so every
-path to vss or a pin still has an off regular-Vt device. The power-down figures are means over 1 us
-of a transient, from a few pA to a few hundred pA, far below the 2 uA row.
+path to vss or a pin still has an off regular-Vt device. The power-down figures in this table were
+means over 1 us of a transient (the testbench now averages over 0.6 us of the pixel run), from a
+few pA to a few hundred pA, far below the 2 uA row.
 
 .. list-table:: Channel rows on the extracted cds, after (before)
    :header-rows: 1

@@ -14,3 +14,8 @@ Fix: every pixel testbench limits the step to 0.1 ns (tran 1n STOP 0 0.1n). hold
 0.6 mV across the whole hold phase and out is steady to 0.1 mV (the same run after the fix,
 schematic). The start-up and supply testbenches keep the default step, because their phases are
 static or only their average current is used.
+
+Later, to shorten CI, the offset testbench went to a 0.5 ns step and the wakeup testbench to 1 ns.
+Their outputs moved by less than 20 uV and 28 uV against the 0.1 ns runs at every corner
+(`signoff sim` of both decks, note on CI time), far inside their rows, so the 0.1 ns step stays
+where a figure reads hold within a pixel and is not needed where only the settled output counts.
