@@ -117,14 +117,15 @@ build/mismatch/%.txt: netlist layout
 # transistors at tt, outside CI. altcor/records.py writes doc/records/ from these runs and
 # doc/plots.py draws the datasheet's plots from doc/records/.
 RECORD_CORNERS := tt ss_cold ff_hot
+RECORD_CORES ?= 2
 
 records: netlist layout
 	rm -rf build/records
 	for corner in $(RECORD_CORNERS); do \
-	  signoff sim records/records.toml model --corner $$corner --out build/records/model_$$corner || exit 1; \
+	  signoff sim records/records.toml model --corner $$corner -j $(RECORD_CORES) --out build/records/model_$$corner || exit 1; \
 	done
 	for bench in cds_transfer linearity wakeup; do \
-	  signoff sim records/records.toml $$bench --corner tt --out build/records/$$bench || exit 1; \
+	  signoff sim records/records.toml $$bench --corner tt -j $(RECORD_CORES) --out build/records/$$bench || exit 1; \
 	done
 	python3 -m altcor.records write build/records doc/records
 

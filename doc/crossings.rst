@@ -273,3 +273,188 @@ column is from the project's low-supply rows, which run the same crossing with m
 - The linearity and pedestal testbenches at ff_hot_low_supply are project rows
   (nonlinearity_low_supply 0.066 %, pedestal_low_supply 0.374 mV, in the run `signoff run
   signoff/altcor.toml` on commit 3bfc066), so they were not run again here.
+
+After the preamp rework
+-----------------------
+
+Run `make crossings CROSSING_SAMPLES="-j 2"` with the circuits and testbenches of commit a3eb045
+(crossings/crossings.toml unchanged), with the reworked and redrawn preamp and the cds extracted,
+bias and follower schematics. The model testbench now runs at the crossings too. The rows that CI
+samples (preamp_bandwidth, preamp_slew, fold_margin, clamp_reclose_mismatch and the low-supply
+rows) were sampled at each crossing, 30 samples each; their ranges follow the nominal figure.
+Because ff_hot_rc_high reads the lowest f0, the channel, linearity and pedestal testbenches were
+run there as well (`signoff sim crossings/crossings.toml channel linearity pedestal --corner
+ff_hot_rc_high -j 3`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - ss_cold_rc_low
+     - ss_cold
+     - ff_hot_low_supply
+     - ff_hot_rc_high
+   * - bias unit (uA)
+     - 5 to 20
+     - 11.0
+     - 6.94
+     - 14.7
+     - 9.20
+   * - bias start (ns)
+     -
+     - 100
+     - 39
+     - 94
+     - 26
+   * - preamp f0 (MHz)
+     - at least 30
+     - 65.2 (62.8 to 67.5)
+     - 38.9 (36.8 to 40.9)
+     - 47.5 (45.0 to 49.5)
+     - 32.2 (30.6 to 33.9)
+   * - preamp settling (ns)
+     - at most 70
+     - 36.9
+     - 56.6
+     - 48.6 (45.9 to 54.0)
+     - 60.0
+   * - preamp slew (V/us)
+     - at least 50
+     - 99.6 (97.3 to 100.7)
+     - 59.1 (55.7 to 61.0)
+     - 79.4 (75.2 to 83.0)
+     - 65.4 (63.0 to 66.5)
+   * - preamp pair margin (V)
+     - at least 0
+     - 0.284
+     - 0.303
+     - 0.039 (0.027 to 0.052)
+     - 0.203
+   * - preamp tail margin (V)
+     - at least 0
+     - 0.255
+     - 0.291
+     - 0.381
+     - 0.456
+   * - preamp fold margin (V)
+     - at least 0.02
+     - 0.108 (0.088 to 0.126)
+     - 0.056 (0.035 to 0.074)
+     - 0.231 (0.211 to 0.246)
+     - 0.168 (0.150 to 0.188)
+   * - preamp closed-loop gain
+     -
+     - 1.999
+     - 1.999
+     - 1.994
+     - 2.000
+   * - preamp density at 10 MHz (nV/rtHz)
+     -
+     - 8.67
+     - 9.33
+     - 11.5
+     - 12.0
+   * - clamp path (ohm)
+     - at most 490
+     - 227
+     - 227
+     - 203
+     - 201
+   * - clamp after sample (ns)
+     - at least 1
+     - 3.46
+     - 3.14
+     - 2.06
+     - 1.16
+   * - clamp reclose (ns)
+     - at most 8
+     - 6.93 (6.64 to 7.43)
+     - 7.40 (7.07 to 7.95)
+     - 4.65 (4.47 to 4.98)
+     - 4.34 (4.16 to 4.63)
+   * - follower deviation (mV)
+     - at most 0.225
+     - 0.099
+     - 0.053
+     - 0.108
+     - 0.066
+   * - start-up (us)
+     - at most 5
+     - 0.38
+     - 0.55
+     - 0.30
+     - 0.35
+   * - model noise_uv (uV)
+     - at most 250
+     - 169.9
+     - 153.6
+     - 199.3
+     - 180.4
+   * - model tail beyond 10 GHz (%)
+     - at most 10
+     - 0.46
+     - 0.32
+     - 0.47
+     - 0.33
+   * - model noise_hold_uv (uV)
+     -
+     - 99.4
+     - 91.1
+     - 138.8
+     - 123.6
+   * - model f0 (MHz)
+     - 30 to 48
+     - **54.8**
+     - 32.6
+     - 41.8
+     - **27.8**
+   * - model gain error (%)
+     - at most 1
+     - 0.37
+     - 0.17
+     - 0.06
+     - 0.11
+   * - pixel errors, worst pixel (mV)
+     - 0, at most 0.9
+     -
+     -
+     -
+     - 0, 0.581
+   * - nonlinearity (%)
+     - at most 0.2
+     -
+     -
+     -
+     - 0.139
+   * - pedestal (mV)
+     - at most 1
+     -
+     -
+     -
+     - 0.456
+
+The ranges at ff_hot_low_supply for settling and the pair margin are the project's low-supply
+rows, which run that crossing with mismatch. The low-supply rows also run at 1.71 V at each of the
+other crossings; at ff, 85 C, 1.71 V with resistors and capacitors high they read f0 29.5 MHz to
+32.7 MHz, settling 61.4 ns to 67.2 ns, the pair margin 0.036 V to 0.066 V and the fold margin
+0.145 V to 0.184 V over 30 samples, and the nonlinearity 0.143 % and the pedestal 0.488 mV.
+
+- The preamp's f0 at ff_hot_rc_high is now above 30 MHz in every sample (30.6 MHz at worst, where
+  it was 29.6 MHz before the rework). At 1.71 V with the same process, temperature and passives,
+  one sample of 30 reads 29.5 MHz, while that sample's step settles within 70 ns. This stays in
+  signoff/pending as crossing_f0_rc_high.
+- The model's f0, with cds in the sample state as a heavier load than the preamp testbench's,
+  leaves its 30 MHz to 48 MHz window at two crossings: 54.8 MHz at ss_cold_rc_low and 27.8 MHz at
+  ff_hot_rc_high. The window bounds the settling and noise budgets, not a function. At
+  ss_cold_rc_low the noise is 169.9 uV against 250 uV; at ff_hot_rc_high the channel has no pixel
+  error, its worst pixel is 0.581 mV against 0.9 mV, and the nonlinearity and pedestal hold at
+  1.89 V and 1.71 V. Listed in signoff/pending as crossing_model_f0.
+- The fold margin, the row the rework added, holds at every crossing with at least 88 mV in the
+  worst sample away from ss_cold, and 35 mV at ss_cold.
+- The clamp reclose is longest at ss_cold, 7.95 ns in sample 12 against 8 ns (7.66 ns before the
+  rework in the same row's CI run on commit 35f2bf5). The cds testbench carries the preamp, whose
+  redrawn netlist changes the devices that the mismatch draws fall on; that is the likely reason
+  the samples differ, not traced further. The gap at ff_hot_rc_high
+  (1.16 ns against 1 ns) runs without samples; doc/mismatch.rst gives its spread at ff_hot.
+- The noise after CDS holds at every crossing; it is highest at ff_hot_low_supply, 199.3 uV.

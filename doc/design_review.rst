@@ -236,7 +236,8 @@ variants; their fixes amend those of R27, R28 and R30.
      - A project row holds the model's f0 between 30 MHz and 48 MHz at every corner, the bounds of
        the settling and noise budgets. The planted slip leaves one Miller unit unconnected.
      - Row model_f0, and the planted fault tests/faults/miller_unit_open.patch, whose doubled f0
-       fails the noise row at 250 uV.
+       fails it. It failed the noise row as well until C6 at out (R27) held the noise under
+       250 uV.
    * - R26
      - minor
      - The datasheet could not give a minimum and maximum for the supply currents, because
@@ -253,10 +254,14 @@ variants; their fixes amend those of R27, R28 and R30.
      - The .ac and .noise sweeps reach 10 GHz and the integral runs to their end, with the tail
        beyond added from a power law fitted to the envelope 2·S_pre/G² over the last half decade.
        The testbench prints tail_pct and fails when the envelope falls slower than f^-1.5 there or
-       the tail is above 10 % of the variance. The preamp is reworked for its noise above 3·f0.
+       the tail is above 10 % of the variance. The preamp is reworked for its noise above 3·f0:
+       C6, a 1.2 pF MIM from out to vss, loads the output node, and the nulling resistor R6 is
+       lengthened from 1 um to 1.3 um to hold f0 under 48 MHz (third of three recorded attempts,
+       note on the preamp noise above the loop's bandwidth).
      - tests/test_model.py (one-pole white noise at f0 = 50 MHz from a dec 20 sweep stopped at 1
        GHz, recovered to 1 % with its 3.2 % tail; an envelope that does not fall fails; a tail
-       above 10 % fails); row noise at every corner.
+       above 10 % fails); row noise at every corner, 175.3 / 153.6 / 203.7 uV with a tail of
+       0.38 / 0.32 / 0.45 % on the redrawn cell (model runs of `make records`).
    * - R28
      - major
      - Row model_gain compared the channel run with itself: k and the follower gain were fitted
@@ -280,9 +285,13 @@ variants; their fixes amend those of R27, R28 and R30.
      - major
      - The fold sources M4 and M5 sat at the edge of saturation at ss_cold, a1 − f1 − Vdsat of −3
        mV to +3 mV, and no row read it.
-     - f1 down or a1 up by the means of R39; the preamp testbench prints fold_margin_v from node
-       voltages.
-     - Rows fold_margin and fold_margin_low_supply, 30 mismatch samples.
+     - a1 up: R1 and R2 from 2 um to 12 um wide, which takes their drop from 145 mV to 24 mV at
+       tt, with R3 and M6 rescaled so that the fold current stays 400 uA; M10 from 2 um to 2.4 um
+       long, which lowers f1. The preamp testbench prints fold_margin_v from node voltages (note
+       on the fold sources at ss_cold).
+     - Rows fold_margin and fold_margin_low_supply, 30 mismatch samples: on the redrawn cell the
+       worst sample keeps 0.035 V at ss_cold and 0.211 V at ff, 85 C, 1.71 V against 0.02 V
+       (`make mismatch`, record Mismatch).
    * - R31
      - blocker
      - The drawn preamp's supplies were 0.8 um metal3 tracks joined to metal4 trunks by one via3
@@ -291,22 +300,26 @@ variants; their fixes amend those of R27, R28 and R30.
        current, which the capacitance-only sign-off cannot see.
      - Supply straps sized for the current at ff_hot with via arrays at every joint, the vss port
        where row 1's current enters, one local ground for M3, M19, M7, M11 and the bias reference.
-     - The recorded resistance extraction (`make resistance`, note on the preamp's supply
-       resistance); preamp rows on the extracted cell.
+     - The recorded resistance extraction (`make resistance` on commit 2e39212, note on the
+       preamplifier supply resistance): at most 1.25 mV at tt (M4) and 1.90 mV at ff_hot (M14)
+       from a supply port to a current source's source, straps at most 0.63 mA/um against the
+       kit's 6.8 mA/um; preamp rows on the extracted cell.
    * - R32
      - major
      - R1 and R2 sat two rows below the fold sources, about 58 Ω of track away, and the fold
        current fell about 13 %; the tail reached the pair through about 88 Ω.
      - R1 to R3 beside M4 to M6 on one vdd strap, a1 and a2 short and wide with several vias a
        head, a direct wide strap from the tail to the pair.
-     - The recorded resistance extraction; preamp rows.
+     - The recorded resistance extraction: 1.25 mV and 1.11 mV to M4 and M5 at tt, 1.23 mV from
+       the tail to the pair's sources; preamp rows.
    * - R33
      - major
      - The tap rings were bare local interconnect tied to their supply at one corner, up to 2.15
        kΩ from the far side to the supply.
      - Every ring strapped in metal1 with contacts at minimum pitch and tied to its supply on
        every side, every 10 um to 15 um.
-     - DRC in signoff/preamp.toml; the recorded resistance extraction.
+     - DRC in signoff/preamp.toml; the recorded resistance extraction, every ring within 17 Ω to
+       21 Ω of its supply port.
    * - R34
      - minor
      - The pair's gate fingers were contacted at one end, about 305 Ω effective, which no
@@ -328,7 +341,10 @@ variants; their fixes amend those of R27, R28 and R30.
        ss_cold below the window, so attempts judged on the schematic would mislead.
      - Each attempt is judged on the extracted cell, or on a schematic annotated from the
        extraction at inp, o1, z and pre and shown to agree within 5 % first.
-     - The attempt table of the note on the preamp's high-frequency noise.
+     - The note on the preamp noise above the loop's bandwidth: the annotated schematic agreed
+       with the drawn cell within 1.5 % in noise and 3.9 % in f0 before any attempt, and the kept
+       attempt on the redrawn cell reads 175.3 / 153.6 / 203.7 uV against 178.3 / 156.4 / 207.1
+       uV annotated.
    * - R37
      - major
      - The weighted integrand is exactly zero at 10 GHz, so a power law fitted to it is undefined;
@@ -351,4 +367,7 @@ variants; their fixes amend those of R27, R28 and R30.
      - A cascode bias that tracks the fold source, or a smaller drop across R1 and R2 with its
        noise cost recorded, keeping the pair's worst sample 20 mV above its row at the low-supply
        crossing.
-     - Rows fold_margin, fold_margin_low_supply and preamp_pair_headroom_low_supply.
+     - Rows fold_margin, fold_margin_low_supply and preamp_pair_headroom_low_supply: the pair's
+       worst sample at ff, 85 C, 1.71 V keeps 0.027 V, 27 mV above its row, on the redrawn cell.
+       The smaller drop across R1 and R2 costs 3.4 % of noise_uv (note on the fold sources at
+       ss_cold).

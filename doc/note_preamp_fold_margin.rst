@@ -105,7 +105,8 @@ Results
 From `signoff sim signoff/altcor.toml preamp --schematic --corner C --samples 30`, which also runs
 the low-supply rows, on commit 99aed1b for the new design and on the same testbench with the
 earlier schematic for the design before. Schematic, with the bias cell and cds from their
-schematics. The extracted cell will be judged once the layout is redrawn from these sizes.
+schematics. The drawn cell redrawn from these sizes is in the last column, from `make mismatch`
+with the circuits of commit a3eb045 (record Mismatch, section After the preamp rework), extracted.
 
 .. list-table::
    :header-rows: 1
@@ -114,29 +115,36 @@ schematics. The extracted cell will be judged once the layout is redrawn from th
      - row
      - before
      - now
+     - now, drawn cell
    * - fold margin at tt
      - at least 0.02
      - not run
      - 0.118 to 0.149
+     - 0.115 to 0.154
    * - fold margin at ss_cold
      - at least 0.02
      - −0.089 to −0.064
      - 0.039 to 0.069
+     - 0.035 to 0.074
    * - fold margin at ff_hot
      - at least 0.02
      - 0.000 to 0.029
      - 0.218 to 0.249
+     - 0.219 to 0.256
    * - fold margin at ff, 85 C, 1.71 V
      - at least 0.02
      - 0.002 to 0.029
      - 0.212 to 0.241
+     - 0.211 to 0.246
    * - pair margin at ff, 85 C, 1.71 V
      - at least 0
      - 0.077 to 0.099
      - 0.034 to 0.055
+     - 0.027 to 0.052
 
-The pair's worst sample at the low-supply crossing keeps 34 mV above its row. Sample 2 is the
-worst fold sample at every corner, in both designs.
+The pair's worst sample at the low-supply crossing keeps 34 mV above its row on the schematic and
+27 mV on the drawn cell. On the schematic sample 2 is the worst fold sample at every corner, in
+both designs; on the drawn cell it is sample 26.
 
 Noise cost
 ----------
@@ -151,5 +159,5 @@ high-frequency noise. In the kept design the fold sources give 8 % to 10 % of th
 
 A cascode bias that tracks the fold source, a replica of M4 under its own scaled resistor above the
 diode M10, would cancel the drop without the noise. It adds two devices and a bias leg to the
-layout, and the smaller drop already clears the row with 19 mV to spare in the worst sample, so it
-was not tried.
+layout, and the smaller drop already clears the row with 19 mV to spare in the worst sample (15 mV
+on the drawn cell), so it was not tried.

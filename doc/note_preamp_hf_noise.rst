@@ -330,6 +330,70 @@ On the annotated schematic the rising step settles about 4 ns later than before 
 The likely cause is that M19, a sink of fixed current, now discharges C6 along with the load. This
 was not traced node by node, and no row reads the falling step.
 
-The active current at ff_hot was 2.48 mA before as well, and its stretch row stays missed. Not run:
-the extracted cell, which waits for the layout drawn from these sizes, and the wake-up row. The
-model's figures on the redrawn cell decide the rows noise and model_f0.
+The active current at ff_hot was 2.48 mA before as well, and its stretch row stays missed. The
+falling 1.0 V step of the preamp testbench does not occur in operation: within a pixel pre falls
+by at most 0.6 V, from the reset level to the signal, and the channel's worst-pixel and pedestal
+rows hold with the real steps.
+
+On the drawn cell
+-----------------
+
+The cell redrawn from these sizes (note on the preamp layout), extracted, from `signoff sim
+records/records.toml model --corner C` in `make records`, and the preamp testbench from `make
+mismatch` (nominal, then the range over 30 mismatch samples), on the commit that recorded them in
+this note:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model noise_uv (uV)
+     - at most 250
+     - 175.3
+     - 153.6
+     - 203.7
+   * - tail beyond 10 GHz (% of the variance)
+     - at most 10
+     - 0.38
+     - 0.32
+     - 0.45
+   * - noise_hold_uv (uV)
+     -
+     - 111.0
+     - 91.1
+     - 135.0
+   * - share above 3·f0 (%)
+     -
+     - 58
+     - 60
+     - 57
+   * - model f0 (MHz)
+     - 30 to 48
+     - 39.26
+     - 32.60
+     - 47.75
+   * - testbench f0 (MHz)
+     - at least 30
+     - 46.3 (44.2 to 48.4)
+     - 38.9 (36.8 to 40.9)
+     - 55.4 (53.2 to 57.0)
+   * - slew rate (V/us)
+     - at least 50
+     - 82.1 (79.8 to 83.2)
+     - 59.1 (55.7 to 61.0)
+     - 89.6 (86.2 to 93.4)
+   * - rising step settling (ns)
+     - at most 70
+     - 46.4 (43.9 to 47.9)
+     - 56.6 (52.7 to 59.5)
+     - 40.4 (38.2 to 42.5)
+
+The drawn cell reads noise_uv 1.7 % to 1.8 % below the annotated schematic, within the 5 % of
+R36 in the design review. Its f0 at ff_hot is 0.25 MHz under the window's 48 MHz, which bounds the
+noise budget and not a function; the noise row itself keeps 46 uV below its limit there. The aim
+of 200 uV is missed at ff_hot by 3.7 uV, and the stretch row's 100 uV at every corner. Every
+channel row on this cell is in the README's table, from the fresh-clone run.

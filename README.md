@@ -96,25 +96,30 @@ cell:
 Both end SIGNOFF PASS, with no DRC error in the kit's KLayout deck and Magic's full rules and an
 LVS match (preamp 27656 um2, cds 19797 um2), in the same fresh-clone run.
 
-The noise after CDS is a model estimate from .noise (the datasheet's Noise section gives its three
-readings). The stretch rows on noise (100 uV) and dynamic range (69.5 dB) are missed at every
-corner, and the active current is above 2.2 mA at ff_hot, where the specification holds it at
-typical only. The preamp's f0 window and its noise are traced in doc/note_preamp_f0.rst and
-doc/note_preamp_noise.rst.
+The noise after CDS is a model estimate from .noise, integrated to convergence with its tail
+beyond 10 GHz under 0.5 % of the variance (the datasheet's Noise section gives its readings, and
+doc/note_model_noise_integral.rst the earlier reading that stopped at 1 GHz). Its
+margin to the 250 uV limit is the limit less the noise row's figure at each corner in the table.
+The stretch rows on noise (100 uV) and dynamic range (69.5 dB) are missed at every corner, and the
+active current is above 2.2 mA at ff_hot, where the specification holds it at typical only. The
+preamp's f0 window and its noise are traced in doc/note_preamp_f0.rst, doc/note_preamp_noise.rst
+and doc/note_preamp_hf_noise.rst, its fold sources in doc/note_preamp_fold_margin.rst, and the
+drawn cell's supply resistance (`make resistance`, outside CI) in doc/note_preamp_resistance.rst.
 
-Away from the three corners: doc/crossings.rst records each block's testbench at the crossings of
-the operating ranges (`make crossings`), and doc/mismatch.rst the block, linearity and pedestal
-testbenches with 30 mismatch samples at each corner (`make mismatch`). Both run outside CI and were
-made before the last change of the preamp (doc/note_preamp_f0.rst gives the preamp testbench at
-the crossing ff_hot_rc_high after it). Still open, and listed in `signoff/pending`: the preamp's
-f0 at that crossing and the three missed stretch rows.
+Away from the three corners: doc/crossings.rst records each block's testbench and the model at
+the crossings of the operating ranges (`make crossings`), and doc/mismatch.rst the block,
+linearity and pedestal testbenches with 30 mismatch samples at each corner (`make mismatch`). Both
+run outside CI, and both were rerun on the reworked and redrawn preamp. Still open, and listed in
+`signoff/pending`: the preamp's f0 at ff, 85 C, 1.71 V with resistors and capacitors high (one
+sample of 30 at 29.5 MHz), the model's f0 outside its window at two crossings, and the three
+missed stretch rows.
 
 ## Blocks
 
 | block | source | layout | contents |
 |---|---|---|---|
 | bias | xschem/bias.sch | | constant-gm beta multiplier (res_high_po), start-up disabled by pd, power-down switches |
-| preamp | xschem/preamp.sch | layout/preamp.tcl | preamp_ota (native nfet_03v3_nvt pair into a folded cascode, PMOS second stage, Miller capacitors with nulling resistor, filtered bias) and preamp_feedback (Rf, Rg as 2 x 2 series units of one res_high_po_1p41 unit, interleaved), with the feedback tap fb and the inverting input inn as separate pins that the top level joins |
+| preamp | xschem/preamp.sch | layout/preamp.tcl | preamp_ota (native nfet_03v3_nvt pair into a folded cascode with lightly degenerated fold sources, PMOS second stage, Miller capacitors with nulling resistor, 1.2 pF MIM from out to vss, filtered bias) and preamp_feedback (Rf, Rg as 2 x 2 series units of one res_high_po_1p41 unit, interleaved), with the feedback tap fb and the inverting input inn as separate pins that the top level joins |
 | cds | xschem/cds.sch | layout/cds.tcl | clamp and sample pairs (LVT transmission gates; Cc of eight and Ch of two 0.5 pF MIM units in one common-centroid array with a ring of dummies), one starved phase driver each, and the open detector that closes the clamp again after ts |
 | follower | xschem/follower.sch | | nfet_01v8_lvt source follower with its body on its source, 300 uA nfet_01v8 sink |
 | sequencer | rtl/sequencer.sv | flow/ (OpenROAD, sky130hd) | clock gate, release synchroniser and 5-bit counter that raise ready on the 32nd clk edge after pd falls (doc/note_sequencer.rst) |
@@ -177,7 +182,7 @@ computed by `altcor/measure.py`, which the decks run as their post script.
 | supply | the pattern running, and power-down with in at 1.1 V and clk and the phases toggling, with the sequencer | active_ma, pd_ua |
 | stability | loop gain with cds in the clamp and in the sample state | phase_margin_deg |
 | startup | 10 us and 100 ns supply ramps and a pd release, from the zero-current state | start_us |
-| preamp | the preamp fed by the bias cell from the CCD stage, loaded by cds and the follower: .ac, a 1.0 V step, headroom from node voltages at in = 0.6 V and 1.1 V, and .noise | preamp_f0_mhz, settle_ns, slew_v_per_us, pair_margin_v, tail_margin_v, noise_100k_nv, noise_1m_nv, noise_10m_nv |
+| preamp | the preamp fed by the bias cell from the CCD stage, loaded by cds and the follower: .ac, a 1.0 V step, headroom from node voltages at in = 0.6 V and 1.1 V, and .noise | preamp_f0_mhz, settle_ns, slew_v_per_us, pair_margin_v, tail_margin_v, fold_margin_v, noise_100k_nv, noise_1m_nv, noise_10m_nv |
 | cds | the pairs with pre from the preamp, phases toggling, and their switches held closed for resistance | r_clamp_ohm, gate edges, gap_ns, reclose_ns, inject_mv, cds_ua, cds_pd_ua |
 | bias, follower | each block on its own, fed by the bias cell | unit_ua, start_ns; follower_inl_mv, follower_gain |
 | model | .ac and .noise to 10 GHz of the extracted preamp fed by the bias cell with cds in the sample state and the follower on hold (G, f0, k, Cx and the density at pre), a DC sweep of the follower alone (its gain and the dark output), and the whole channel on a sampled input for the transistors' CDS gain; then altcor/model.py | noise_uv, tail_pct, tail_slope, noise_hold_uv, share_above_3f0_pct, ktc_uv, frame_noise_uv, dr_db, gain_error_pct, f0_mhz and the parameters |
@@ -210,6 +215,7 @@ OPEN.
 | `make crossings`, `make mismatch` | the runs outside CI recorded in doc/crossings.rst and doc/mismatch.rst |
 | `make records`, `make plots` | the model at three corners and the CDS transfer, transfer curves and wake-up on transistors at tt, outside CI, written to doc/records/ by altcor/records.py; then the datasheet's plots (doc/plots.py, matplotlib) |
 | `make flow` | the sequencer's OpenROAD flow on its own, into build/flow |
+| `make resistance` | Magic's resistance extraction of the drawn preamp, solved at its tt and ff_hot operating points, outside CI: the drop from each supply port to every current source's source and the straps' current density (layout/resistance.py, doc/note_preamp_resistance.rst) |
 
 `.ci/run` installs what these use (make, patch, rsync, numpy, pytest, matplotlib) and then runs
 `make test`. Icarus, Yosys and OpenROAD with its flow scripts (`$FLOW_HOME`, default
@@ -231,5 +237,5 @@ project, rebuilds, and expects the named check or row to fail.
 |---|---|---|---|
 | the bias loses its start-up circuit | tests/faults/no_startup.patch | `make -B netlist` | row startup (signoff/altcor.toml) |
 | one Cc unit of the cds array wired to hold in place of x | tests/faults/cds_cc_unit_on_hold.patch | `make layout` | LVS (signoff/cds.toml) |
-| one Miller unit of the preamp drawn with both plates on z, so it is not connected | tests/faults/miller_unit_open.patch | `make -B build/layout/preamp.gds` | row noise (signoff/altcor.toml); the model's f0 about doubles |
+| one Miller unit of the preamp drawn with both plates on z, so it is not connected | tests/faults/miller_unit_open.patch | `make -B build/layout/preamp.gds` | row model_f0 (signoff/altcor.toml): the model's f0 more than doubles, while C6 at out keeps the noise after CDS under its limit |
 | the sequencer's ready loaded one count early, so ready rises on edge 31 | tests/faults/ready_count_one_short.patch | none (the logic testbench reads the RTL) | row logic_bench (signoff/altcor.toml) |

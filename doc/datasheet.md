@@ -5,8 +5,8 @@ sensor, a SKY130 hard macro. It takes the sensor output directly, amplifies it b
 reset level from the signal level on a clamp capacitor, holds the difference and buffers it for the
 next stage. It runs at 5 MS/s on 1.71 V to 1.89 V from -20 C to 85 C. A power-down pin turns every
 current off, and a small sequencer raises ready 32 pixel clocks after power-down is released. Its
-main figure is the input-referred noise after CDS, 206 uV rms at typical (model estimate, see
-Noise).
+main figure is the input-referred noise after CDS, 175 uV rms at typical and 204 uV rms at worst
+(ff_hot), against 250 uV (model estimate on the extracted core, see Noise).
 
 ## Block diagram
 
@@ -162,29 +162,40 @@ variance above 3·f0.
 
 | figure (model, extracted preamp and cds) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| noise after CDS, noise_uv (uV rms) | 237.3 | 213.5 | 267.4 |
-| tail beyond 10 GHz, tail_pct (% of the variance) | 3.5 | 3.1 | 3.8 |
-| through the sample network to hold, noise_hold_uv (uV rms) | 101.6 | 84.5 | 121.6 |
-| share of the variance above 3·f0 (%) | 83 | 84 | 81 |
-| kT/C part, referred to the input by G·k (uV rms) | 42.0 | 36.2 | 49.2 |
-| dynamic range (dB) | 62.0 | 63.0 | 61.0 |
-| closed-loop f0 (MHz) | 37.6 | 30.9 | 46.3 |
-| noise_uv of the same cell with the earlier reading, stopped at 1 GHz (uV rms) | 205.7 | 199.2 | 216.7 |
+| noise after CDS, noise_uv (uV rms), the figure that row noise holds | 175.3 | 153.6 | 203.7 |
+| margin to the limit of 250 uV (uV) | 74.7 | 96.4 | 46.3 |
+| tail beyond 10 GHz, tail_pct (% of the variance) | 0.38 | 0.32 | 0.45 |
+| through the sample network to hold, noise_hold_uv (uV rms) | 111.0 | 91.1 | 135.0 |
+| share of the variance above 3·f0 (%) | 58 | 60 | 57 |
+| kT/C part, referred to the input by G·k (uV rms) | 42.0 | 36.1 | 49.2 |
+| dynamic range (dB) | 64.7 | 65.8 | 63.4 |
+| closed-loop f0 (MHz) | 39.3 | 32.6 | 47.8 |
+| the cell signed off before the rework, this reading (uV rms) | 237.3 | 213.5 | 267.4 |
+| the cell signed off before the rework, the earlier reading stopped at 1 GHz (uV rms) | 205.7 | 199.2 | 216.7 |
 
-From `signoff sim signoff/altcor.toml model` at each corner on commit 1ba7137, the preamp as
-signed off before its rework. The earlier reading stopped the integral at 1 GHz, where the
-weighted density is still on a plateau, and referred the density through the simulated response,
-which above 1 GHz is set by parasitic feedthrough and not by the amplifier, so it read low.
+The first eight lines are from `signoff sim records/records.toml model --corner C` in the `make
+records` run that wrote doc/records/, with the circuits and testbenches of commit a3eb045, on the
+reworked and redrawn preamp; the CI run
+gives the same noise_uv (electrical table). The last two are from `signoff sim signoff/altcor.toml
+model` at each corner on commit 1ba7137, the preamp as signed off before its rework. The earlier
+reading stopped the integral at 1 GHz, where the weighted density is still on a plateau, and
+referred the density through the simulated response, which above 1 GHz is set by parasitic
+feedthrough and not by the amplifier, so it read low. The rework loads the preamp's output with
+1.2 pF of MIM (note on the preamp noise above the loop's bandwidth). f0 at ff_hot is 0.25 MHz under
+the project's 48 MHz, the bound of the noise budget.
 
-Most of the variance lies above 3·f0, where the loop no longer holds down the output noise at
-pre of the second stage, its sink, the nulling resistor, the mirror and the cascodes. That part
-behaves like kT/C at pre and falls with the capacitance there. noise_hold_uv, which rolls off with
+More than half of the variance lies above 3·f0, where the loop no longer holds down the output
+noise at pre of the second stage, its sink, the nulling resistor, the mirror and the cascodes.
+That part behaves like kT/C at pre and falls with the capacitance there. noise_hold_uv, which rolls off with
 the sample network, is the reading closest to what the channel samples, but it still treats the
 switch as continuous, and the row holds noise_uv.
 
-On the schematic the density at pre is not rolled off by the wiring's capacitance, its envelope
-falls as about f^-1.6 at 10 GHz and the tail is 23 % of the variance at tt, so the testbench stops
-there by its own rule (`signoff sim signoff/altcor.toml model --corner tt --schematic`).
+On the schematics, with no wiring, the testbench reads 190.8 / 171.0 / 230.3 uV with a tail of
+0.57 / 0.44 / 0.63 % and f0 of 36.6 / 30.1 / 44.1 MHz (`signoff sim signoff/altcor.toml model
+--schematic` at the three corners, commit a3eb045's circuits). The drawn cells read lower because
+their wiring adds capacitance at pre and at the fold and mirror nodes. Before the rework the
+schematic's envelope fell as about f^-1.6 at 10 GHz with a tail of 23 % at tt, and the testbench
+stopped there by its own rule.
 
 The mean over a frame of 1024 x 1024 pixels at 5 MS/s is the per-pixel figure over √N within 1 %.
 The flicker that CDS leaves does not dominate it in this model, because the CDS weight falls as
@@ -194,7 +205,8 @@ f² below 1/(2πΔt) and removes the flicker at the low frequencies that a frame
 ## Curves
 
 The curves are drawn by doc/plots.py (matplotlib) from the records that `make records` writes to
-doc/records/ with altcor/records.py, from runs on commit 23fe5c0. The wake-up waveform is read from
+doc/records/ with altcor/records.py, from runs with the circuits and testbenches of commit a3eb045
+(the reworked and redrawn preamp). The wake-up waveform is read from
 the run folder and not committed.
 
 ![CDS transfer against frequency](plot_cds_transfer.png)
@@ -202,7 +214,7 @@ the run folder and not committed.
 CDS transfer from a sine on the reset level to out, the model's |1 - exp(-j2πfΔt)| times the gain
 and the closed-loop pole at each corner, with five points from the transistors at tt (extracted
 preamp and cds, `signoff sim records/records.toml cds_transfer --corner tt`). The points fit the
-model with an effective Δt of 98.25 ns, within 0.33 %. The transfer peaks at odd multiples of
+model with an effective Δt of 98.30 ns, within 0.57 %. The transfer peaks at odd multiples of
 5 MHz and is zero at DC and at multiples of 10 MHz. The output is sampled once a pixel, as the
 channel's next stage reads it; a held output watched continuously would carry the hold's sinc as
 well.
