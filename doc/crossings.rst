@@ -38,6 +38,9 @@ testbench were run once, outside CI, at these crossings:
 The corners are defined in crossings/crossings.toml, which includes the channel's configuration,
 and `make -j2 crossings` runs the testbenches and writes build/crossings/BENCH.txt.
 
+The section After the preamp rework holds the run on the present design; the sections before it
+hold the runs on earlier designs and the fixes that they led to.
+
 First run
 ---------
 

@@ -12,6 +12,9 @@ Run: `make mismatch` on commit 3bfc066, with mismatch/mismatch.toml as on commit
 for f0 and slew at three corners added), except linearity, pedestal and cds, which ran from the
 working tree of commit 3bfc066 before those rows were added; their rows are unchanged.
 
+The section After the preamp rework holds the run on the present design; the sections before it
+hold the run on the preamp as it was before its rework and redraw.
+
 Worst samples
 -------------
 
@@ -169,9 +172,148 @@ clamp_after_sample (1.42 ns against 1 ns), nonlinearity (0.147 % against 0.2 %) 
 (0.621 mV against 1 mV). The dark_offset row keeps its 30 samples at every
 corner, as the locked limits have it.
 
+After the preamp rework
+-----------------------
+
+Run `make -j2 mismatch MISMATCH_CORES=2` with the circuits and testbenches of commit a3eb045, the
+reworked and redrawn preamp and the cds extracted, bias and follower schematics; mismatch/mismatch.toml
+unchanged. Nominal value, then the range over the 30 samples; the nominal figures come from the same
+runs, and the nominal run is not one of the 30.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bias unit (uA)
+     - 5 to 20
+     - 9.85 (9.15 to 10.53)
+     - 6.94 (6.31 to 7.55)
+     - 14.9 (14.1 to 15.7)
+   * - bias start in the bias testbench (ns)
+     -
+     - 34.0 (32.7 to 34.9)
+     - 39.3 (38.0 to 40.5)
+     - 32.8 (31.7 to 69.2)
+   * - preamp f0 (MHz)
+     - at least 30
+     - 46.3 (44.2 to 48.4)
+     - 38.9 (36.8 to 40.9)
+     - 55.4 (53.2 to 57.0)
+   * - preamp settling (ns)
+     - at most 70
+     - 46.4 (43.9 to 47.9)
+     - 56.6 (52.7 to **59.5**)
+     - 40.4 (38.2 to 42.5)
+   * - preamp slew rate (V/us)
+     - at least 50
+     - 82.1 (79.8 to 83.2)
+     - 59.1 (55.7 to 61.0)
+     - 89.6 (86.2 to 93.4)
+   * - preamp pair margin (V)
+     - at least 0
+     - 0.256 (0.239 to 0.271)
+     - 0.303 (0.285 to 0.318)
+     - 0.185 (0.172 to 0.200)
+   * - preamp tail margin (V)
+     - at least 0
+     - 0.347 (0.340 to 0.357)
+     - 0.291 (0.284 to 0.301)
+     - 0.397 (0.390 to 0.409)
+   * - preamp fold margin (V)
+     - at least 0.02
+     - 0.136 (0.115 to 0.154)
+     - 0.056 (0.035 to 0.074)
+     - 0.238 (0.219 to 0.256)
+   * - preamp density at 10 MHz (nV/rtHz)
+     -
+     - 10.08 (10.00 to 10.19)
+     - 9.33 (9.27 to 9.43)
+     - 10.90 (10.85 to 10.98)
+   * - preamp density at 100 kHz (nV/rtHz)
+     -
+     - 37.2 (36.9 to 37.9)
+     - 36.1 (35.8 to 36.5)
+     - 38.1 (37.9 to 38.9)
+   * - follower deviation (mV)
+     - at most 0.225
+     - 0.077 (0.073 to 0.083)
+     - 0.053 (0.049 to 0.059)
+     - 0.123 (0.117 to 0.132)
+   * - clamp path (ohm)
+     - at most 490
+     - 211 (210 to 212)
+     - 227 (225 to 229)
+     - 201 (200 to 203)
+   * - clamp after sample (ns)
+     - at least 1
+     - 2.09 (1.85 to 2.43)
+     - 3.14 (2.78 to 3.67)
+     - 1.56 (1.40 to 1.79)
+   * - clamp reclose (ns)
+     - at most 8
+     - 5.33 (5.11 to 5.68)
+     - 7.40 (7.07 to **7.95**)
+     - 4.02 (3.88 to 4.28)
+   * - slowest gate fall in the cds testbench (ns)
+     -
+     - 2.19 (2.07 to 2.26)
+     - 2.78 (2.61 to 2.92)
+     - 1.62 (1.56 to 1.67)
+   * - cds supply current (uA)
+     -
+     - 24.0 (23.1 to 25.4)
+     - 17.9 (17.1 to 19.0)
+     - 34.8 (33.6 to 36.4)
+   * - nonlinearity (%)
+     - at most 0.2
+     - 0.110 (0.103 to 0.117)
+     - 0.141 (0.129 to 0.154)
+     - 0.071 (0.062 to 0.084)
+   * - pedestal (mV)
+     - at most 1
+     - 0.362 (0.344 to 0.396)
+     - 0.442 (0.397 to 0.488)
+     - 0.262 (0.097 to 0.454)
+   * - reset dependence at full-scale signal (mV)
+     -
+     - 0.40 (0.37 to 0.43)
+     - 0.48 (0.40 to 0.56)
+     - 0.27 (0.04 to 0.56)
+
+At ff, 85 C and 1.71 V the preamp testbench gave, over 30 samples: pair margin 0.027 V to 0.052 V
+(row at least 0), fold margin 0.211 V to 0.246 V (at least 0.02 V), settling 45.9 ns to 54.0 ns
+(at most 70 ns), f0 45.0 MHz to 49.5 MHz and slew rate 75.2 V/us to 83.0 V/us. The nominal
+linearity and pedestal testbenches there gave 0.074 % and 0.613 mV.
+
+What the run changed
+~~~~~~~~~~~~~~~~~~~~
+
+- **Settling at ff, 85 C and 1.71 V.** The worst sample now settles in 54.0 ns, where sample 24 of
+  the earlier run took 92.1 ns. The row preamp_settling_low_supply keeps its 30 samples.
+- **Settling at ss_cold.** The worst sample, 59.5 ns, is within a fifth of the 70 ns row, so
+  preamp_settling now has 30 samples at every corner in CI, from the runs that preamp_bandwidth
+  takes already.
+- **Clamp reclose at ss_cold.** The worst sample is 7.95 ns against 8 ns, where it was 7.66 ns.
+  The cds testbench carries the preamp, whose redrawn netlist changes the devices that the
+  mismatch draws fall on; that is the likely reason the samples differ, not traced further. The
+  row clamp_reclose_mismatch keeps its 30 samples at ss_cold.
+- **Pair margin at the low-supply crossing.** The worst sample keeps 27 mV, where it kept 18 mV.
+
+The other rows stay more than a fifth of their limit away in their worst sample (or, for the
+headroom rows, more than 20 mV), and run without samples in CI as before: bias_unit (6.31 uA
+against 5 uA), preamp_pair_headroom (0.172 V), preamp_tail_headroom (0.284 V),
+follower_linearity (0.132 mV against 0.225 mV), clamp_path (229 ohm against 490 ohm),
+clamp_after_sample (1.40 ns against 1 ns), nonlinearity (0.154 % against 0.2 %) and pedestal
+(0.488 mV against 1 mV).
+
 Not run
 -------
 
 - The channel, offset, wakeup, supply, stability and startup testbenches with mismatch, apart from
   the dark_offset row, which CI samples.
-- Mismatch at the crossings other than ff, 85 C and 1.71 V.
+- Mismatch at the crossings other than ff, 85 C and 1.71 V, apart from the rows that CI samples,
+  which `make crossings` samples at each crossing (record Crossings of the operating ranges).

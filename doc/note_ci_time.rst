@@ -224,3 +224,26 @@ and leave the other benches at their 47 minutes:
 That is about 117 minutes in all, against the 150 minutes allowed. This is an estimate from single
 runs, and the whole CI was not run with these benches. The longest single run is now wakeup, at
 about 6 minutes alone against about 15 minutes before.
+
+Measured in CI
+--------------
+
+The whole `.ci/run` was then run in a fresh clone on an 8-core machine with no other simulation
+running (git clone, ../shared beside it, an empty HOME and an environment holding only PATH). A
+simulation's time here is the span from its deck's writing to its log's last line (run.sp to
+run.log), or for the model testbench, which writes several decks, from its first file to its last;
+signoff writes each deck as its run starts, so the span holds no wait for a core.
+
+.. list-table:: Summed run time in the fresh-clone CI, minutes
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - commit ef87735
+     - commit COMMITX
+ROWS2
+
+On commit ef87735 the row preamp_settling had samples without corners, which holds it at tt alone;
+it now names its three corners, from the same runs. The flow adds about 1.2 minutes and the DRC,
+LVS and extraction of the two drawn cells about half a minute. `.ci/run` took 1221 s on commit
+ef87735 and WALL2 on commit COMMITX. Every configuration ended SIGNOFF PASS in both.

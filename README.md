@@ -38,7 +38,7 @@ from the extracted preamp and cds. The datasheet (doc/datasheet.md) lists every 
 measures and where its figure comes from.
 
 The table below is written by `python3 doc/datasheet_table.py --by-corner` from the run `signoff
-run signoff/altcor.toml` in the fresh-clone `.ci/run` on commit 35f2bf5, which ended SIGNOFF PASS.
+run signoff/altcor.toml` in the fresh-clone `.ci/run` on commit COMMITX, which ended SIGNOFF PASS.
 signoff prints "met on the schematic" for every row of this configuration, also where a cell is
 extracted, and the table shortens it to "met". A range is over 30 mismatch samples.
 
@@ -90,11 +90,11 @@ cell:
 
 | configuration | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 79.2 | 79.2 | 79.4 | `signoff run signoff/preamp.toml`, commit 35f2bf5 |
-| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | 0.151 | 0.170 | 0.108 | `signoff run signoff/cds.toml`, commit 35f2bf5 |
+| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | PM_TT | PM_SS | PM_FF | `signoff run signoff/preamp.toml`, commit COMMITX |
+| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | PED_TT | PED_SS | PED_FF | `signoff run signoff/cds.toml`, commit COMMITX |
 
 Both end SIGNOFF PASS, with no DRC error in the kit's KLayout deck and Magic's full rules and an
-LVS match (preamp 27656 um2, cds 19797 um2), in the same fresh-clone run.
+LVS match (preamp AREA_PREAMP um2, cds AREA_CDS um2), in the same fresh-clone run.
 
 The noise after CDS is a model estimate from .noise, integrated to convergence with its tail
 beyond 10 GHz under 0.5 % of the variance (the datasheet's Noise section gives its readings, and
@@ -221,12 +221,17 @@ OPEN.
 `make test`. Icarus, Yosys and OpenROAD with its flow scripts (`$FLOW_HOME`, default
 /opt/orfs/flow) come with the machine, like the tools above.
 A whole `.ci/run` in a fresh clone (git clone, ../shared beside it, an empty HOME and an
-environment holding only PATH, Python packages already installed) took 2179 s (about 36 minutes)
-on an 8-core machine, on commit 35f2bf5, and ended SIGNOFF PASS for all three configurations. This
-is above the 30 minutes that CI aims at. The wakeup testbench takes most of it: with the sequencer
-as about 350 transistors it runs about 21 minutes a corner alone, so its time limit is raised to
-60 minutes in signoff/altcor.toml. An earlier fresh-clone run on commit 23fe5c0, with other
-simulations loading the machine, timed out on it at ss_cold under the default 30 minutes.
+environment holding only PATH, Python packages already installed) took WALL2 on an 8-core machine
+with no other simulation running, on commit COMMITX, and ended SIGNOFF PASS for all three
+configurations, against the 30 minutes that CI allows there. The runs of `signoff run` in it, each
+simulation from its deck's writing to its log's last line summed over every testbench, sample,
+corner and planted fault, plus the flow and the DRC, LVS and extraction, came to SUM2 against
+150 minutes, so that a 2-core machine can finish within its 120-minute limit. The longest are
+wakeup (three runs, about WAKE2), offset (90 samples, about OFF2), cds (33 runs, about CDS2) and
+preamp (123 runs, about PRE2). An earlier fresh-clone run on commit ef87735, before the preamp
+settling row took its corners, took 1221 s (20.4 minutes) and summed to about 118 minutes.
+doc/note_ci_time.rst gives how the benches were shortened and the figures that show their rows
+unchanged.
 
 ## Planted faults
 

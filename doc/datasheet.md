@@ -82,9 +82,8 @@ greatest figure over the corners (and mismatch samples, where the row has them).
 specification's, or the project's own for the block rows. Stretch rows are printed and gate
 nothing. The source column says whether a figure comes from the model, from transistors with the
 extracted preamp and cds, or from a schematic. The table is written by doc/datasheet_table.py from
-signoff's values.csv and table.md of the run named below, which ended SIGNOFF PASS. An earlier
-fresh-clone run on commit 23fe5c0, with the same circuits, gave the same figures, except that the
-wakeup testbench timed out at ss_cold there.
+signoff's values.csv and table.md of the run named below, which ended SIGNOFF PASS. The noise
+row's margin to its 250 uV limit is in the Noise section.
 
 Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on commit 35f2bf5. A range is over mismatch samples or over the row's own cases.
 
@@ -240,4 +239,4 @@ tt`): pd falls at 1 us, out follows the channel that was never powered down with
 
 ![CDS layout](cds_layout.png)
 
-The drawn preamp (27656 um2) and cds (19797 um2), rendered from the GDS by doc/render_layout.py.
+The drawn preamp (38444 um2, about 183 um x 210 um) and cds (19797 um2), rendered from the GDS by doc/render_layout.py.
