@@ -240,10 +240,84 @@ signoff writes each deck as its run starts, so the span holds no wait for a core
    * - bench
      - runs
      - commit ef87735
-     - commit COMMITX
-ROWS2
+     - commit 6e66f40
+   * - wakeup
+     - 3
+     - 19.7
+     - 21.1
+   * - offset
+     - 90
+     - 19.1
+     - 18.6
+   * - cds
+     - 33
+     - 14.4
+     - 16.6
+   * - preamp
+     - 123
+     - 12.1
+     - 11.3
+   * - linearity
+     - 4
+     - 10.2
+     - 10.4
+   * - channel
+     - 3
+     - 9.7
+     - 9.2
+   * - supply
+     - 3
+     - 7.9
+     - 8.2
+   * - planted fault no_startup
+     - 3
+     - 6.4
+     - 6.9
+   * - pedestal
+     - 4
+     - 6.9
+     - 6.9
+   * - startup
+     - 3
+     - 6.5
+     - 6.8
+   * - cds_pedestal
+     - 3
+     - 1.0
+     - 1.1
+   * - model
+     - 3
+     - 0.9
+     - 1.0
+   * - planted fault miller_unit_open
+     - 3
+     - 0.8
+     - 0.8
+   * - stability
+     - 3
+     - 0.3
+     - 0.2
+   * - bias
+     - 3
+     - 0.1
+     - 0.1
+   * - preamp_loop
+     - 3
+     - 0.1
+     - 0.1
+   * - follower
+     - 3
+     - 0.0
+     - 0.0
+   * - all simulations
+     - 290
+     - 116.1
+     - 119.3
+
 
 On commit ef87735 the row preamp_settling had samples without corners, which holds it at tt alone;
 it now names its three corners, from the same runs. The flow adds about 1.2 minutes and the DRC,
-LVS and extraction of the two drawn cells about half a minute. `.ci/run` took 1221 s on commit
-ef87735 and WALL2 on commit COMMITX. Every configuration ended SIGNOFF PASS in both.
+LVS and extraction of the two drawn cells about half a minute, and the logic testbench and its
+planted fault, in Icarus, under a second each: about 118 minutes in all on commit ef87735 and 121
+minutes on commit 6e66f40, against 150. `.ci/run` took 1221 s on commit ef87735 and 1269 s on
+commit 6e66f40, against 30 minutes. Every configuration ended SIGNOFF PASS in both.

@@ -19,9 +19,9 @@ datasheet is doc/datasheet.md.
 
 The subtraction is a correlated clamp and sample. The clamp capacitor Cc is clamped to vclamp at
 the reset level and then, through the sample switch, carries the signal level onto the hold
-capacitor Ch. The held value is vclamp + k (pre(ts) - pre(tc)) with k = Cc / (Cc + Ch + Cx), 0.764
+capacitor Ch. The held value is vclamp + k (pre(ts) - pre(tc)) with k = Cc / (Cc + Ch + Cx), 0.766
 at tt with the drawn array (model testbench), so the CDS gain from the input to out is about
-2 x 0.764 x 0.985 = 1.50; the channel testbench measured 1.503 at tt (extracted, run below). The sample phase starts while the
+2 x 0.766 x 0.984 = 1.508; the channel testbench measured 1.503 at tt (extracted, run below), 0.23 % lower (row model_gain). The sample phase starts while the
 clamp is still closed, so hold is reset to the clamp level in every pixel and keeps no memory of
 the previous one. Once the sample switch is open, the clamp closes again within 8 ns, before the
 next reset edge, so x never follows the next reset step above vdd (doc/note_hold_leakage.rst,
@@ -38,7 +38,7 @@ from the extracted preamp and cds. The datasheet (doc/datasheet.md) lists every 
 measures and where its figure comes from.
 
 The table below is written by `python3 doc/datasheet_table.py --by-corner` from the run `signoff
-run signoff/altcor.toml` in the fresh-clone `.ci/run` on commit COMMITX, which ended SIGNOFF PASS.
+run signoff/altcor.toml` in the fresh-clone `.ci/run` on commit 6e66f40, which ended SIGNOFF PASS.
 signoff prints "met on the schematic" for every row of this configuration, also where a cell is
 extracted, and the table shortens it to "met". A range is over 30 mismatch samples.
 
@@ -46,55 +46,61 @@ extracted, and the table shortens it to "met". A range is over 30 mismatch sampl
 |---|---|---|---|---|---|---|---|
 | function_tt | channel.pixel_errors | at most 0 | 0 |  |  |  | met |
 | function | channel.pixel_errors | at most 0 | 0 | 0 | 0 |  | met |
-| noise | model.noise_uv | at most 250 uV | 205.7 | 199.2 | 216.7 |  | met |
-| nonlinearity | linearity.nonlinearity_pct | at most 0.2 % | 0.1118 | 0.1455 | 0.0701 |  | met |
-| pedestal | pedestal.pedestal_mv | at most 1 mV | 0.3839 | 0.4593 | 0.2855 |  | met |
-| dark_offset | offset.dark_out_mv | at most 6.666 mV | 1.031 | 1.106 | 0.9634 |  | met |
+| noise | model.noise_uv | at most 250 uV | 175.3 | 153.6 | 203.7 |  | met |
+| nonlinearity | linearity.nonlinearity_pct | at most 0.2 % | 0.11 | 0.1412 | 0.07052 |  | met |
+| pedestal | pedestal.pedestal_mv | at most 1 mV | 0.3622 | 0.4416 | 0.2618 |  | met |
+| dark_offset | offset.dark_out_mv | at most 6.666 mV | 1.046 | 1.117 | 0.9846 |  | met |
 | wakeup | wakeup.wake_us | at most 5 us | 0.645 | 0.845 | 0.645 |  | met |
-| active_current | supply.active_ma | at most 2.2 mA | 1.666 |  |  |  | met |
-| pd_current | supply.pd_ua | at most 2 uA |  |  | 0.1066 |  | met |
-| model_gain | model.gain_error_pct | at most 1 % | 0.02805 | 0.02259 | 0.04311 |  | met |
-| noise_stretch | model.noise_uv | at most 100 uV | 205.7 | 199.2 | 216.7 |  | missed (stretch) |
-| dynamic_range_stretch | model.dr_db | at least 69.5 dB | 63.28 | 63.56 | 62.82 |  | missed (stretch) |
-| stability | stability.phase_margin_deg | at least 60 deg | 78.59 | 78.65 | 78.71 |  | met |
-| startup | startup.start_us | at most 5 us | 0.3853 | 0.5619 | 0.2689 |  | met |
+| active_current | supply.active_ma | at most 2.2 mA | 1.664 |  |  |  | met |
+| pd_current | supply.pd_ua | at most 2 uA |  |  | 0.1064 |  | met |
+| model_gain | model.gain_error_pct | at most 1 % | 0.2336 | 0.1652 | 0.3247 |  | met |
+| noise_stretch | model.noise_uv | at most 100 uV | 175.3 | 153.6 | 203.7 |  | missed (stretch) |
+| dynamic_range_stretch | model.dr_db | at least 69.5 dB | 64.67 | 65.82 | 63.36 |  | missed (stretch) |
+| stability | stability.phase_margin_deg | at least 60 deg | 80.95 | 82.17 | 80.52 |  | met |
+| startup | startup.start_us | at most 5 us | 0.3738 | 0.5482 | 0.2578 |  | met |
 | logic_bench | logic.failures | at most 0 | 0 |  |  |  | met |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 |  |  |  | met |
 | flow_route | flow.route_violations | at most 0 | 0 |  |  |  | met |
 | flow_setup | flow.setup_slack_ns | at least 0 ns | 57.71 |  |  |  | met |
 | flow_hold | flow.hold_slack_ns | at least 0 ns | 0.1575 |  |  |  | met |
-| worst_pixel | channel.pixel_residual_mv | at most 0.9 mV | 0.4526 | 0.5166 | 0.3688 |  | met |
-| preamp_bandwidth | preamp.preamp_f0_mhz | at least 30 MHz | 42.62 to 45.19 | 35.03 to 37.87 | 51.87 to 54.57 |  | met |
-| preamp_settling | preamp.settle_ns | at most 70 ns | 42.11 | 51.1 | 36.91 |  | met |
-| preamp_slew | preamp.slew_v_per_us | at least 50 V/us | 76.13 to 81.63 | 50.6 to 58.96 | 88.55 to 92.75 |  | met |
-| preamp_pair_headroom | preamp.pair_margin_v | at least 0 V | 0.2975 | 0.3348 | 0.2366 |  | met |
-| preamp_tail_headroom | preamp.tail_margin_v | at least 0 V | 0.3505 | 0.2932 | 0.4025 |  | met |
+| worst_pixel | channel.pixel_residual_mv | at most 0.9 mV | 0.4545 | 0.5309 | 0.3677 |  | met |
+| preamp_bandwidth | preamp.preamp_f0_mhz | at least 30 MHz | 44.18 to 48.44 | 36.85 to 40.89 | 53.17 to 57.05 |  | met |
+| preamp_settling | preamp.settle_ns | at most 70 ns | 43.88 to 47.87 | 52.7 to 59.54 | 38.23 to 42.47 |  | met |
+| preamp_slew | preamp.slew_v_per_us | at least 50 V/us | 79.77 to 83.19 | 55.74 to 61.02 | 86.16 to 93.43 |  | met |
+| preamp_pair_headroom | preamp.pair_margin_v | at least 0 V | 0.2558 | 0.3027 | 0.1853 |  | met |
+| preamp_tail_headroom | preamp.tail_margin_v | at least 0 V | 0.3466 | 0.291 | 0.3969 |  | met |
+| fold_margin | preamp.fold_margin_v | at least 0.02 V | 0.1154 to 0.1537 | 0.03546 to 0.07445 | 0.219 to 0.2556 |  | met |
 | clamp_path | cds.r_clamp_ohm | at most 490 ohm | 210.5 | 226.6 | 201.5 |  | met |
-| clamp_after_sample | cds.gap_ns | at least 1 ns | 2.084 | 3.131 | 1.555 |  | met |
-| clamp_reclose | cds.reclose_ns | at most 8 ns | 5.325 | 7.401 | 4.024 |  | met |
-| clamp_reclose_mismatch | cds.reclose_ns | at most 8 ns |  | 7.041 to 7.661 |  |  | met |
+| clamp_after_sample | cds.gap_ns | at least 1 ns | 2.087 | 3.136 | 1.558 |  | met |
+| clamp_reclose | cds.reclose_ns | at most 8 ns | 5.325 | 7.4 | 4.024 |  | met |
+| clamp_reclose_mismatch | cds.reclose_ns | at most 8 ns |  | 7.069 to 7.95 |  |  | met |
 | bias_unit | bias.unit_ua | 5 to 20 uA | 9.846 | 6.938 | 14.89 |  | met |
 | follower_linearity | follower.follower_inl_mv | at most 0.225 mV | 0.07687 | 0.0533 | 0.1227 |  | met |
-| model_f0 | model.f0_mhz | 30 to 48 MHz | 37.56 | 30.89 | 46.29 |  | met |
-| active_current_corners | supply.active_ma | at most 2.2 mA | 1.666 | 1.208 | 2.481 |  | missed (stretch) |
-| pd_current_corners | supply.pd_ua | at most 2 uA | 0.03581 | 0.03116 | 0.1066 |  | met (stretch) |
+| model_f0 | model.f0_mhz | 30 to 48 MHz | 39.26 | 32.6 | 47.75 |  | met |
+| active_current_corners | supply.active_ma | at most 2.2 mA | 1.664 | 1.21 | 2.48 |  | missed (stretch) |
+| pd_current_corners | supply.pd_ua | at most 2 uA | 0.03728 | 0.03125 | 0.1064 |  | met (stretch) |
 | ready_edge | wakeup.ready_cycles | 32 to 32 | 32 | 32 | 32 |  | met |
-| ready_after_wake | wakeup.out_error_at_ready_mv | at most 1 mV | 0.000359 | 0.0003228 | 0.0003404 |  | met |
-| preamp_pair_headroom_low_supply | preamp.pair_margin_v | at least 0 V |  |  | 0.06707 to 0.09408 | vdd = 1.71 | met |
-| preamp_settling_low_supply | preamp.settle_ns | at most 70 ns |  |  | 38.18 to 46.48 | vdd = 1.71 | met |
-| nonlinearity_low_supply | linearity.nonlinearity_pct | at most 0.2 % |  |  | 0.07082 | vdd = 1.71 | met |
-| pedestal_low_supply | pedestal.pedestal_mv | at most 1 mV |  |  | 0.4341 | vdd = 1.71 | met |
+| ready_after_wake | wakeup.out_error_at_ready_mv | at most 1 mV | 0.0003666 | 0.0003294 | 0.0004293 |  | met |
+| preamp_pair_headroom_low_supply | preamp.pair_margin_v | at least 0 V |  |  | 0.02733 to 0.05161 | vdd = 1.71 | met |
+| fold_margin_low_supply | preamp.fold_margin_v | at least 0.02 V |  |  | 0.2111 to 0.2464 | vdd = 1.71 | met |
+| preamp_settling_low_supply | preamp.settle_ns | at most 70 ns |  |  | 45.88 to 54.03 | vdd = 1.71 | met |
+| nonlinearity_low_supply | linearity.nonlinearity_pct | at most 0.2 % |  |  | 0.07416 | vdd = 1.71 | met |
+| pedestal_low_supply | pedestal.pedestal_mv | at most 1 mV |  |  | 0.6131 | vdd = 1.71 | met |
+
+The noise row's figure is the converged integral; its margin to the 250 uV limit is 74.7 / 96.4 /
+46.3 uV at tt / ss_cold / ff_hot, with a tail beyond 10 GHz of 0.38 / 0.32 / 0.45 % of the
+variance.
 
 The two drawn cells have their own configurations, each with its locked row, run on the extracted
 cell:
 
 | configuration | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | PM_TT | PM_SS | PM_FF | `signoff run signoff/preamp.toml`, commit COMMITX |
-| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | PED_TT | PED_SS | PED_FF | `signoff run signoff/cds.toml`, commit COMMITX |
+| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 81.6 | 82.8 | 81.2 | `signoff run signoff/preamp.toml`, commit 6e66f40 |
+| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | 0.132 | 0.155 | 0.088 | `signoff run signoff/cds.toml`, commit 6e66f40 |
 
 Both end SIGNOFF PASS, with no DRC error in the kit's KLayout deck and Magic's full rules and an
-LVS match (preamp AREA_PREAMP um2, cds AREA_CDS um2), in the same fresh-clone run.
+LVS match (preamp 38444 um2, cds 19797 um2), in the same fresh-clone run.
 
 The noise after CDS is a model estimate from .noise, integrated to convergence with its tail
 beyond 10 GHz under 0.5 % of the variance (the datasheet's Noise section gives its readings, and
@@ -221,14 +227,14 @@ OPEN.
 `make test`. Icarus, Yosys and OpenROAD with its flow scripts (`$FLOW_HOME`, default
 /opt/orfs/flow) come with the machine, like the tools above.
 A whole `.ci/run` in a fresh clone (git clone, ../shared beside it, an empty HOME and an
-environment holding only PATH, Python packages already installed) took WALL2 on an 8-core machine
-with no other simulation running, on commit COMMITX, and ended SIGNOFF PASS for all three
+environment holding only PATH, Python packages already installed) took 1269 s (21.2 minutes) on an 8-core machine
+with no other simulation running, on commit 6e66f40, and ended SIGNOFF PASS for all three
 configurations, against the 30 minutes that CI allows there. The runs of `signoff run` in it, each
 simulation from its deck's writing to its log's last line summed over every testbench, sample,
-corner and planted fault, plus the flow and the DRC, LVS and extraction, came to SUM2 against
+corner and planted fault, plus the flow and the DRC, LVS and extraction, came to about 121 minutes against
 150 minutes, so that a 2-core machine can finish within its 120-minute limit. The longest are
-wakeup (three runs, about WAKE2), offset (90 samples, about OFF2), cds (33 runs, about CDS2) and
-preamp (123 runs, about PRE2). An earlier fresh-clone run on commit ef87735, before the preamp
+wakeup (three runs, about 21 minutes), offset (90 samples, about 19 minutes), cds (33 runs, about 17 minutes) and
+preamp (123 runs, about 11 minutes). An earlier fresh-clone run on commit ef87735, before the preamp
 settling row took its corners, took 1221 s (20.4 minutes) and summed to about 118 minutes.
 doc/note_ci_time.rst gives how the benches were shortened and the figures that show their rows
 unchanged.

@@ -85,50 +85,52 @@ extracted preamp and cds, or from a schematic. The table is written by doc/datas
 signoff's values.csv and table.md of the run named below, which ended SIGNOFF PASS. The noise
 row's margin to its 250 uV limit is in the Noise section.
 
-Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on commit 35f2bf5. A range is over mismatch samples or over the row's own cases.
+Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on commit 6e66f40. A range is over mismatch samples or over the row's own cases.
 
 | row | what | limit | typ (tt) | min | max | over | source | status |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | pixels of the 40-pixel pattern more than 2 mV off the best-fit line, or all 40 when the fitted CDS gain is outside 1.0 to 2.0 (transistors) | at most 0 | 0 | 0 | 0 | tt | transistors: extracted preamp and cds, schematic bias and follower | met |
 | function | the same pattern at every corner (transistors) | at most 0 | 0 | 0 | 0 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
-| noise | input-referred noise after CDS, model estimate from the extracted core's .noise | at most 250 uV | 205.7 | 199.2 | 216.7 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
-| nonlinearity | of output full scale from a best-fit line over the 300 mV input range (transistors) | at most 0.2 % | 0.1118 | 0.0701 | 0.1455 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
-| pedestal | output change for a 100 mV reset-pedestal step at mid-scale signal (transistors) | at most 1 mV | 0.3839 | 0.2855 | 0.4593 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
-| dark_offset | sigma of the untrimmed dark output over mismatch; 3 sigma at most 20 mV (transistors) | at most 6.666 mV | 1.031 | 0.9634 | 1.106 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| noise | input-referred noise after CDS, model estimate from the extracted core's .noise | at most 250 uV | 175.3 | 153.6 | 203.7 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
+| nonlinearity | of output full scale from a best-fit line over the 300 mV input range (transistors) | at most 0.2 % | 0.11 | 0.07052 | 0.1412 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| pedestal | output change for a 100 mV reset-pedestal step at mid-scale signal (transistors) | at most 1 mV | 0.3622 | 0.2618 | 0.4416 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| dark_offset | sigma of the untrimmed dark output over mismatch; 3 sigma at most 20 mV (transistors) | at most 6.666 mV | 1.046 | 0.9846 | 1.117 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
 | wakeup | output within 1 mV of a run without power-down, after power-down release (transistors) | at most 5 us | 0.645 | 0.645 | 0.845 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
-| active_current | supply current while running the pixel pattern (transistors) | at most 2.2 mA | 1.666 | 1.666 | 1.666 | tt | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
-| pd_current | supply current in power-down, with in at 1.1 V and clk and the phases toggling (transistors) | at most 2 uA |  | 0.1066 | 0.1066 | ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
-| model_gain | model CDS gain against the transistors for a sampled input | at most 1 % | 0.02805 | 0.02259 | 0.04311 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
-| noise_stretch (stretch) | input-referred noise after CDS (model) | at most 100 uV | 205.7 | 199.2 | 216.7 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | missed (stretch) |
-| dynamic_range_stretch (stretch) | 300 mV over the input-referred noise (model) | at least 69.5 dB | 63.28 | 62.82 | 63.56 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | missed (stretch) |
-| stability | preamplifier loop, loaded by the clamp and sample pairs in either state (transistors) | at least 60 deg | 78.59 | 78.59 | 78.71 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
-| startup | time to 90 % of the final bias current after supply ramps and power-down release; a dead core gives no figure (transistors) | at most 5 us | 0.3853 | 0.2689 | 0.5619 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| active_current | supply current while running the pixel pattern (transistors) | at most 2.2 mA | 1.664 | 1.664 | 1.664 | tt | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
+| pd_current | supply current in power-down, with in at 1.1 V and clk and the phases toggling (transistors) | at most 2 uA |  | 0.1064 | 0.1064 | ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
+| model_gain | model CDS gain against the transistors for a sampled input | at most 1 % | 0.2336 | 0.1652 | 0.3247 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
+| noise_stretch (stretch) | input-referred noise after CDS (model) | at most 100 uV | 175.3 | 153.6 | 203.7 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | missed (stretch) |
+| dynamic_range_stretch (stretch) | 300 mV over the input-referred noise (model) | at least 69.5 dB | 64.67 | 63.36 | 65.82 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | missed (stretch) |
+| stability | preamplifier loop, loaded by the clamp and sample pairs in either state (transistors) | at least 60 deg | 80.95 | 80.52 | 82.17 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| startup | time to 90 % of the final bias current after supply ramps and power-down release; a dead core gives no figure (transistors) | at most 5 us | 0.3738 | 0.2578 | 0.5482 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
 | logic_bench | self-checking sequencer bench, failed checks | at most 0 | 0 | 0 | 0 | tt | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset | at most 0 | 0 | 0 | 0 | tt | RTL in Icarus | met |
 | flow_route | violations after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 | 0 | 0 | tt | routed standard cells, OpenSTA | met |
 | flow_setup | worst setup slack over the slow and fast corners, 5 % derate | at least 0 ns | 57.71 | 57.71 | 57.71 | tt | routed standard cells, OpenSTA | met |
 | flow_hold | worst hold slack over the slow and fast corners, 5 % derate | at least 0 ns | 0.1575 | 0.1575 | 0.1575 | tt | routed standard cells, OpenSTA | met |
-| worst_pixel | worst pixel of the 40-pixel pattern off a plane fitted in signal and reset level, 0.2 % of the output full scale: 0.6 mV of nonlinearity and 0.3 mV of memory (extracted preamp and cds) | at most 0.9 mV | 0.4526 | 0.3688 | 0.5166 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
-| preamp_bandwidth | closed-loop f0 of the preamp, needed for settling on ss_cold (extracted preamp) | at least 30 MHz | 42.62 to 45.19 | 35.03 | 54.57 | tt, ss_cold, ff_hot | extracted preamp | met |
-| preamp_settling | a 1.0 V step at pre settles to 0.3 mV before the clamp instant (extracted preamp) | at most 70 ns | 42.11 | 36.91 | 51.1 | tt, ss_cold, ff_hot | extracted preamp | met |
-| preamp_slew | slew rate at pre (extracted preamp) | at least 50 V/us | 76.13 to 81.63 | 50.6 | 92.75 | tt, ss_cold, ff_hot | extracted preamp | met |
-| preamp_pair_headroom | Vds - Vdsat of the input pair from node voltages, the smaller at in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V | 0.2975 | 0.2366 | 0.3348 | tt, ss_cold, ff_hot | extracted preamp | met |
-| preamp_tail_headroom | Vds - Vdsat of the input pair's tail from node voltages, the smaller at in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V | 0.3505 | 0.2932 | 0.4025 | tt, ss_cold, ff_hot | extracted preamp | met |
+| worst_pixel | worst pixel of the 40-pixel pattern off a plane fitted in signal and reset level, 0.2 % of the output full scale: 0.6 mV of nonlinearity and 0.3 mV of memory (extracted preamp and cds) | at most 0.9 mV | 0.4545 | 0.3677 | 0.5309 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| preamp_bandwidth | closed-loop f0 of the preamp, needed for settling on ss_cold (extracted preamp) | at least 30 MHz | 44.18 to 48.44 | 36.85 | 57.05 | tt, ss_cold, ff_hot | extracted preamp | met |
+| preamp_settling | a 1.0 V step at pre settles to 0.3 mV before the clamp instant (extracted preamp) | at most 70 ns | 43.88 to 47.87 | 38.23 | 59.54 | tt, ss_cold, ff_hot | extracted preamp | met |
+| preamp_slew | slew rate at pre (extracted preamp) | at least 50 V/us | 79.77 to 83.19 | 55.74 | 93.43 | tt, ss_cold, ff_hot | extracted preamp | met |
+| preamp_pair_headroom | Vds - Vdsat of the input pair from node voltages, the smaller at in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V | 0.2558 | 0.1853 | 0.3027 | tt, ss_cold, ff_hot | extracted preamp | met |
+| preamp_tail_headroom | Vds - Vdsat of the input pair's tail from node voltages, the smaller at in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V | 0.3466 | 0.291 | 0.3969 | tt, ss_cold, ff_hot | extracted preamp | met |
+| fold_margin | Vsd - Vdsat of the fold sources M4 and M5 from node voltages, the smaller at in = 0.6 V and 1.1 V, over mismatch (extracted preamp) | at least 0.02 V | 0.1154 to 0.1537 | 0.03546 | 0.2556 | tt, ss_cold, ff_hot | extracted preamp | met |
 | clamp_path | clamp switch from x to vclamp at 1.30 V and 1.45 V; with the 10 ohm source the path stays below 500 ohm (extracted cds) | at most 490 ohm | 210.5 | 201.5 | 226.6 | tt, ss_cold, ff_hot | extracted cds | met |
-| clamp_after_sample | the clamp closes again only after the sample switch is fully open, so hold is not pulled to vclamp (extracted cds) | at least 1 ns | 2.084 | 1.555 | 3.131 | tt, ss_cold, ff_hot | extracted cds | met |
-| clamp_reclose | from ts to the clamp closed again, before the next reset edge 10 ns later lifts x through Cc (extracted cds) | at most 8 ns | 5.325 | 4.024 | 7.401 | tt, ss_cold, ff_hot | extracted cds | met |
-| clamp_reclose_mismatch | from ts to the clamp closed again, over mismatch at ss_cold (extracted cds) | at most 8 ns |  | 7.041 | 7.661 | ss_cold | extracted cds | met |
+| clamp_after_sample | the clamp closes again only after the sample switch is fully open, so hold is not pulled to vclamp (extracted cds) | at least 1 ns | 2.087 | 1.558 | 3.136 | tt, ss_cold, ff_hot | extracted cds | met |
+| clamp_reclose | from ts to the clamp closed again, before the next reset edge 10 ns later lifts x through Cc (extracted cds) | at most 8 ns | 5.325 | 4.024 | 7.4 | tt, ss_cold, ff_hot | extracted cds | met |
+| clamp_reclose_mismatch | from ts to the clamp closed again, over mismatch at ss_cold (extracted cds) | at most 8 ns |  | 7.069 | 7.95 | ss_cold | extracted cds | met |
 | bias_unit | one 10 uA unit mirrored from nbias, within half to twice its design value (schematic) | 5 to 20 uA | 9.846 | 6.938 | 14.89 | tt, ss_cold, ff_hot | schematic | met |
 | follower_linearity | follower deviation from a straight line over hold 0.98 V to 1.45 V, its 0.05 % share of the nonlinearity budget (schematic) | at most 0.225 mV | 0.07687 | 0.0533 | 0.1227 | tt, ss_cold, ff_hot | schematic | met |
-| model_f0 | the model's closed-loop f0 of the preamp, with cds in the sample state: settling needs 30 MHz, the noise budget allows 48 MHz (extracted preamp) | 30 to 48 MHz | 37.56 | 30.89 | 46.29 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
-| active_current_corners (stretch) | supply current running the pixel pattern, every corner (extracted preamp and cds, sequencer as standard cells) | at most 2.2 mA | 1.666 | 1.208 | 2.481 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | missed (stretch) |
-| pd_current_corners (stretch) | supply current in power-down with clk and the phases toggling, every corner (extracted preamp and cds, sequencer as standard cells) | at most 2 uA | 0.03581 | 0.03116 | 0.1066 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met (stretch) |
+| model_f0 | the model's closed-loop f0 of the preamp, with cds in the sample state: settling needs 30 MHz, the noise budget allows 48 MHz (extracted preamp) | 30 to 48 MHz | 39.26 | 32.6 | 47.75 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
+| active_current_corners (stretch) | supply current running the pixel pattern, every corner (extracted preamp and cds, sequencer as standard cells) | at most 2.2 mA | 1.664 | 1.21 | 2.48 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | missed (stretch) |
+| pd_current_corners (stretch) | supply current in power-down with clk and the phases toggling, every corner (extracted preamp and cds, sequencer as standard cells) | at most 2 uA | 0.03728 | 0.03125 | 0.1064 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met (stretch) |
 | ready_edge | rising clk edges from pd release to ready (synthesised sequencer, transistors) | 32 to 32 | 32 | 32 | 32 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
-| ready_after_wake | worst sampled out from ready on, off the run without power-down (transistors) | at most 1 mV | 0.000359 | 0.0003228 | 0.000359 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
-| preamp_pair_headroom_low_supply | Vds - Vdsat of the input pair at ff, 85 C and 1.71 V, in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V |  | 0.06707 | 0.09408 | ff_hot, vdd = 1.71 | extracted preamp | met |
-| preamp_settling_low_supply | a 1.0 V step at pre settles to 0.3 mV at ff, 85 C and 1.71 V, over mismatch (extracted preamp) | at most 70 ns |  | 38.18 | 46.48 | ff_hot, vdd = 1.71 | extracted preamp | met |
-| nonlinearity_low_supply | nonlinearity at ff, 85 C and 1.71 V, of output full scale from a best-fit line (extracted preamp and cds) | at most 0.2 % |  | 0.07082 | 0.07082 | ff_hot, vdd = 1.71 | transistors: extracted preamp and cds, schematic bias and follower | met |
-| pedestal_low_supply | output change for a 100 mV reset step at mid-scale signal at ff, 85 C and 1.71 V (extracted preamp and cds) | at most 1 mV |  | 0.4341 | 0.4341 | ff_hot, vdd = 1.71 | transistors: extracted preamp and cds, schematic bias and follower | met |
+| ready_after_wake | worst sampled out from ready on, off the run without power-down (transistors) | at most 1 mV | 0.0003666 | 0.0003294 | 0.0004293 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
+| preamp_pair_headroom_low_supply | Vds - Vdsat of the input pair at ff, 85 C and 1.71 V, in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V |  | 0.02733 | 0.05161 | ff_hot, vdd = 1.71 | extracted preamp | met |
+| fold_margin_low_supply | Vsd - Vdsat of the fold sources at ff, 85 C and 1.71 V, in = 0.6 V and 1.1 V, over mismatch (extracted preamp) | at least 0.02 V |  | 0.2111 | 0.2464 | ff_hot, vdd = 1.71 | extracted preamp | met |
+| preamp_settling_low_supply | a 1.0 V step at pre settles to 0.3 mV at ff, 85 C and 1.71 V, over mismatch (extracted preamp) | at most 70 ns |  | 45.88 | 54.03 | ff_hot, vdd = 1.71 | extracted preamp | met |
+| nonlinearity_low_supply | nonlinearity at ff, 85 C and 1.71 V, of output full scale from a best-fit line (extracted preamp and cds) | at most 0.2 % |  | 0.07416 | 0.07416 | ff_hot, vdd = 1.71 | transistors: extracted preamp and cds, schematic bias and follower | met |
+| pedestal_low_supply | output change for a 100 mV reset step at mid-scale signal at ff, 85 C and 1.71 V (extracted preamp and cds) | at most 1 mV |  | 0.6131 | 0.6131 | ff_hot, vdd = 1.71 | transistors: extracted preamp and cds, schematic bias and follower | met |
 
 The noise and dynamic-range rows are estimates from .noise (see Noise). The active current is
 held to 2.2 mA at typical by the specification and printed at every corner by a stretch row. The
