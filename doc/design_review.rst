@@ -261,7 +261,7 @@ variants; their fixes amend those of R27, R28 and R30.
      - tests/test_model.py (one-pole white noise at f0 = 50 MHz from a dec 20 sweep stopped at 1
        GHz, recovered to 1 % with its 3.2 % tail; an envelope that does not fall fails; a tail
        above 10 % fails); row noise at every corner, 175.3 / 153.6 / 203.7 uV with a tail of
-       0.38 / 0.32 / 0.45 % on the redrawn cell (model runs of `make records`).
+       0.38 / 0.32 / 0.45 % on the redrawn cell, extracted (model runs of `make records`).
    * - R28
      - major
      - Row model_gain compared the channel run with itself: k and the follower gain were fitted
@@ -290,8 +290,8 @@ variants; their fixes amend those of R27, R28 and R30.
        long, which lowers f1. The preamp testbench prints fold_margin_v from node voltages (note
        on the fold sources at ss_cold).
      - Rows fold_margin and fold_margin_low_supply, 30 mismatch samples: on the redrawn cell the
-       worst sample keeps 0.035 V at ss_cold and 0.211 V at ff, 85 C, 1.71 V against 0.02 V
-       (`make mismatch`, record Mismatch).
+       worst sample keeps 0.035 V at ss_cold and 0.211 V at ff, 85 C, 1.71 V against 0.02 V,
+       extracted (`make mismatch`, record Mismatch).
    * - R31
      - blocker
      - The drawn preamp's supplies were 0.8 um metal3 tracks joined to metal4 trunks by one via3
@@ -310,7 +310,7 @@ variants; their fixes amend those of R27, R28 and R30.
        current fell about 13 %; the tail reached the pair through about 88 Ω.
      - R1 to R3 beside M4 to M6 on one vdd strap, a1 and a2 short and wide with several vias a
        head, a direct wide strap from the tail to the pair.
-     - The recorded resistance extraction: 1.25 mV and 1.11 mV to M4 and M5 at tt, 1.23 mV from
+     - The recorded resistance extraction (commit 2e39212): 1.25 mV and 1.11 mV to M4 and M5 at tt, 1.23 mV from
        the tail to the pair's sources; preamp rows.
    * - R33
      - major
@@ -343,8 +343,8 @@ variants; their fixes amend those of R27, R28 and R30.
        extraction at inp, o1, z and pre and shown to agree within 5 % first.
      - The note on the preamp noise above the loop's bandwidth: the annotated schematic agreed
        with the drawn cell within 1.5 % in noise and 3.9 % in f0 before any attempt, and the kept
-       attempt on the redrawn cell reads 175.3 / 153.6 / 203.7 uV against 178.3 / 156.4 / 207.1
-       uV annotated.
+       attempt on the redrawn cell, extracted, reads 175.3 / 153.6 / 203.7 uV (model runs of `make
+       records`) against 178.3 / 156.4 / 207.1 uV annotated.
    * - R37
      - major
      - The weighted integrand is exactly zero at 10 GHz, so a power law fitted to it is undefined;
@@ -368,6 +368,7 @@ variants; their fixes amend those of R27, R28 and R30.
        noise cost recorded, keeping the pair's worst sample 20 mV above its row at the low-supply
        crossing.
      - Rows fold_margin, fold_margin_low_supply and preamp_pair_headroom_low_supply: the pair's
-       worst sample at ff, 85 C, 1.71 V keeps 0.027 V, 27 mV above its row, on the redrawn cell.
+       worst sample at ff, 85 C, 1.71 V keeps 0.027 V, 27 mV above its row, on the redrawn cell,
+       extracted (`make mismatch`, record Mismatch).
        The smaller drop across R1 and R2 costs 3.4 % of noise_uv (note on the fold sources at
        ss_cold).

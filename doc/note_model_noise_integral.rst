@@ -41,6 +41,6 @@ tests/test_model.py holds the known answers: white noise through one pole at f0 
 dec 20 sweep stopped at 1 GHz, recovered to 1 % with its 3.2 % tail; an envelope that does not fall,
 or falls as 1/f, fails; a tail above a tenth fails; a response with a feedthrough floor above f0
 leaves the noise alone; the kT/C terms of the clamp and sample instants. On the reworked and
-redrawn preamp the model reads 175.3 / 153.6 / 203.7 uV with a tail of 0.38 / 0.32 / 0.45 % of the
+redrawn preamp, extracted, the model reads 175.3 / 153.6 / 203.7 uV with a tail of 0.38 / 0.32 / 0.45 % of the
 variance, and model_gain 0.23 / 0.17 / 0.32 % (model runs of `make records` with the circuits of
 commit a3eb045).

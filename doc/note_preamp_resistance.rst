@@ -39,7 +39,9 @@ Method
 Results
 -------
 
-``make resistance`` on commit 2e39212, the drawn cell with the reworked sizes. Every drop at tt is
+``make resistance`` on commit 2e39212, the drawn cell with the reworked sizes. The layout script
+changed only in its comments after it, and a rerun on commit 3befb57 gave the same drops, strap
+currents and ring resistances to the last digit. Every drop at tt is
 below 2 mV in the wiring network, the largest being 1.25 mV at M4. The power-down devices M20 to
 M22 carry no current in operation and are left out of the table.
 

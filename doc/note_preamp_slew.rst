@@ -67,9 +67,9 @@ Fix: the fold sources M4 and M5 double in width, with their reference M6, so tha
 falls by a third; R1, R2 and R3 drop to 0.1 V of degeneration; and the cascode bias diode M10
 widens, so that f1 sits higher at every corner. The pair keeps 35 mV there and the fold source
 50 mV at ss_cold. The crossing has its own rows in CI. (The drop across R1 read later from an
-operating point was 145 / 115 / 193 mV at tt / ss_cold / ff_hot, not 0.1 V, and the fold sources
-had 0 mV to 3 mV above Vdsat at ss_cold; the note on the fold sources at ss_cold takes it to 24 mV
-at tt.)
+operating point of the preamp testbench's deck on the schematic was 145 / 115 / 193 mV at tt /
+ss_cold / ff_hot, not 0.1 V, and the fold sources had 0 mV to 3 mV above Vdsat at ss_cold; the
+note on the fold sources at ss_cold gives that run and takes the drop to 24 mV at tt.)
 
 Results
 -------

@@ -87,9 +87,9 @@ extracted, and the table shortens it to "met". A range is over 30 mismatch sampl
 | nonlinearity_low_supply | linearity.nonlinearity_pct | at most 0.2 % |  |  | 0.07416 | vdd = 1.71 | met |
 | pedestal_low_supply | pedestal.pedestal_mv | at most 1 mV |  |  | 0.6131 | vdd = 1.71 | met |
 
-The noise row's figure is the converged integral; its margin to the 250 uV limit is 74.7 / 96.4 /
-46.3 uV at tt / ss_cold / ff_hot, with a tail beyond 10 GHz of 0.38 / 0.32 / 0.45 % of the
-variance.
+The noise row's figure is the converged integral (model, on the extracted preamp and cds, in the
+same run); its margin to the 250 uV limit is 74.7 / 96.4 / 46.3 uV at tt / ss_cold / ff_hot, with
+a tail beyond 10 GHz of 0.38 / 0.32 / 0.45 % of the variance.
 
 The two drawn cells have their own configurations, each with its locked row, run on the extracted
 cell:
