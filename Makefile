@@ -26,26 +26,17 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 # SEQUENCER
-# Synthesised to sky130_fd_sc_hd cells, then written as a SPICE subcircuit of the kit's cells for
-# the wakeup and supply benches. The lpflow and probe cells are kept out, as the flow's platform
-# settings keep them out.
-STD_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-STD_LIBERTY := $(STD_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-STD_SPICE := $(STD_CELLS)/spice/sky130_fd_sc_hd.spice
-LATCH_MAP := $(FLOW_HOME)/platforms/sky130hd/cells_latch_hd.v
+# The flow's routed netlist, clock tree included, written as a SPICE subcircuit of the kit's cells
+# for the wakeup and supply benches. The synthesised netlist has no clock tree, so its power-down
+# current reads low.
+STD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+ROUTED := build/flow/results/sky130hd/sequencer/base/6_final.v
 
-build/netlist/sequencer.v: rtl/sequencer.sv
+$(ROUTED): rtl/sequencer.sv $(wildcard flow/*)
+	flow/run.sh build/flow || { rm -f $@; exit 1; }
+
+build/netlist/sequencer.spice: $(ROUTED) rtl/gates_to_spice.py
 	@mkdir -p build/netlist
-	rm -f $@
-	yosys -q -l build/netlist/sequencer.yosys.log -p "read_slang $<; \
-	  synth -top sequencer -flatten; techmap -map $(LATCH_MAP); \
-	  dfflibmap -liberty $(STD_LIBERTY); opt -purge; \
-	  abc -liberty $(STD_LIBERTY) -dont_use *lpflow* -dont_use *probe*; \
-	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
-	  opt_clean -purge; write_verilog -noattr -noexpr $@"
-	@test -s $@ || { echo "yosys wrote no netlist for the sequencer"; exit 1; }
-
-build/netlist/sequencer.spice: build/netlist/sequencer.v rtl/gates_to_spice.py
 	$(PYTHON_EXE) rtl/gates_to_spice.py $< $(STD_SPICE) $@
 
 layout: $(LAYOUTS)
@@ -143,8 +134,7 @@ resistance: build/layout/preamp.gds build/netlist/preamp.spice build/netlist/bia
 
 # SEQUENCER FLOW
 # The kit's stock OpenROAD flow on the sequencer, outside signoff, into build/flow
-flow:
-	flow/run.sh build/flow
+flow: $(ROUTED)
 	python3 -m altcor.flow_report build/flow
 
 pytest:

@@ -22,12 +22,22 @@ xoff vdd_off level_off pd_off out_off clk_off ready_off rig_clocked
 .control
 set num_threads=1
 save i(vsupply_on) i(vsupply_off)
+
+* RUNNING
 tran 1n 4u
 meas tran supply_on avg i(vsupply_on) from=2u to=4u
-meas tran supply_off avg i(vsupply_off) from=2u to=4u
 let active_ma = abs(supply_on) * 1e3
-let pd_ua = abs(supply_off) * 1e6
 echo "active_ma = $&active_ma"
+
+* POWER-DOWN
+* The clock cells draw their charge in spikes of tens of picoseconds, which the default time-step
+* control undersamples by about a sixth. reltol=1e-4 with trtol=1 came within 1.2 % of 10 ps steps.
+* The running channel is powered down for this run, so that the tighter control costs little.
+alter @vpd_on[dc] = @vsupply_on[dc]
+option reltol=1e-4 trtol=1
+tran 1n 1.2u
+meas tran supply_off avg i(vsupply_off) from=0.4u to=1.2u
+let pd_ua = abs(supply_off) * 1e6
 echo "pd_ua = $&pd_ua"
 .endc
 .end

@@ -1,6 +1,9 @@
-"""Writes the SPICE netlist of a Yosys gate-level netlist of sky130_fd_sc_hd cells.
+r"""Writes the SPICE netlist of a gate-level netlist of sky130_fd_sc_hd cells.
 
-    python3 rtl/gates_to_spice.py build/netlist/sequencer.v CELLS.spice build/netlist/sequencer.spice
+    python3 rtl/gates_to_spice.py 6_final.v CELLS.spice build/netlist/sequencer.spice
+
+The input is the flow's routed netlist (or any single-module netlist of kit cells that Yosys or
+OpenROAD writes), whose escaped names such as \count[0]$_DFFE_PP0P_ become plain SPICE names.
 
 Pin order comes from the .subckt lines of the kit's cell file (CELLS.spice). The subcircuit's
 ports are vdd vss and then the module's ports in their Verilog order.
@@ -13,6 +16,7 @@ from pathlib import Path
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
+CONSTANT = re.compile(r"\d+'[bh][01]")
 
 
 class NetlistError(RuntimeError):
@@ -35,12 +39,27 @@ def read_pin_orders(text):
 # GATE-LEVEL VERILOG
 
 def node_name(net):
-    """A SPICE node for a Verilog net: count[1] becomes count_1, _05_ becomes n_05_."""
-    net = net.strip().lstrip("\\")
+    r"""A SPICE name for a Verilog net or instance: count[1] becomes count_1, _05_ becomes n_05_,
+    and the escaped \count[0]$_DFFE_PP0P_ becomes count_0__DFFE_PP0P_."""
+    net = net.strip()
+    escaped = net.startswith("\\")
+    net = net.lstrip("\\")
     node = re.sub(r"\[(\d+)\]", r"_\1", net)
+    if escaped:
+        node = re.sub(r"[^A-Za-z0-9_]", "_", node)
     if not re.fullmatch(r"[A-Za-z0-9_]+", node):
         raise NetlistError(f"net '{net}' has no plain SPICE name")
     return node if node[0].isalpha() else "n" + node
+
+
+def check_unique(names, what):
+    """Two Verilog names that become one SPICE name would short two nets or two instances."""
+    seen = {}
+    for name in names:
+        verilog = name.strip().lstrip("\\")
+        node = node_name(name)
+        if seen.setdefault(node, verilog) != verilog:
+            raise NetlistError(f"{what} '{seen[node]}' and '{verilog}' both become '{node}'")
 
 
 def read_module(text):
@@ -77,11 +96,14 @@ def read_module(text):
 
 def write_subcircuit(verilog, pin_orders, source=""):
     name, ports, instances, aliases = read_module(verilog)
+    check_unique([instance for _, instance, _ in instances], "instances")
+    nets = ports + [net for _, _, pins in instances for net in pins.values()] + [net for pair in aliases for net in pair]
+    check_unique([net for net in nets if net.strip() and not CONSTANT.fullmatch(net.strip())], "nets")
 
     # assign a = b joins two nets under the port's name where one side is a port
     joined = {}
     for left, right in aliases:
-        if re.fullmatch(r"\d+'[bh][01]", right):
+        if CONSTANT.fullmatch(right):
             raise NetlistError(f"constant on {left}: map constants to tie cells first")
         keep, drop = (left, right) if left in ports else (right, left)
         joined[node_name(drop)] = node_name(keep)
@@ -98,7 +120,7 @@ def write_subcircuit(verilog, pin_orders, source=""):
                 nodes.append(SUPPLIES[pin])
             elif pins.get(pin, "").strip():
                 net = pins[pin].strip()
-                if re.fullmatch(r"\d+'[bh][01]", net):
+                if CONSTANT.fullmatch(net):
                     raise NetlistError(f"constant on {instance}.{pin}: map constants to tie cells first")
                 node = node_name(net)
                 nodes.append(joined.get(node, node))

@@ -67,3 +67,31 @@ def test_constant_without_tie_cell_fails():
 def test_unread_statement_fails():
     with pytest.raises(gates_to_spice.NetlistError, match="unread statement"):
         gates_to_spice.write_subcircuit(GATES.replace("assign q", "always q"), gates_to_spice.read_pin_orders(CELLS))
+
+
+ROUTED = """module top (clk, q);
+ input clk;
+ output q;
+
+ wire \\state[1] ;
+ sky130_fd_sc_hd__dfrtp_1 \\state[1]$_DFF_PP0_  (.D(q),
+    .Q(\\state[1] ),
+    .RESET_B(clk),
+    .CLK(clk));
+ sky130_fd_sc_hd__nand2_1 _10_ (.A(\\state[1] ),
+    .B(clk),
+    .Y(q));
+endmodule
+"""
+
+
+def test_escaped_names_of_a_routed_netlist():
+    netlist = gates_to_spice.write_subcircuit(ROUTED, gates_to_spice.read_pin_orders(CELLS)).splitlines()
+    assert netlist[2] == "xstate_1__DFF_PP0_ clk q clk vss vss vdd vdd state_1 sky130_fd_sc_hd__dfrtp_1"
+    assert netlist[3] == "xn_10_ state_1 clk vss vss vdd vdd q sky130_fd_sc_hd__nand2_1"
+
+
+def test_two_names_on_one_spice_name_fail():
+    clash = ROUTED.replace(".B(clk)", ".B(\\\\state$1 )").replace(" wire \\\\state[1] ;", " wire \\\\state[1] ;\n wire \\\\state$1 ;")
+    with pytest.raises(gates_to_spice.NetlistError, match="both become 'state_1'"):
+        gates_to_spice.write_subcircuit(clash, gates_to_spice.read_pin_orders(CELLS))
