@@ -150,7 +150,7 @@ doc/preamp_layout.png and doc/cds_layout.png show them.
 | pd | input | power-down, high turns every current off and clears the sequencer; must be held high until vdd is valid |
 | clk | input | pixel clock, 5 MHz |
 | ready | output | high from the 32nd rising clk edge after pd falls (the 33rd when pd falls inside the first flop's setup window), low at once when pd rises |
-| out | output | CDS output, valid while phs is low, drives the next stage (2 pF) |
+| out | output | CDS output, valid at 245 ns from the start of its pixel (45 ns into the next), drives the next stage (2 pF) |
 
 The sequencer has no power-on reset, so pd must be held high until vdd is valid. The preamp's
 feedback tap fb and inverting input inn are pins of the preamp cell only, joined inside the top
@@ -166,7 +166,7 @@ One pixel lasts 200 ns. Times are from the start of the pixel.
 | phc high, clamp instant tc at its falling edge | 20 to 90 |
 | phs high, sample instant ts at its falling edge | 50 to 190 |
 | CCD charge transfer, with feedthrough | 95 to 100 |
-| out valid for the next stage, which samples it at 245 | 190 to 250 |
+| out, sampled by the next stage | 245 (out moves after ts as the clamp closes again and the next reset passes) |
 
 ## Testbenches
 

@@ -44,7 +44,7 @@ SystemVerilog on sky130_fd_sc_hd cells.
 | pd | input | 0 V / vdd | power-down, high turns every current off and clears the sequencer at once. pd must be held high until vdd is valid, because the sequencer has no power-on reset |
 | clk | input | 0 V / vdd, 5 MHz | pixel clock for the sequencer |
 | ready | output | 0 V / vdd | high from the 32nd rising clk edge after pd falls (the 33rd when pd falls inside the first flop's setup window), low at once when pd rises |
-| out | output | about 0.45 V (full scale) to 0.98 V (dark) | CDS output, valid while phs is low, for a next stage of 2 pF |
+| out | output | about 0.45 V (full scale) to 0.98 V (dark) | CDS output, valid at 245 ns from the start of its pixel (45 ns into the next), for a next stage of 2 pF |
 
 ## Operating conditions
 
@@ -71,9 +71,14 @@ edges.
 | phs high, sample instant ts at its falling edge | 50 ns to 190 ns |
 | Δt, from tc to ts | 100 ns |
 | CCD charge transfer, with feedthrough | 95 ns to 100 ns |
-| out valid for the next stage, which samples it at 245 ns | 190 ns to 250 ns |
+| out, sampled by the next stage | 245 ns (out moves after ts as the clamp closes again and the next reset passes) |
 | ready after pd falls | 32 rising clk edges (33 in the setup window) |
 | out within 1 mV of a channel never powered down, after pd falls | 0.645 us to 0.845 us (row wakeup, at most 5 us) |
+
+out is valid at one instant, 245 ns from the start of its pixel, and every figure of out in this
+datasheet is taken there. After ts it moves by a few millivolts, first as the clamp closes again and
+then as the next pixel's reset edge passes, by an amount that depends on that pixel's reset level. A
+next stage that samples it earlier than 245 ns gets an error that varies from pixel to pixel.
 
 ## Electrical characteristics
 
