@@ -18,6 +18,12 @@ BENCH = "tests/logic/sequencer_tb.sv"
 RESET_TEST = "tests/logic/sequencer_reset_tb.sv"
 TIME_LIMIT = 300  # seconds a simulation may take
 
+# The RTL instantiates the kit's clock-gate cell, so the kit's functional models are compiled
+# with it, at zero delay: with unit delays the benches' sampling instants, 0.1 ns after a pd edge,
+# come too early.
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+CELL_OPTIONS = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
+
 
 class LogicError(RuntimeError):
     pass
@@ -68,7 +74,8 @@ def simulate(name, sources, folder):
     image = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
     steps = [
-        ["iverilog", "-g2012", "-o", str(image), *sources],
+        ["iverilog", "-g2012", *CELL_OPTIONS, "-o", str(image),
+         str(CELL_MODELS / "primitives.v"), str(CELL_MODELS / "sky130_fd_sc_hd.v"), *sources],
         ["vvp", "-n", str(image)],
     ]
     output = ""

@@ -31,7 +31,7 @@ echo "active_ma = $&active_ma"
 
 * POWER-DOWN
 * The clock cells draw their charge in spikes of tens of picoseconds, which the default time-step
-* control undersamples by about a sixth. reltol=1e-4 with trtol=1 came within 1.2 % of 10 ps steps.
+* control undersamples by about a sixth. reltol=1e-4 with trtol=1 came within 1.4 % of 2 ps steps.
 * The running channel is powered down for this run, so that the tighter control costs little.
 alter @vpd_on[dc] = @vsupply_on[dc]
 option reltol=1e-4 trtol=1

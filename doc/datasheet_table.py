@@ -32,7 +32,7 @@ SOURCES = {
     "follower": "schematic",
 }
 CHANNEL = "transistors: extracted preamp and cds, schematic bias and follower"
-SOURCES["wakeup"] = SOURCES["supply"] = CHANNEL + ", sequencer as standard cells"
+SOURCES["wakeup"] = SOURCES["supply"] = CHANNEL + ", routed sequencer as standard cells"
 
 
 def rows_of(config):

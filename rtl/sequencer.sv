@@ -6,15 +6,13 @@ module sequencer (
 );
 
   // CLOCK GATE
-  // The enable is latched while clk is low, so gated_clk never gets a runt pulse. With pd high
-  // only this latch and its AND gate see clk.
-  logic enable_latched;
+  // The kit's clock-gate cell sits at the clk pin, so that with pd high clk reaches nothing else
+  // and the flow builds its clock tree behind the gate only. A latch and an AND gate in RTL would
+  // get a tree on clk, whose buffers switch in power-down. The cell's latch takes the enable while
+  // clk is low, so gated_clk never gets a runt pulse.
   logic gated_clk;
 
-  always_latch
-    if (!clk) enable_latched = !pd;
-
-  assign gated_clk = clk & enable_latched;
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(!pd), .GCLK(gated_clk));
 
   // RELEASE SYNCHRONISER
   logic [1:0] release_sync;
