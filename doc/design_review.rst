@@ -18,7 +18,8 @@ R27 to R34 came from a review of the signed-off channel, which reran the model's
 from the model testbench's own files, read the model testbench against the specification's gain
 row, and read the drawn preamp with a resistance extraction made outside the sign-off. R35 to R39
 came from a review of the plan for the main-figure stage, which reran the model's decks with
-variants; their fixes amend those of R27, R28 and R30.
+variants; their fixes amend those of R27, R28 and R30. R51 came from a transient of the flow's
+routed sequencer in power-down.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +84,7 @@ variants; their fixes amend those of R27, R28 and R30.
        1.7 uA at ff_hot.
      - The counter's clock is gated off while pd is high, and the logic has its own 0.3 uA line.
      - Row pd_current and the stretch row pd_current_corners: the supply testbench runs the
-       synthesised sequencer as standard cells with clk and the phases toggling in power-down.
+       routed sequencer as standard cells with clk and the phases toggling in power-down.
    * - R8
      - major
      - pd reached the sequencer only through its synchroniser, so ready stayed high after pd rose,
@@ -372,3 +373,9 @@ variants; their fixes amend those of R27, R28 and R30.
        extracted (`make mismatch`, record Mismatch).
        The smaller drop across R1 and R2 costs 3.4 % of noise_uv (note on the fold sources at
        ss_cold).
+   * - R51
+     - major
+     - The flow built its clock tree ahead of the RTL clock gate. Seven buffers switched in
+       power-down, 2.36 uA at ff_hot on the routed netlist.
+     - The kit's clock-gate cell at the clk pin.
+     - Rows pd_current and pd_current_corners, on the routed netlist.

@@ -3,8 +3,8 @@ Sequencer
 
 The sequencer raises ready a fixed number of pixel clock cycles after power-down is released, so
 that the next stage knows when out is valid. It is written in SystemVerilog (rtl/sequencer.sv),
-synthesised to sky130_fd_sc_hd cells and simulated as transistors in the wakeup and supply
-testbenches.
+taken to a routed sky130_fd_sc_hd block by the kit's stock OpenROAD flow, and its routed netlist
+is simulated as transistors in the wakeup and supply testbenches.
 
 .. list-table::
    :header-rows: 1
@@ -27,10 +27,13 @@ Design
 
 We use three parts:
 
-- A clock gate. A latch, transparent while clk is low, holds !pd, and an AND gate passes clk to
-  the flops only while the latched enable is high. With pd high only the latch and the AND gate see
-  clk, so the flops draw no clock power in power-down. Because the enable changes only while clk is
-  low, the gated clock has no runt pulse.
+- A clock gate, the kit's sky130_fd_sc_hd__dlclkp_1 at the clk pin. Its latch, transparent while
+  clk is low, holds !pd, and its AND passes clk to the flops only while the latched enable is high.
+  Because the enable changes only while clk is low, the gated clock has no runt pulse. With pd high
+  only this cell sees clk. The flow builds its clock tree on the gated clock, behind the cell, so
+  no clock buffer switches in power-down. A latch and an AND gate written in RTL would not do
+  this, because the flow then builds a tree on clk ahead of them (note Power-down current of the
+  routed sequencer).
 - A release synchroniser of two flops, which shifts in a 1 once pd is low.
 - A 5-bit counter that counts gated clock edges once the synchroniser's second flop is high, and a
   ready flop loaded when the count reaches 29. The first two edges fill the synchroniser, so ready
@@ -92,19 +95,23 @@ At RTL the setup window has no width, so a release at or just after an edge is t
 cycle. The reset test (tests/logic/sequencer_reset_tb.sv) starts with clk and pd unknown, lets one
 clk edge pass before pd is asserted, and then samples ready every 10 ns and after every clk and pd
 edge through a release, a count, a glitch and a stopped clock. Any unknown sample counts.
-``python3 -m altcor.logic`` runs both in Icarus and prints failures and unknown_outputs. Both
-testbenches also pass on the synthesised netlist with the kit's functional Verilog models at zero
-delay (failures 0 of 649 checks, unknown_outputs 0 of 3136 samples), a run made by hand and not in CI.
-With the kit's unit delays the bench's RTL sampling instants, 0.1 ns after a pd edge, come too early.
+``python3 -m altcor.logic`` runs both in Icarus, with the kit's functional Verilog model of the
+clock-gate cell compiled in at zero delay, and prints failures and unknown_outputs (0 of 649 checks
+and 0 of 3136 samples). Both testbenches also pass on the flow's routed netlist (6_final.v) with
+the kit's functional models at zero delay, with the same counts, in a run made by hand on commit
+80f6faf and not in CI. With the kit's unit delays the benches' sampling instants, 0.1 ns after a pd
+edge, come too early.
 
 Transistor level
 ----------------
 
-The synthesised netlist has 8 dfrtp_1 flops, one dlxtn_1 latch, one and2_0 clock gate, a conb_1 tie
-cell and 14 logic gates. spice/altcor_clocked.spice places it beside the analog top level on the
-same supplies and pd. Only the wakeup and supply testbenches use this wrapper, because the sequencer
-would multiply the device count of every other deck. In both benches clk is driven through 50 ohm
-with 2 ns edges and rises 100 ns into each pixel.
+The flow's routed netlist (6_final.v) has 8 dfrtp_1 flops, the dlclkp_1 clock gate, three clkbuf_8
+of the clock tree behind the gate, two dlygate4sd3_1 delay cells on pd from the hold repair, two
+port buffers, a buf_2 repair buffer, a conb_1 tie cell and 15 logic cells. rtl/gates_to_spice.py
+writes it as a SPICE subcircuit of the kit's cells, and spice/altcor_clocked.spice places it beside
+the analog top level on the same supplies and pd. Only the wakeup and supply testbenches use this
+wrapper, because the sequencer would multiply the device count of every other deck. In both benches
+clk is driven through 50 ohm with 2 ns edges and rises 100 ns into each pixel.
 
 The wakeup bench releases pd at 1 us, between clk edges, and prints ready_cycles (rising clk edges
 from the release to ready), ready_us and out_error_at_ready_mv (the worst sampled out from ready on,
@@ -112,43 +119,35 @@ off the run without power-down). The project's rows ready_edge and ready_after_w
 exactly 32 edges and 1 mV. The run without power-down in the same deck keeps the plain top level,
 because only its out is used. In the supply bench both channels carry the sequencer.
 
-.. list-table:: Runs of ``signoff sim signoff/altcor.toml BENCH --corner CORNER`` (extracted preamp and cds)
+.. list-table:: Runs of ``signoff sim signoff/altcor.toml BENCH --corner CORNER`` on commit 80f6faf (extracted preamp and cds, routed sequencer)
    :header-rows: 1
 
-   * - bench, corner
-     - figure
-     - without the sequencer
-     - with the sequencer
-   * - wakeup, tt
-     - wake_us
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - wake_us
      - 0.645
+     - 0.845
      - 0.645
-   * - wakeup, tt
-     - ready_cycles, ready_us
-     -
+   * - ready_cycles, ready_us
      - 32, 6.30
-   * - wakeup, tt
-     - out_error_at_ready_mv
-     -
+     - 32, 6.30
+     - 32, 6.30
+   * - out_error_at_ready_mv
+     - 0.00037
      - 0.00033
-   * - wakeup, ss_cold
-     - wake_us, ready_cycles, ready_us
-     -
-     - 0.845, 32, 6.30
-   * - wakeup, ss_cold
-     - out_error_at_ready_mv
-     -
-     - 0.00029
-   * - supply, tt
-     - active_ma, pd_ua
-     - 1.5112, 0.0017
-     - 1.5120, 0.0356
-   * - supply, ff_hot
-     - active_ma, pd_ua
-     - 2.2407, 0.0452
-     - 2.2417, 0.1063
+     - 0.00042
+   * - active_ma
+     - 1.664
+     - 1.211
+     - 2.481
+   * - pd_ua
+     - 0.042
+     - 0.222
+     - 0.160
 
-The sequencer adds about 0.06 uA to the power-down current at ff_hot, well inside its 0.3 uA share.
-The price is run time. With one ngspice thread, on a machine shared with other runs, the wakeup
-bench at tt went from 539 s to 1210 s and 1296 s in two runs (1253 s at ss_cold), and the supply
-bench from 46 s to 170 s at tt and from 36 s to 228 s at ff_hot.
+The note Power-down current of the routed sequencer gives the sequencer's own share of pd_ua. The
+routed netlist costs run time: with one ngspice thread and three other runs on the machine, the
+wakeup bench at tt took 1029 s against 735 s with the synthesised netlist, both on copies of the
+deck.

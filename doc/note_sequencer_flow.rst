@@ -91,19 +91,18 @@ and corners.tcl, which reads the committed SDC again, reports with it.
      - 50 fF
      - output, 0 ns to 40 ns
 
-We assume that the timing generator which makes the pixel clock also switches pd, within a fifth
-of the period after the rising edge. pd is therefore timed, not a false path. Its paths to the
-flops' clears are recovery and removal checks, and its path to the clock-gate latch is a latch
-check. A pd edge at any other time is outside what the timer sees and is met by the design, because
-the two-flop release synchroniser holds the counter until its second stage rises. The 40 ns bound
-and the 50 fF load (a millimetre of wire and a gate) are loose because nothing at 5 MHz needs them
-tighter.
+We assume that the timing generator which makes the pixel clock also switches pd, within a fifth of
+the period after the rising edge. pd is therefore timed, not a false path. Its paths to the flops'
+clears are recovery and removal checks, and its path to the clock-gate cell's enable is a
+clock-gating check. A pd edge at any other time is outside what the timer sees and is met by the
+design, because the two-flop release synchroniser holds the counter until its second stage rises.
+The 40 ns bound and the 50 fF load (a millimetre of wire and a gate) are loose because nothing at 5
+MHz needs them tighter.
 
 Results
 -------
 
-Run on commit adf2039 with `signoff sim signoff/altcor.toml flow --corner tt`, 91 s of wall time
-(`make flow` took 96 s). Repeated runs gave the same figures.
+Run on commit 80f6faf with `make flow`. Repeated runs gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -119,9 +118,9 @@ Run on commit adf2039 with `signoff sim signoff/altcor.toml flow --corner tt`, 9
      - 0
      - flow_route, at most 0
    * - worst late slack (ns)
-     - 57.71
-     - 59.10
-     - 57.71
+     - 156.43
+     - 158.66
+     - 156.43
      - flow_setup, at least 0
    * - worst early slack (ns)
      - 0.63
@@ -129,15 +128,17 @@ Run on commit adf2039 with `signoff sim signoff/altcor.toml flow --corner tt`, 9
      - 0.16
      - flow_hold, at least 0
 
-The worst late path is pd into the clock-gate latch, which must arrive before the latch opens on
-the falling edge. The worst early path is the hold check between the two synchroniser flops at
+The worst late path is pd into the enable of the clock-gate cell, which must arrive before the
+rising clk edge. The worst early path is the hold check between the two synchroniser flops at
 the fast corner. The removal check of pd at the clears met only after the flow added two delay
 cells (dlygate4sd3) on pd, because pd may arrive with the clock edge while the clock reaches the
 flops about 1 ns later. They delay the clear by about 2.5 ns at the slow corner, which leaves the
 immediate clear of the design review's item R8 intact.
 
-The routed block has 9 sequential cells, 17 logic cells, 10 clock buffers and 5 repair buffers,
-578 um² of cells (38 % of the core). The router reported no antenna violation.
+The routed block has 9 sequential cells (8 flops and the clock gate), 15 logic cells, 3 clock
+buffers behind the gate and 5 repair and port buffers, 478 um² of cells (32 % of the core). No
+clock buffer sits between the clk pin and the clock gate, so in power-down clk drives the gate
+alone (note Power-down current of the routed sequencer). The router reported no antenna violation.
 
 Limits
 ------

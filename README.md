@@ -33,7 +33,7 @@ the slow corner; the white noise after CDS grows with it (doc/note_preamp_noise.
 The preamp and cds are drawn (layout/preamp.tcl, layout/cds.tcl) and every channel row runs on
 their extracted netlists (Magic, capacitance only). Bias and follower are schematics with junction
 areas, the top level carries estimated wire loads between the blocks, and the wakeup and supply
-testbenches add the synthesised sequencer as standard cells. The model rows take their parameters
+testbenches add the sequencer as standard cells, from the flow's routed netlist. The model rows take their parameters
 from the extracted preamp and cds. The datasheet (doc/datasheet.md) lists every row with what it
 measures and where its figure comes from.
 
@@ -128,9 +128,9 @@ missed stretch rows.
 | preamp | xschem/preamp.sch | layout/preamp.tcl | preamp_ota (native nfet_03v3_nvt pair into a folded cascode with lightly degenerated fold sources, PMOS second stage, Miller capacitors with nulling resistor, 1.2 pF MIM from out to vss, filtered bias) and preamp_feedback (Rf, Rg as 2 x 2 series units of one res_high_po_1p41 unit, interleaved), with the feedback tap fb and the inverting input inn as separate pins that the top level joins |
 | cds | xschem/cds.sch | layout/cds.tcl | clamp and sample pairs (LVT transmission gates; Cc of eight and Ch of two 0.5 pF MIM units in one common-centroid array with a ring of dummies), one starved phase driver each, and the open detector that closes the clamp again after ts |
 | follower | xschem/follower.sch | | nfet_01v8_lvt source follower with its body on its source, 300 uA nfet_01v8 sink |
-| sequencer | rtl/sequencer.sv | flow/ (OpenROAD, sky130hd) | clock gate, release synchroniser and 5-bit counter that raise ready on the 32nd clk edge after pd falls (doc/note_sequencer.rst) |
+| sequencer | rtl/sequencer.sv | flow/ (OpenROAD, sky130hd) | the kit's clock-gate cell at the clk pin, release synchroniser and 5-bit counter that raise ready on the 32nd clk edge after pd falls (doc/note_sequencer.rst) |
 | top level | spice/altcor.spice | | the four blocks and estimated routing loads |
-| top level with the sequencer | spice/altcor_clocked.spice | | altcor and the synthesised sequencer as sky130_fd_sc_hd cells (build/netlist/sequencer.spice, written by rtl/gates_to_spice.py from the Yosys netlist), used by the wakeup and supply testbenches only |
+| top level with the sequencer | spice/altcor_clocked.spice | | altcor and the routed sequencer as sky130_fd_sc_hd cells (build/netlist/sequencer.spice, written by rtl/gates_to_spice.py from the flow's routed netlist, clock tree included), used by the wakeup and supply testbenches only |
 | model | altcor/model.py | | noise after CDS, dynamic range and CDS gain from the blocks' simulated parameters (altcor/model_bench.py runs them) |
 
 The leaf schematics are drawn in xschem, with the reason for each size written beside the device.
@@ -185,7 +185,7 @@ computed by `altcor/measure.py`, which the decks run as their post script.
 | pedestal | 150 mV signal, reset 0.95 V to 1.05 V and back | pedestal_mv |
 | offset | three dark pixels, 30 mismatch samples a corner | dark_out_mv |
 | wakeup | the pattern with pd held low and with pd released at 1 us, with the sequencer and clk toggling | wake_us, ready_cycles, ready_us, out_error_at_ready_mv |
-| supply | the pattern running, and power-down with in at 1.1 V and clk and the phases toggling, with the sequencer | active_ma, pd_ua |
+| supply | the pattern running, then power-down with in at 1.1 V and clk and the phases toggling in a second transient with tighter time-step control, with the sequencer | active_ma, pd_ua |
 | stability | loop gain with cds in the clamp and in the sample state | phase_margin_deg |
 | startup | 10 us and 100 ns supply ramps and a pd release, from the zero-current state | start_us |
 | preamp | the preamp fed by the bias cell from the CCD stage, loaded by cds and the follower: .ac, a 1.0 V step, headroom from node voltages at in = 0.6 V and 1.1 V, and .noise | preamp_f0_mhz, settle_ns, slew_v_per_us, pair_margin_v, tail_margin_v, fold_margin_v, noise_100k_nv, noise_1m_nv, noise_10m_nv |
@@ -220,7 +220,7 @@ OPEN.
 | `make test` | the CI checks: netlists, layouts, `signoff run` on every configuration in `signoff/`, then the pytest tests |
 | `make crossings`, `make mismatch` | the runs outside CI recorded in doc/crossings.rst and doc/mismatch.rst |
 | `make records`, `make plots` | the model at three corners and the CDS transfer, transfer curves and wake-up on transistors at tt, outside CI, written to doc/records/ by altcor/records.py; then the datasheet's plots (doc/plots.py, matplotlib) |
-| `make flow` | the sequencer's OpenROAD flow on its own, into build/flow |
+| `make flow` | the sequencer's OpenROAD flow on its own, into build/flow, whose routed netlist the wakeup and supply testbenches simulate |
 | `make resistance` | Magic's resistance extraction of the drawn preamp, solved at its tt and ff_hot operating points, outside CI: the drop from each supply port to every current source's source and the straps' current density (layout/resistance.py, doc/note_preamp_resistance.rst) |
 
 `.ci/run` installs what these use (make, patch, rsync, numpy, pytest, matplotlib) and then runs

@@ -27,8 +27,9 @@ gates driven by starved phase drivers. The clamp capacitor Cc (eight 0.5 pF MIM 
 to vclamp at the reset level, and the sample switch then carries the signal level onto Ch (two
 units). The held value is vclamp + k (pre(ts) - pre(tc)), with k = Cc / (Cc + Ch + Cx) of about
 0.76. The follower is an nfet_01v8_lvt with its body on its source. A constant-gm beta multiplier
-biases every block, and its start-up circuit is disabled by pd. The sequencer is synthesised
-SystemVerilog on sky130_fd_sc_hd cells.
+biases every block, and its start-up circuit is disabled by pd. The sequencer is
+SystemVerilog, routed on sky130_fd_sc_hd cells by the kit's stock OpenROAD flow, with the kit's
+clock-gate cell at the clk pin, so that in power-down clk reaches that cell alone.
 
 ## Pins
 
