@@ -117,9 +117,10 @@ The wakeup bench releases pd at 1 us, between clk edges, and prints ready_cycles
 from the release to ready), ready_us and out_error_at_ready_mv (the worst sampled out from ready on,
 off the run without power-down). The project's rows ready_edge and ready_after_wake hold them to
 exactly 32 edges and 1 mV. The run without power-down in the same deck keeps the plain top level,
-because only its out is used. In the supply bench both channels carry the sequencer.
+because only its out is used. The supply bench runs one channel with the sequencer, first running
+and then in power-down.
 
-.. list-table:: Runs of ``signoff sim signoff/altcor.toml BENCH --corner CORNER`` on commit 80f6faf (extracted preamp and cds, routed sequencer)
+.. list-table:: Runs of ``signoff sim signoff/altcor.toml BENCH --corner CORNER``, wakeup on commit 80f6faf and supply on commit dc992c6 (extracted preamp and cds, routed sequencer)
    :header-rows: 1
 
    * - figure
@@ -144,7 +145,7 @@ because only its out is used. In the supply bench both channels carry the sequen
      - 2.481
    * - pd_ua
      - 0.042
-     - 0.222
+     - 0.223
      - 0.160
 
 The note Power-down current of the routed sequencer gives the sequencer's own share of pd_ua. The

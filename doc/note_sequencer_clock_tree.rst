@@ -8,11 +8,12 @@ channel, with in at 1.1 V and clk and the phases toggling.
 What was seen
 -------------
 
-Until commit 8457c35 the supply and wakeup testbenches ran the sequencer as Yosys synthesised it,
+Before commit 8457c35 the supply and wakeup testbenches ran the sequencer as Yosys synthesised it,
 with no clock tree, and pd_current read 0.106 uA at ff_hot (fresh-clone CI run on commit 6e66f40).
 The product's netlist is the one that the stock OpenROAD flow routes. On that netlist of the same
 RTL the testbench reads 2.359 uA at ff_hot, and row pd_current is missed (`signoff sim
-signoff/altcor.toml supply --corner ff_hot` on commit 8457c35, extracted preamp and cds).
+signoff/altcor.toml supply --corner ff_hot` on commit 8457c35, extracted preamp and cds). The
+testbench of commit dc992c6 reads 2.367 uA on that netlist (a copy of its deck).
 
 Cause
 -----
@@ -51,11 +52,16 @@ committed):
    * - 2 ps maximum step
      - 2.28
 
-With the default control the whole testbench read 1.966 uA at ff_hot on the routed netlist, just
-inside the limit, so the miss would have stayed hidden. The power-down current is now measured in a
-second transient of the same deck with reltol=1e-4 and trtol=1, which came within 1.4 % of the
-2 ps run. The running channel is powered down for that transient, so the tighter control costs
-little.
+With the default control the whole testbench, as on commit 65c4eda but with the routed netlist,
+read 1.966 uA at ff_hot, just inside the limit, so the miss would have stayed hidden.
+
+The supply testbench now runs one channel. After the running transient it raises pd, holds in at
+1.1 V and measures the power-down current in a second transient with reltol=1e-4 and trtol=1,
+which came within 1.4 % of the 2 ps run. The testbench had carried a second channel in
+power-down through the running transient, which more than doubled that transient's cost. With one
+channel the whole testbench at tt took 170 s against 415 s for two channels with the same two
+transients (copies of the deck on commit 2b36757, run side by side), and its figures moved by
+0.003 % (active_ma) and 0.2 % (pd_ua).
 
 Fix
 ---
@@ -66,8 +72,8 @@ with no setting of ours. The routed netlist has three clkbuf_8, all behind the g
 CTS_ARGS naming the gated clock alone gave the same netlist, so the flow keeps its defaults. The
 logic testbenches compile the kit's functional model of the cell with the RTL.
 
-Results on commit 80f6faf (`signoff sim signoff/altcor.toml BENCH --corner CORNER`, extracted
-preamp and cds, routed sequencer):
+Results of `signoff sim signoff/altcor.toml BENCH --corner CORNER` (extracted preamp and cds,
+routed sequencer), supply on commit dc992c6 and wakeup on commit 80f6faf:
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +85,7 @@ preamp and cds, routed sequencer):
      - row
    * - pd_ua (uA)
      - 0.042
-     - 0.222
+     - 0.223
      - 0.160
      - pd_current, at most 2 at ff_hot
    * - active_ma (mA)
