@@ -241,78 +241,97 @@ signoff writes each deck as its run starts, so the span holds no wait for a core
      - runs
      - commit ef87735
      - commit 6e66f40
+     - commit 16cef8a
    * - wakeup
      - 3
      - 19.7
      - 21.1
+     - 34.8
    * - offset
      - 90
      - 19.1
      - 18.6
+     - 22.1
    * - cds
      - 33
      - 14.4
      - 16.6
+     - 21.4
    * - preamp
      - 123
      - 12.1
      - 11.3
+     - 14.0
    * - linearity
      - 4
      - 10.2
      - 10.4
+     - 11.8
    * - channel
      - 3
      - 9.7
      - 9.2
+     - 11.6
    * - supply
      - 3
      - 7.9
      - 8.2
+     - 7.3
    * - planted fault no_startup
      - 3
      - 6.4
      - 6.9
+     - 6.8
    * - pedestal
      - 4
      - 6.9
      - 6.9
+     - 8.0
    * - startup
      - 3
      - 6.5
      - 6.8
+     - 9.8
    * - cds_pedestal
      - 3
      - 1.0
      - 1.1
+     - 1.2
    * - model
      - 3
      - 0.9
+     - 1.0
      - 1.0
    * - planted fault miller_unit_open
      - 3
      - 0.8
      - 0.8
+     - 0.7
    * - stability
      - 3
      - 0.3
      - 0.2
+     - 0.3
    * - bias
      - 3
+     - 0.1
      - 0.1
      - 0.1
    * - preamp_loop
      - 3
      - 0.1
      - 0.1
+     - 0.1
    * - follower
      - 3
+     - 0.0
      - 0.0
      - 0.0
    * - all simulations
      - 290
      - 116.1
      - 119.3
+     - 151.0
 
 
 On commit ef87735 the row preamp_settling had samples without corners, which holds it at tt alone;
@@ -321,3 +340,13 @@ LVS and extraction of the two drawn cells about half a minute, and the logic tes
 planted fault, in Icarus, under a second each: about 118 minutes in all on commit ef87735 and 121
 minutes on commit 6e66f40, against 150. `.ci/run` took 1221 s on commit ef87735 and 1269 s on
 commit 6e66f40, against 30 minutes. Every configuration ended SIGNOFF PASS in both.
+
+On commit 16cef8a the wakeup and supply testbenches run the sequencer from the flow's routed
+netlist, clock tree included, and the supply testbench runs one channel, first running and then in
+power-down (note Power-down current of the routed sequencer). That run was made on a machine that
+ran the testbenches that did not change about 1.2 times slower than the run on commit 6e66f40 (108.9
+minutes against 90.0). Wakeup took 1.4 times as long as it would have with the synthesised sequencer
+at that speed, and supply 0.74 times. With the flow (1.3 minutes), the DRC, LVS and extraction (half
+a minute) and the flow that `make` runs to write the sequencer's netlist (1.4 minutes), the sum is
+about 154 minutes, over the 150 allowed on that machine, or about 128 minutes at the speed of the
+run on commit 6e66f40. `.ci/run` took 1660 s, and every configuration ended SIGNOFF PASS.

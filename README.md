@@ -38,7 +38,7 @@ from the extracted preamp and cds. The datasheet (doc/datasheet.md) lists every 
 measures and where its figure comes from.
 
 The table below is written by `python3 doc/datasheet_table.py --by-corner` from the run `signoff
-run signoff/altcor.toml` in the fresh-clone `.ci/run` on commit 6e66f40, which ended SIGNOFF PASS.
+run signoff/altcor.toml` in the fresh-clone `.ci/run` on commit 16cef8a, which ended SIGNOFF PASS.
 signoff prints "met on the schematic" for every row of this configuration, also where a cell is
 extracted, and the table shortens it to "met". A range is over 30 mismatch samples.
 
@@ -52,7 +52,7 @@ extracted, and the table shortens it to "met". A range is over 30 mismatch sampl
 | dark_offset | offset.dark_out_mv | at most 6.666 mV | 1.046 | 1.117 | 0.9846 |  | met |
 | wakeup | wakeup.wake_us | at most 5 us | 0.645 | 0.845 | 0.645 |  | met |
 | active_current | supply.active_ma | at most 2.2 mA | 1.664 |  |  |  | met |
-| pd_current | supply.pd_ua | at most 2 uA |  |  | 0.1064 |  | met |
+| pd_current | supply.pd_ua | at most 2 uA |  |  | 0.1599 |  | met |
 | model_gain | model.gain_error_pct | at most 1 % | 0.2336 | 0.1652 | 0.3247 |  | met |
 | noise_stretch | model.noise_uv | at most 100 uV | 175.3 | 153.6 | 203.7 |  | missed (stretch) |
 | dynamic_range_stretch | model.dr_db | at least 69.5 dB | 64.67 | 65.82 | 63.36 |  | missed (stretch) |
@@ -61,8 +61,8 @@ extracted, and the table shortens it to "met". A range is over 30 mismatch sampl
 | logic_bench | logic.failures | at most 0 | 0 |  |  |  | met |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 |  |  |  | met |
 | flow_route | flow.route_violations | at most 0 | 0 |  |  |  | met |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 57.71 |  |  |  | met |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.1575 |  |  |  | met |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 156.4 |  |  |  | met |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.156 |  |  |  | met |
 | worst_pixel | channel.pixel_residual_mv | at most 0.9 mV | 0.4545 | 0.5309 | 0.3677 |  | met |
 | preamp_bandwidth | preamp.preamp_f0_mhz | at least 30 MHz | 44.18 to 48.44 | 36.85 to 40.89 | 53.17 to 57.05 |  | met |
 | preamp_settling | preamp.settle_ns | at most 70 ns | 43.88 to 47.87 | 52.7 to 59.54 | 38.23 to 42.47 |  | met |
@@ -77,10 +77,10 @@ extracted, and the table shortens it to "met". A range is over 30 mismatch sampl
 | bias_unit | bias.unit_ua | 5 to 20 uA | 9.846 | 6.938 | 14.89 |  | met |
 | follower_linearity | follower.follower_inl_mv | at most 0.225 mV | 0.07687 | 0.0533 | 0.1227 |  | met |
 | model_f0 | model.f0_mhz | 30 to 48 MHz | 39.26 | 32.6 | 47.75 |  | met |
-| active_current_corners | supply.active_ma | at most 2.2 mA | 1.664 | 1.21 | 2.48 |  | missed (stretch) |
-| pd_current_corners | supply.pd_ua | at most 2 uA | 0.03728 | 0.03125 | 0.1064 |  | met (stretch) |
+| active_current_corners | supply.active_ma | at most 2.2 mA | 1.664 | 1.211 | 2.481 |  | missed (stretch) |
+| pd_current_corners | supply.pd_ua | at most 2 uA | 0.04193 | 0.2225 | 0.1599 |  | met (stretch) |
 | ready_edge | wakeup.ready_cycles | 32 to 32 | 32 | 32 | 32 |  | met |
-| ready_after_wake | wakeup.out_error_at_ready_mv | at most 1 mV | 0.0003666 | 0.0003294 | 0.0004293 |  | met |
+| ready_after_wake | wakeup.out_error_at_ready_mv | at most 1 mV | 0.0003675 | 0.0003259 | 0.0004226 |  | met |
 | preamp_pair_headroom_low_supply | preamp.pair_margin_v | at least 0 V |  |  | 0.02733 to 0.05161 | vdd = 1.71 | met |
 | fold_margin_low_supply | preamp.fold_margin_v | at least 0.02 V |  |  | 0.2111 to 0.2464 | vdd = 1.71 | met |
 | preamp_settling_low_supply | preamp.settle_ns | at most 70 ns |  |  | 45.88 to 54.03 | vdd = 1.71 | met |
@@ -96,8 +96,8 @@ cell:
 
 | configuration | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 81.6 | 82.8 | 81.2 | `signoff run signoff/preamp.toml`, commit 6e66f40 |
-| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | 0.132 | 0.155 | 0.088 | `signoff run signoff/cds.toml`, commit 6e66f40 |
+| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 81.6 | 82.8 | 81.2 | `signoff run signoff/preamp.toml`, commit 16cef8a |
+| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | 0.132 | 0.155 | 0.088 | `signoff run signoff/cds.toml`, commit 16cef8a |
 
 Both end SIGNOFF PASS, with no DRC error in the kit's KLayout deck and Magic's full rules and an
 LVS match (preamp 38444 um2, cds 19797 um2), in the same fresh-clone run.
@@ -226,18 +226,19 @@ OPEN.
 `.ci/run` installs what these use (make, patch, rsync, numpy, pytest, matplotlib) and then runs
 `make test`. Icarus, Yosys and OpenROAD with its flow scripts (`$FLOW_HOME`, default
 /opt/orfs/flow) come with the machine, like the tools above.
-A whole `.ci/run` in a fresh clone (git clone, ../shared beside it, an empty HOME and an
-environment holding only PATH, Python packages already installed) took 1269 s (21.2 minutes) on an 8-core machine
-with no other simulation running, on commit 6e66f40, and ended SIGNOFF PASS for all three
+A whole `.ci/run` in a fresh clone (git clone, ../shared beside it, an empty HOME and an environment
+holding only PATH, Python packages already installed) took 1660 s (27.7 minutes) on an 8-core
+machine with no other simulation running, on commit 16cef8a, and ended SIGNOFF PASS for all three
 configurations, against the 30 minutes that CI allows there. The runs of `signoff run` in it, each
 simulation from its deck's writing to its log's last line summed over every testbench, sample,
-corner and planted fault, plus the flow and the DRC, LVS and extraction, came to about 121 minutes against
-150 minutes, so that a 2-core machine can finish within its 120-minute limit. The longest are
-wakeup (three runs, about 21 minutes), offset (90 samples, about 19 minutes), cds (33 runs, about 17 minutes) and
-preamp (123 runs, about 11 minutes). An earlier fresh-clone run on commit ef87735, before the preamp
-settling row took its corners, took 1221 s (20.4 minutes) and summed to about 118 minutes.
-doc/note_ci_time.rst gives how the benches were shortened and the figures that show their rows
-unchanged.
+corner and planted fault, plus the flow and the DRC, LVS and extraction, came to about 153 minutes,
+and with the flow that `make` runs for the sequencer's netlist to about 154 minutes, over the 150
+minutes allowed. That machine ran the testbenches that did not change about 1.2 times slower than
+the run on commit 6e66f40, whose sum was 121 minutes, so at that run's speed the sum is about 128
+minutes. The longest are wakeup (three runs, about 35 minutes, 1.4 times what they took with the
+synthesised sequencer), offset (90 samples, about 22 minutes), cds (33 runs, about 21 minutes) and
+preamp (123 runs, about 14 minutes). doc/note_ci_time.rst gives how the benches were shortened and
+the figures that show their rows unchanged.
 
 ## Planted faults
 

@@ -91,7 +91,7 @@ extracted preamp and cds, or from a schematic. The table is written by doc/datas
 signoff's values.csv and table.md of the run named below, which ended SIGNOFF PASS. The noise
 row's margin to its 250 uV limit is in the Noise section.
 
-Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on commit 6e66f40. A range is over mismatch samples or over the row's own cases.
+Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on commit 16cef8a. A range is over mismatch samples or over the row's own cases.
 
 | row | what | limit | typ (tt) | min | max | over | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -101,9 +101,9 @@ Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on com
 | nonlinearity | of output full scale from a best-fit line over the 300 mV input range (transistors) | at most 0.2 % | 0.11 | 0.07052 | 0.1412 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
 | pedestal | output change for a 100 mV reset-pedestal step at mid-scale signal (transistors) | at most 1 mV | 0.3622 | 0.2618 | 0.4416 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
 | dark_offset | sigma of the untrimmed dark output over mismatch; 3 sigma at most 20 mV (transistors) | at most 6.666 mV | 1.046 | 0.9846 | 1.117 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
-| wakeup | output within 1 mV of a run without power-down, after power-down release (transistors) | at most 5 us | 0.645 | 0.645 | 0.845 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
-| active_current | supply current while running the pixel pattern (transistors) | at most 2.2 mA | 1.664 | 1.664 | 1.664 | tt | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
-| pd_current | supply current in power-down, with in at 1.1 V and clk and the phases toggling (transistors) | at most 2 uA |  | 0.1064 | 0.1064 | ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
+| wakeup | output within 1 mV of a run without power-down, after power-down release (transistors) | at most 5 us | 0.645 | 0.645 | 0.845 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
+| active_current | supply current while running the pixel pattern (transistors) | at most 2.2 mA | 1.664 | 1.664 | 1.664 | tt | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
+| pd_current | supply current in power-down, with in at 1.1 V and clk and the phases toggling (transistors) | at most 2 uA |  | 0.1599 | 0.1599 | ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
 | model_gain | model CDS gain against the transistors for a sampled input | at most 1 % | 0.2336 | 0.1652 | 0.3247 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
 | noise_stretch (stretch) | input-referred noise after CDS (model) | at most 100 uV | 175.3 | 153.6 | 203.7 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | missed (stretch) |
 | dynamic_range_stretch (stretch) | 300 mV over the input-referred noise (model) | at least 69.5 dB | 64.67 | 63.36 | 65.82 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | missed (stretch) |
@@ -112,8 +112,8 @@ Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on com
 | logic_bench | self-checking sequencer bench, failed checks | at most 0 | 0 | 0 | 0 | tt | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset | at most 0 | 0 | 0 | 0 | tt | RTL in Icarus | met |
 | flow_route | violations after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 | 0 | 0 | tt | routed standard cells, OpenSTA | met |
-| flow_setup | worst setup slack over the slow and fast corners, 5 % derate | at least 0 ns | 57.71 | 57.71 | 57.71 | tt | routed standard cells, OpenSTA | met |
-| flow_hold | worst hold slack over the slow and fast corners, 5 % derate | at least 0 ns | 0.1575 | 0.1575 | 0.1575 | tt | routed standard cells, OpenSTA | met |
+| flow_setup | worst setup slack over the slow and fast corners, 5 % derate | at least 0 ns | 156.4 | 156.4 | 156.4 | tt | routed standard cells, OpenSTA | met |
+| flow_hold | worst hold slack over the slow and fast corners, 5 % derate | at least 0 ns | 0.156 | 0.156 | 0.156 | tt | routed standard cells, OpenSTA | met |
 | worst_pixel | worst pixel of the 40-pixel pattern off a plane fitted in signal and reset level, 0.2 % of the output full scale: 0.6 mV of nonlinearity and 0.3 mV of memory (extracted preamp and cds) | at most 0.9 mV | 0.4545 | 0.3677 | 0.5309 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
 | preamp_bandwidth | closed-loop f0 of the preamp, needed for settling on ss_cold (extracted preamp) | at least 30 MHz | 44.18 to 48.44 | 36.85 | 57.05 | tt, ss_cold, ff_hot | extracted preamp | met |
 | preamp_settling | a 1.0 V step at pre settles to 0.3 mV before the clamp instant (extracted preamp) | at most 70 ns | 43.88 to 47.87 | 38.23 | 59.54 | tt, ss_cold, ff_hot | extracted preamp | met |
@@ -128,10 +128,10 @@ Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on com
 | bias_unit | one 10 uA unit mirrored from nbias, within half to twice its design value (schematic) | 5 to 20 uA | 9.846 | 6.938 | 14.89 | tt, ss_cold, ff_hot | schematic | met |
 | follower_linearity | follower deviation from a straight line over hold 0.98 V to 1.45 V, its 0.05 % share of the nonlinearity budget (schematic) | at most 0.225 mV | 0.07687 | 0.0533 | 0.1227 | tt, ss_cold, ff_hot | schematic | met |
 | model_f0 | the model's closed-loop f0 of the preamp, with cds in the sample state: settling needs 30 MHz, the noise budget allows 48 MHz (extracted preamp) | 30 to 48 MHz | 39.26 | 32.6 | 47.75 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
-| active_current_corners (stretch) | supply current running the pixel pattern, every corner (extracted preamp and cds, sequencer as standard cells) | at most 2.2 mA | 1.664 | 1.21 | 2.48 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | missed (stretch) |
-| pd_current_corners (stretch) | supply current in power-down with clk and the phases toggling, every corner (extracted preamp and cds, sequencer as standard cells) | at most 2 uA | 0.03728 | 0.03125 | 0.1064 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met (stretch) |
-| ready_edge | rising clk edges from pd release to ready (synthesised sequencer, transistors) | 32 to 32 | 32 | 32 | 32 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
-| ready_after_wake | worst sampled out from ready on, off the run without power-down (transistors) | at most 1 mV | 0.0003666 | 0.0003294 | 0.0004293 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, sequencer as standard cells | met |
+| active_current_corners (stretch) | supply current running the pixel pattern, every corner (extracted preamp and cds, routed sequencer as standard cells) | at most 2.2 mA | 1.664 | 1.211 | 2.481 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | missed (stretch) |
+| pd_current_corners (stretch) | supply current in power-down with clk and the phases toggling, every corner (extracted preamp and cds, routed sequencer as standard cells) | at most 2 uA | 0.04193 | 0.04193 | 0.2225 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met (stretch) |
+| ready_edge | rising clk edges from pd release to ready (routed sequencer, transistors) | 32 to 32 | 32 | 32 | 32 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
+| ready_after_wake | worst sampled out from ready on, off the run without power-down (transistors) | at most 1 mV | 0.0003675 | 0.0003259 | 0.0004226 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
 | preamp_pair_headroom_low_supply | Vds - Vdsat of the input pair at ff, 85 C and 1.71 V, in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V |  | 0.02733 | 0.05161 | ff_hot, vdd = 1.71 | extracted preamp | met |
 | fold_margin_low_supply | Vsd - Vdsat of the fold sources at ff, 85 C and 1.71 V, in = 0.6 V and 1.1 V, over mismatch (extracted preamp) | at least 0.02 V |  | 0.2111 | 0.2464 | ff_hot, vdd = 1.71 | extracted preamp | met |
 | preamp_settling_low_supply | a 1.0 V step at pre settles to 0.3 mV at ff, 85 C and 1.71 V, over mismatch (extracted preamp) | at most 70 ns |  | 45.88 | 54.03 | ff_hot, vdd = 1.71 | extracted preamp | met |
@@ -240,8 +240,10 @@ Output against the signal below the reset level, at 0.9 V and 1.1 V reset (trans
 ![Wake-up](plot_wakeup.png)
 
 Wake-up at tt (transistors with the sequencer, `signoff sim records/records.toml wakeup --corner
-tt`): pd falls at 1 us, out follows the channel that was never powered down within 1 mV from
-0.645 us after the release, and ready rises 32 clk edges (6.30 us) after it.
+tt`): pd falls at 1 us, out follows the channel that was never powered down within 1 mV from 0.645
+us after the release, and ready rises 32 clk edges (6.30 us) after it. That record was made with the
+synthesised sequencer. The wakeup testbench on the routed sequencer gives the same three figures at
+tt (`signoff sim signoff/altcor.toml wakeup --corner tt` on commit 80f6faf).
 
 ![Preamp layout](preamp_layout.png)
 
