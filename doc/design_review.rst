@@ -375,7 +375,7 @@ routed sequencer in power-down.
        ss_cold).
    * - R51
      - major
-     - The flow built its clock tree ahead of the RTL clock gate. Seven buffers switched in
-       power-down, 2.36 uA at ff_hot on the routed netlist.
+     - The flow put seven clock buffers ahead of the RTL clock gate, 2.36 uA in power-down at
+       ff_hot (supply testbench, commit 8457c35, extracted cells).
      - The kit's clock-gate cell at the clk pin.
-     - Rows pd_current and pd_current_corners, on the routed netlist.
+     - Rows pd_current and pd_current_corners, routed netlist.

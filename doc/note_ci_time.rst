@@ -349,4 +349,6 @@ minutes against 90.0). Wakeup took 1.4 times as long as it would have with the s
 at that speed, and supply 0.74 times. With the flow (1.3 minutes), the DRC, LVS and extraction (half
 a minute) and the flow that `make` runs to write the sequencer's netlist (1.4 minutes), the sum is
 about 154 minutes, over the 150 allowed on that machine, or about 128 minutes at the speed of the
-run on commit 6e66f40. `.ci/run` took 1660 s, and every configuration ended SIGNOFF PASS.
+run on commit 6e66f40. `.ci/run` took 1660 s, and every configuration ended SIGNOFF PASS. The
+build of the planted fault no_startup then ran `make -B netlist`, which reran the flow (69 s, outside
+that sum). It now remakes only the bias netlist that its patch touches.

@@ -151,4 +151,4 @@ and then in power-down.
 The note Power-down current of the routed sequencer gives the sequencer's own share of pd_ua. The
 routed netlist costs run time: with one ngspice thread and three other runs on the machine, the
 wakeup bench at tt took 1029 s against 735 s with the synthesised netlist, both on copies of the
-deck.
+deck of commit 80f6faf run side by side.

@@ -29,8 +29,8 @@ ran the routed netlist, because rtl/gates_to_spice.py stopped on its escaped nam
 
 The supply testbench also read the clock cells' current low. They draw their charge in spikes of
 tens of picoseconds, which ngspice's default time-step control undersamples. The routed sequencer
-alone at ff_hot, pd high and clk at 5 MHz, mean over two clk periods (copies of the testbench, not
-committed):
+of commit 8457c35 alone, as transistors at ff_hot, pd high and clk at 5 MHz, mean over two clk
+periods (copies of the testbench, not committed):
 
 .. list-table::
    :header-rows: 1

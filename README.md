@@ -247,7 +247,7 @@ project, rebuilds, and expects the named check or row to fail.
 
 | fault | patch | build | must fail |
 |---|---|---|---|
-| the bias loses its start-up circuit | tests/faults/no_startup.patch | `make -B netlist` | row startup (signoff/altcor.toml) |
+| the bias loses its start-up circuit | tests/faults/no_startup.patch | `make -B build/netlist/bias.spice` | row startup (signoff/altcor.toml) |
 | one Cc unit of the cds array wired to hold in place of x | tests/faults/cds_cc_unit_on_hold.patch | `make layout` | LVS (signoff/cds.toml) |
 | one Miller unit of the preamp drawn with both plates on z, so it is not connected | tests/faults/miller_unit_open.patch | `make -B build/layout/preamp.gds` | row model_f0 (signoff/altcor.toml): the model's f0 more than doubles, while C6 at out keeps the noise after CDS under its limit |
 | the sequencer's ready loaded one count early, so ready rises on edge 31 | tests/faults/ready_count_one_short.patch | none (the logic testbench reads the RTL) | row logic_bench (signoff/altcor.toml) |
