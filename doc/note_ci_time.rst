@@ -352,3 +352,9 @@ about 154 minutes, over the 150 allowed on that machine, or about 128 minutes at
 run on commit 6e66f40. `.ci/run` took 1660 s, and every configuration ended SIGNOFF PASS. The
 build of the planted fault no_startup then ran `make -B netlist`, which reran the flow (69 s, outside
 that sum). It now remakes only the bias netlist that its patch touches.
+
+The fresh-clone `.ci/run` on commit e94511a, with that build, took 1334 s and ended SIGNOFF PASS for
+every configuration, with the same figures as the run on commit 16cef8a. Its simulations summed to
+124.7 minutes (wakeup 27.6, offset 20.3, cds 15.3, preamp 11.1, supply 6.1), and with both flow runs
+and the DRC, LVS and extraction to about 128 minutes, against 150. The two runs differ by the
+machine's speed, not by the project.

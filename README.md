@@ -227,18 +227,18 @@ OPEN.
 `make test`. Icarus, Yosys and OpenROAD with its flow scripts (`$FLOW_HOME`, default
 /opt/orfs/flow) come with the machine, like the tools above.
 A whole `.ci/run` in a fresh clone (git clone, ../shared beside it, an empty HOME and an environment
-holding only PATH, Python packages already installed) took 1660 s (27.7 minutes) on an 8-core
-machine with no other simulation running, on commit 16cef8a, and ended SIGNOFF PASS for all three
-configurations, against the 30 minutes that CI allows there. The runs of `signoff run` in it, each
-simulation from its deck's writing to its log's last line summed over every testbench, sample,
-corner and planted fault, plus the flow and the DRC, LVS and extraction, came to about 153 minutes,
-and with the flow that `make` runs for the sequencer's netlist to about 154 minutes, over the 150
-minutes allowed. That machine ran the testbenches that did not change about 1.2 times slower than
-the run on commit 6e66f40, whose sum was 121 minutes, so at that run's speed the sum is about 128
-minutes. The longest are wakeup (three runs, about 35 minutes, 1.4 times what they took with the
-synthesised sequencer), offset (90 samples, about 22 minutes), cds (33 runs, about 21 minutes) and
-preamp (123 runs, about 14 minutes). doc/note_ci_time.rst gives how the benches were shortened and
-the figures that show their rows unchanged.
+holding only PATH, Python packages already installed) took 1334 s (22.2 minutes) on an 8-core
+machine with no other simulation running, on commit e94511a, and ended SIGNOFF PASS for all three
+configurations with the figures of the table above, against the 30 minutes that CI allows there. The
+runs of `signoff run` in it, each simulation from its deck's writing to its log's last line summed
+over every testbench, sample, corner and planted fault, plus the flow and the DRC, LVS and
+extraction, came to about 126 minutes, and with the flow that `make` runs for the sequencer's
+netlist to about 128 minutes, against 150 minutes, so that a 2-core machine can finish within its
+120-minute limit. The longest are wakeup (three runs, about 28 minutes), offset (90 samples, about
+20 minutes), cds (33 runs, about 15 minutes) and preamp (123 runs, about 11 minutes). The margin
+depends on the machine. The run on commit 16cef8a took 1660 s on a machine that ran the same
+testbenches about 1.2 times slower, and summed to about 154 minutes. doc/note_ci_time.rst gives how
+the benches were shortened and the figures that show their rows unchanged.
 
 ## Planted faults
 
