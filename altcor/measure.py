@@ -105,12 +105,40 @@ def nonlinearity_pct(signals, outputs):
 
 # STEPS AND SETTLING
 
-def pedestal_mv(resets, outputs):
-    """The larger output change across a change of reset level, first pixel after against last before."""
-    changes = [abs(outputs[index] - outputs[index - 1]) for index in range(1, len(resets)) if resets[index] != resets[index - 1]]
+def held_step_mv(resets, outputs):
+    """The largest output change across a held step: two or more pixels at one reset level, then two or more at another."""
+    changes = [abs(outputs[index] - outputs[index - 1]) for index in range(2, len(resets) - 1)
+               if resets[index - 2] == resets[index - 1] != resets[index] == resets[index + 1]]
     if not changes:
-        raise MeasureError("the pattern has no reset step")
+        raise MeasureError("the pattern has no held reset step")
     return 1e3 * max(changes)
+
+
+def single_pixel_mv(resets, outputs):
+    """The largest output change between a single pixel and either neighbour.
+
+    A single pixel has a reset level unlike the two equal levels beside it, so it carries its own
+    reset level and, like the pixel before it, the disturbance of the next reset edge.
+    """
+    changes = []
+    for index in range(1, len(resets) - 1):
+        before, this, after = resets[index - 1:index + 2]
+        if before == after != this:
+            changes += [abs(outputs[index] - outputs[index - 1]), abs(outputs[index + 1] - outputs[index])]
+    if not changes:
+        raise MeasureError("the pattern has no single pixel")
+    return 1e3 * max(changes)
+
+
+def runs_at(pixels, signal):
+    """The runs of neighbouring pixels at one signal, as lists of their indices."""
+    runs, run = [], []
+    for index, pixel in enumerate(pixels):
+        if pixel.signal == signal:
+            run.append(index)
+        elif run:
+            runs, run = runs + [run], []
+    return runs + [run] if run else runs
 
 
 def wake_time(instants, woken, reference, release, tolerance=WAKE_TOLERANCE):
@@ -239,14 +267,23 @@ def linearity(arguments):
 
 
 def pedestal(arguments):
-    """The pedestal at mid-scale signal, and the same reset step at full scale for the datasheet."""
+    """The pedestal at mid-scale signal over held steps and over single pixels, and held steps at full scale.
+
+    Only neighbouring pixels at the same signal are compared.
+    """
     pixels, outputs = _pattern_outputs("pedestal.txt", arguments.pattern)
     figures = {}
-    for name, signal in (("pedestal_mv", MID_SCALE), ("pedestal_full_scale_mv", FULL_SCALE)):
-        chosen = [index for index, pixel in enumerate(pixels) if pixel.signal == signal]
-        if not chosen:
-            raise MeasureError(f"the pattern has no pixel at {signal} V of signal")
-        figures[name] = pedestal_mv([pixels[index].reset for index in chosen], outputs[chosen])
+    for name, signal, measure in (("pedestal_mv", MID_SCALE, held_step_mv), ("pedestal_single_mv", MID_SCALE, single_pixel_mv),
+                                  ("pedestal_full_scale_mv", FULL_SCALE, held_step_mv)):
+        changes = []
+        for run in runs_at(pixels, signal):
+            try:
+                changes.append(measure([pixels[index].reset for index in run], outputs[run]))
+            except MeasureError:
+                pass
+        if not changes:
+            raise MeasureError(f"the pattern has no step for {name} at {signal} V of signal")
+        figures[name] = max(changes)
     return figures
 
 

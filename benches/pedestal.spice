@@ -1,4 +1,5 @@
-ALTCOR pedestal, 150 mV signal with the reset stepping 0.95 V to 1.05 V and back
+ALTCOR pedestal, 150 mV signal with the reset held 0.95 V to 1.05 V and back, the same at 300 mV, then
+* single pixels at 1.1 V and 0.9 V between 1.0 V pixels at 150 mV
 .include ../spice/altcor.spice
 .include ccd_stage.spice
 .include ../tests/cases/pedestal.spice
@@ -13,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save out
-tran 1n 5.1u 0 0.1n
+tran 1n 6.7u 0 0.1n
 linearize out
 wrdata pedestal.txt out
 .endc

@@ -121,17 +121,39 @@ def test_nonlinearity_is_zero_on_a_line():
 
 # PEDESTAL
 
-def test_pedestal_takes_the_larger_step_in_both_orders():
-    resets = [0.95, 0.95, 1.05, 1.05, 0.95]
-    up_small = [0.7, 0.7, 0.7005, 0.7005, 0.6992]
-    up_large = [0.7, 0.7, 0.7013, 0.7013, 0.7008]
-    assert measure.pedestal_mv(resets, up_small) == pytest.approx(1.3)
-    assert measure.pedestal_mv(resets, up_large) == pytest.approx(1.3)
+def test_held_step_takes_the_larger_step_in_both_orders():
+    resets = [0.95, 0.95, 1.05, 1.05, 0.95, 0.95]
+    up_small = [0.7, 0.7, 0.7005, 0.7005, 0.6992, 0.6992]
+    up_large = [0.7, 0.7, 0.7013, 0.7013, 0.7008, 0.7008]
+    assert measure.held_step_mv(resets, up_small) == pytest.approx(1.3)
+    assert measure.held_step_mv(resets, up_large) == pytest.approx(1.3)
 
 
-def test_pedestal_needs_a_step():
+def test_held_step_needs_a_step():
     with pytest.raises(measure.MeasureError):
-        measure.pedestal_mv([1.0, 1.0, 1.0], [0.7, 0.7, 0.7])
+        measure.held_step_mv([1.0, 1.0, 1.0], [0.7, 0.7, 0.7])
+
+
+def test_held_step_leaves_out_a_single_pixel():
+    with pytest.raises(measure.MeasureError):
+        measure.held_step_mv([1.0, 1.0, 1.1, 1.0, 1.0], [0.7, 0.7, 0.701, 0.7, 0.7])
+
+
+def test_single_pixel_takes_either_neighbour():
+    resets = [1.0, 1.0, 1.1, 1.0, 1.0, 0.9, 1.0, 1.0]
+    outputs = [0.7, 0.6998, 0.7010, 0.7002, 0.7, 0.7, 0.6993, 0.7]
+    # 1.1 V pixel: 1.2 mV from the one before, 0.8 mV to the one after; 0.9 V pixel: 0 and 0.7 mV
+    assert measure.single_pixel_mv(resets, outputs) == pytest.approx(1.2)
+
+
+def test_single_pixel_needs_one():
+    with pytest.raises(measure.MeasureError):
+        measure.single_pixel_mv([0.95, 0.95, 1.05, 1.05], [0.7, 0.7, 0.7, 0.7])
+
+
+def test_runs_split_where_the_signal_changes():
+    pixels = [Pixel(1.0, 0.15), Pixel(1.0, 0.15), Pixel(1.0, 0.3), Pixel(1.0, 0.15)]
+    assert measure.runs_at(pixels, 0.15) == [[0, 1], [3]]
 
 
 # WAKE-UP
@@ -333,18 +355,21 @@ def test_channel_post_script(tmp_path, monkeypatch, capsys):
     assert 4.0 < residual < 5.0
 
 
-def test_pedestal_post_script_reads_both_signals(tmp_path, monkeypatch, capsys):
+def test_pedestal_post_script_reads_held_and_single_steps(tmp_path, monkeypatch, capsys):
     steps = [0.95] * 2 + [1.05] * 2 + [0.95] * 2
-    pixels = [Pixel(reset, 0.15) for reset in steps] + [Pixel(reset, 0.30) for reset in steps]
+    singles = [1.0, 1.0, 1.1, 1.0, 1.0]
+    pixels = [Pixel(reset, 0.15) for reset in steps] + [Pixel(reset, 0.30) for reset in steps] + [Pixel(reset, 0.15) for reset in singles]
     write_pixels(tmp_path / "pattern.csv", pixels)
-    outputs = np.array([0.7] * 6 + [0.5] * 6)
+    outputs = np.array([0.7] * 6 + [0.5] * 6 + [0.7] * 5)
     outputs[2:4] += 0.4e-3   # mid-scale step up
     outputs[8:10] -= 1.1e-3  # full-scale step up, the other way
+    outputs[14] += 0.9e-3    # the single pixel; its step from pixel 5 across the full-scale run is no step
     write_held_outputs(tmp_path / "pedestal.txt", outputs)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["pedestal", str(tmp_path / "pattern.csv")]) == 0
     printed = capsys.readouterr().out
     assert "pedestal_mv = 0.4" in printed
+    assert "pedestal_single_mv = 0.9" in printed
     assert "pedestal_full_scale_mv = 1.1" in printed
 
 

@@ -36,8 +36,12 @@ def linearity_pattern():
 
 
 def pedestal_pattern():
+    # held steps centred in the reset range, at mid-scale and at full scale, then single pixels at
+    # the ends of the range between 1.0 V pixels; the first 20 pixels are also cds_pedestal's
     steps = [0.95] * 4 + [1.05] * 4 + [0.95] * 4
-    return [Pixel(reset, 0.15) for reset in steps] + [Pixel(reset, 0.30) for reset in steps[4:]]
+    singles = [1.0, 1.0, 1.1, 1.0, 1.0, 0.9, 1.0, 1.0]
+    return ([Pixel(reset, 0.15) for reset in steps] + [Pixel(reset, 0.30) for reset in steps[4:]]
+            + [Pixel(reset, 0.15) for reset in singles])
 
 
 def offset_pattern():
