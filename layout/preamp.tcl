@@ -482,8 +482,9 @@ for {set k 0} {$k < 6} {incr k} {
     lappend units [list M14_$k nfet_01v8 30 1 2 s1 d2 b1] [list M15_$k nfet_01v8 30 1 2 s2 d2 b2]
 }
 lappend units {M7 nfet_01v8 5.05 1 1 pfold nbr vss} {M11 nfet_01v8 2 1 1 pcas nbr vss} \
-    {M16 nfet_01v8 1 3.2 1 ncas ncas vss} {M21 nfet_01v8 0.5 0.15 1 pdb pd vss}
-row {out s1 s2 d2 b1 b2 tail pfold pcas ncas pd pdb vss nbf vdd:0.8 nbr} p vss $units {
+    {M16 nfet_01v8 1 3.2 1 ncas ncas vss} {M24 nfet_01v8 8.6 1 4 nbl nbl vss} \
+    {M25 nfet_01v8 0.5 0.15 1 nbl pd vss} {M21 nfet_01v8 0.5 0.15 1 pdb pd vss}
+row {out s1 s2 d2 b1 b2 tail pfold pcas ncas nbl pd pdb vss nbf vdd:0.8 nbr} p vss $units {
     {resistor R4 sky130_fd_pr__res_high_po_1p41 2 2.5 vss b1 1}
     {resistor R5 sky130_fd_pr__res_high_po_1p41 2 2.5 vss b2 1}
 }
@@ -493,9 +494,9 @@ set units {}
 for {set k 0} {$k < 4} {incr k} {
     lappend units [list M12_$k nfet_01v8 15 0.5 2 o1 ncas s1] [list M13_$k nfet_01v8 15 0.5 2 d2 ncas s2]
 }
-row {z o1 d2 s1 s2 ncas pfold nbias vss:0.8 nbf vdd:0.8 nbr} p vss $units {
+row {z o1 d2 s1 s2 ncas pfold nbias nbl vss:0.8 nbf vdd:0.8 nbr} p vss $units {
     {resistor R6 sky130_fd_pr__res_high_po_0p69 1 1.3 o1 z 1}
-    {resistor R7 sky130_fd_pr__res_high_po_0p35 0.35 3 nbias nbf 0}
+    {resistor R7 sky130_fd_pr__res_high_po_0p35 0.35 3 nbl nbf 0}
     {resistor R8 sky130_fd_pr__res_high_po_0p35 0.35 3 nbias nbr 0}
     {capacitor C3 28 28 nbf vss}
     {capacitor C5 20 20 nbr vss}
@@ -529,10 +530,10 @@ set units {}
 for {set k 0} {$k < 6} {incr k} {
     lappend units [list M8_$k pfet_01v8_lvt 20 1 2 o1 pcas f1] [list M9_$k pfet_01v8_lvt 20 1 2 d2 pcas f2]
 }
-lappend units {M18 pfet_01v8 200 0.35 20 out o1 vdd} {M10 pfet_01v8_lvt 2.0 2.4 1 pcas pcas vdd} \
-    {M17 pfet_01v8 5 1 1 ncas pbias vdd} {M20 pfet_01v8 1 0.15 1 pdb pd vdd} \
+lappend units {M18 pfet_01v8 200 0.35 20 out o1 vdd} {M10 pfet_01v8 40 1 4 pcas pcas vdd} \
+    {M17 pfet_01v8 5 1 1 ncas pbias vdd} {M23 pfet_01v8 20 1 4 nbl pbias vdd} {M20 pfet_01v8 1 0.15 1 pdb pd vdd} \
     {M22 pfet_01v8 1 0.15 1 o1 pdb vdd}
-row {vss:0.8 out o1 d2 f1 f2 vdd:1.5 pcas ncas pbias pd pdb} n vdd $units {}
+row {vss:0.8 out o1 d2 f1 f2 vdd:1.5 pcas ncas pbias nbl pd pdb} n vdd $units {}
 
 # fold sources M4/M5 interdigitated ABBA with the fold reference, and beside them their
 # degeneration on the row's vdd track. f1 and f2 are the tracks nearest the row, so the drains'
@@ -569,7 +570,7 @@ set spines [dict create \
     vss [list [expr {($m3_last + $m14_first) / 2.0}] 3.0]]
 
 set ports {vdd vss inp inn fb vref out pd nbias pbias}
-set trunk_order {out z o1 d2 s1 s2 f1 f2 fb vref inp inn vss nbf vdd nbr nbias pbias ncas pcas pfold pd pdb}
+set trunk_order {out z o1 d2 s1 s2 f1 f2 fb vref inp inn vss nbf vdd nbr nbl nbias pbias ncas pcas pfold pd pdb}
 set trunk_x [expr {$row_right + 1.5}]
 set trunks [dict create]
 set rows_of [dict create]

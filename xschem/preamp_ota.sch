@@ -44,20 +44,52 @@ N -1080 -280 -1000 -280 {}
 N -1000 -300 -1000 -280 {}
 N -1000 -280 -940 -280 {}
 
-T {NBIAS FILTER} -1160 -100 0 0 0.3 0.3 {}
+T {NBF FILTER} -1160 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} -1080 -60 0 0 {name=R7 W=0.35 L=3 model=res_high_po spiceprefix=X}
-T {nbias filter, about 3 k,
+T {about 3 k from the local diode,
 nbf recovers in ns} -1060 -20 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1080 -90 3 0 {name=l94 lab=nbl}
 C {devices/lab_pin.sym} -1100 -60 0 0 {name=l10 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1080 60 0 0 {name=C3 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 T {1.6 pF, holds nbf against the kick
 of M19, so the rise settles at ff_hot} -1060 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -1080 90 1 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} -1000 0 0 1 {name=l12 lab=nbf}
-N -1200 -120 -1080 -120 {}
-N -1080 -120 -1080 -90 {}
 N -1080 -30 -1080 30 {}
 N -1080 0 -1000 0 {}
+
+T {LOCAL BIAS FOR NBF} -1560 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1400 -60 0 0 {name=M23 L=1 W=20 nf=4 model=pfet_01v8 spiceprefix=X}
+T {4 units, 40 uA, so that nbl is
+low enough in impedance for the kick
+to clear before the clamp opens} -1370 -30 0 0 0.2 0.2 {}
+T {The tail and the sink take their bias
+from this diode, fed from pbias, so their
+kick at each reset edge stays off nbias,
+which the follower's sink shares} -1560 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1380 -90 3 0 {name=l95 lab=vdd}
+C {devices/lab_pin.sym} -1380 -60 0 1 {name=l96 lab=vdd}
+C {devices/lab_pin.sym} -1420 -60 0 0 {name=l97 lab=pbias}
+C {sky130_fd_pr/nfet_01v8.sym} -1400 80 0 0 {name=M24 L=1 W=8.6 nf=4 model=nfet_01v8 spiceprefix=X}
+T {diode of 4 units, each 7 % wider than the
+bias cell's: the tail and sink run 7 % below
+the unit ratio, which holds f0 below 48 MHz
+at ff_hot} -1370 110 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1380 80 0 1 {name=l98 lab=vss}
+C {devices/lab_pin.sym} -1380 110 1 0 {name=l99 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -1520 80 0 1 {name=M25 L=0.15 W=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+T {pd clamps nbl} -1680 140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1500 80 0 1 {name=l100 lab=pd}
+C {devices/lab_pin.sym} -1540 80 0 0 {name=l101 lab=vss}
+C {devices/lab_pin.sym} -1540 110 1 0 {name=l102 lab=vss}
+C {devices/lab_pin.sym} -1300 0 0 1 {name=l103 lab=nbl}
+N -1380 -30 -1380 50 {}
+N -1420 80 -1440 80 {}
+N -1440 80 -1440 20 {}
+N -1440 20 -1380 20 {}
+N -1380 0 -1300 0 {}
+N -1540 50 -1540 20 {}
+N -1540 20 -1440 20 {}
 
 T {REFERENCE FILTER} -1160 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} -1080 240 0 0 {name=R8 W=0.35 L=3 model=res_high_po spiceprefix=X}
@@ -73,10 +105,12 @@ N -1080 270 -1080 330 {}
 N -1080 300 -1000 300 {}
 
 T {CASCODE BIAS} -860 -580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -800 -360 0 0 {name=M10 L=2.4 W=2.0 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-T {weak diode, f1 low enough for M4 at
-ss_cold, high enough for the pair
-at ff_hot and 1.71 V} -770 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -800 -360 0 0 {name=M10 L=1 W=40 nf=2 model=pfet_01v8 spiceprefix=X}
+T {regular-Vt diode near the density of the
+LVT cascodes: f1 sits the two thresholds'
+difference, about 0.3 V, below vdd at every
+corner, so M4 keeps its Vsd at ss_cold and
+the pair its headroom at ff, 85 C, 1.71 V} -770 -330 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -780 -390 3 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} -780 -360 0 1 {name=l14 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -800 -200 0 0 {name=M11 L=1 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -137,7 +171,7 @@ T {M1, M2: native pair, 9.5 um fingers, narrowed
 with the larger tail so f0 stays below 48 MHz at
 ff_hot while the slew current rises} -300 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M3 L=1 W=76 nf=6 model=nfet_01v8 spiceprefix=X}
-T {tail 38 units, about 420 uA,
+T {tail 38 units, about 390 uA,
 slew current for the larger Cc} 50 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l35 lab=nbf}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l36 lab=vss}
@@ -241,7 +275,7 @@ for power-down leakage} 1430 -215 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1420 -280 3 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 1420 -250 0 1 {name=l74 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M19 L=1 W=80 nf=8 model=nfet_01v8 spiceprefix=X}
-T {sink 40 units, 400 uA} 1450 35 0 0 0.2 0.2 {}
+T {sink 40 units, about 410 uA} 1450 35 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l75 lab=nbf}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 1420 30 1 0 {name=l77 lab=vss}
