@@ -379,3 +379,9 @@ routed sequencer in power-down.
        ff_hot (supply testbench, commit 8457c35, extracted cells).
      - The kit's clock-gate cell at the clk pin.
      - Rows pd_current and pd_current_corners, routed netlist.
+   * - R52
+     - major
+     - A single 1.1 V reset pixel moved out 1.22 mV at ff, 85 C, 1.71 V: pair headroom, and the
+       tail's kick on nbias.
+     - Regular-Vt cascode-bias diode; a local diode for tail and sink.
+     - Rows pedestal_single_pixel and pedestal_single_pixel_low_supply.

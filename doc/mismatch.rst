@@ -12,8 +12,8 @@ Run: `make mismatch` on commit 3bfc066, with mismatch/mismatch.toml as on commit
 for f0 and slew at three corners added), except linearity, pedestal and cds, which ran from the
 working tree of commit 3bfc066 before those rows were added; their rows are unchanged.
 
-The section After the preamp rework holds the run on the present design; the sections before it
-hold the run on the preamp as it was before its rework and redraw.
+The section After the cascode and tail bias change holds the run on the present design; the
+sections before it hold the runs on earlier designs of the preamp.
 
 Worst samples
 -------------
@@ -309,6 +309,154 @@ against 5 uA), preamp_pair_headroom (0.172 V), preamp_tail_headroom (0.284 V),
 follower_linearity (0.132 mV against 0.225 mV), clamp_path (229 ohm against 490 ohm),
 clamp_after_sample (1.40 ns against 1 ns), nonlinearity (0.154 % against 0.2 %) and pedestal
 (0.488 mV against 1 mV).
+
+After the cascode and tail bias change
+--------------------------------------
+
+Run `make mismatch` (pedestal and linearity with MISMATCH_CORES=3, the other testbenches with 2)
+with the circuits and testbenches of commit d7deb9d: the cascode-bias diode M10 a regular-Vt
+device, and the tail and sink on a local diode fed from pbias (note Pedestal of a single pixel at
+the top of the reset range). mismatch/mismatch.toml gained a row for the single-pixel pedestal.
+The bias cell, the follower and their testbenches are unchanged, and so are their figures. Nominal
+value, then the range over the 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bias unit (uA)
+     - 5 to 20
+     - 9.85 (9.15 to 10.53)
+     - 6.94 (6.31 to 7.55)
+     - 14.89 (14.07 to 15.68)
+   * - bias start in the bias testbench (ns)
+     -
+     - 34.0 (32.7 to 34.9)
+     - 39.3 (38.0 to 40.5)
+     - 32.8 (31.7 to 69.2)
+   * - preamp f0 (MHz)
+     - at least 30
+     - 44.7 (42.7 to 47.4)
+     - 37.7 (36.0 to 40.0)
+     - 54.6 (52.5 to 57.6)
+   * - preamp settling (ns)
+     - at most 70
+     - 43.0 (39.5 to 51.0)
+     - 52.7 (48.7 to 60.3)
+     - 36.1 (33.1 to 43.7)
+   * - preamp slew rate (V/us)
+     - at least 50
+     - 79.7 (75.9 to 81.3)
+     - 59.0 (55.4 to 60.5)
+     - 90.1 (87.9 to 93.9)
+   * - preamp pair margin (V)
+     - at least 0
+     - 0.295 (0.281 to 0.302)
+     - 0.296 (0.283 to 0.303)
+     - 0.309 (0.293 to 0.316)
+   * - preamp tail margin (V)
+     - at least 0
+     - 0.356 (0.353 to 0.364)
+     - 0.295 (0.292 to 0.302)
+     - 0.419 (0.415 to 0.427)
+   * - preamp fold margin (V)
+     - at least 0.02
+     - 0.086 (0.075 to 0.096)
+     - 0.058 (0.048 to 0.067)
+     - 0.091 (0.080 to 0.101)
+   * - preamp density at 10 MHz (nV/rtHz)
+     -
+     - 10.32 (10.17 to 10.62)
+     - 9.54 (9.37 to 9.76)
+     - 11.05 (10.93 to 11.41)
+   * - preamp density at 100 kHz (nV/rtHz)
+     -
+     - 38.3 (38.1 to 40.1)
+     - 35.9 (35.7 to 37.4)
+     - 40.9 (40.6 to 42.9)
+   * - follower deviation (mV)
+     - at most 0.225
+     - 0.077 (0.073 to 0.083)
+     - 0.053 (0.049 to 0.059)
+     - 0.123 (0.117 to 0.132)
+   * - clamp path (ohm)
+     - at most 490
+     - 210 (209 to 212)
+     - 227 (225 to 229)
+     - 201 (200 to 202)
+   * - clamp after sample (ns)
+     - at least 1
+     - 2.09 (1.83 to 2.42)
+     - 3.14 (2.73 to 3.64)
+     - 1.56 (1.40 to 1.77)
+   * - clamp reclose (ns)
+     - at most 8
+     - 5.33 (5.11 to 5.60)
+     - 7.40 (7.08 to 7.82)
+     - 4.02 (3.88 to 4.21)
+   * - slowest gate fall in the cds testbench (ns)
+     -
+     - 2.17 (2.07 to 2.26)
+     - 2.77 (2.60 to 2.92)
+     - 1.61 (1.55 to 1.66)
+   * - cds supply current (uA)
+     -
+     - 24.0 (23.0 to 25.0)
+     - 17.9 (17.0 to 18.8)
+     - 34.8 (33.7 to 36.0)
+   * - nonlinearity (%)
+     - at most 0.2
+     - 0.032 (0.023 to 0.041)
+     - 0.045 (0.032 to 0.084)
+     - 0.049 (0.045 to 0.051)
+   * - pedestal, held steps (mV)
+     - at most 1
+     - 0.008 (0.001 to 0.043)
+     - 0.014 (0.002 to 0.090)
+     - 0.006 (0.006 to 0.133)
+   * - pedestal, single pixels (mV)
+     - at most 1
+     - 0.045 (0.043 to 0.109)
+     - 0.049 (0.042 to 0.131)
+     - 0.063 (0.053 to 0.228)
+   * - reset dependence at full-scale signal (mV)
+     -
+     - 0.008 (0.002 to 0.118)
+     - 0.000 (0.000 to 0.200)
+     - 0.014 (0.003 to 0.171)
+
+
+At ff, 85 C and 1.71 V the preamp testbench gave, over 30 samples: pair margin 0.132 V to 0.154 V
+(row at least 0), fold margin 0.080 V to 0.102 V (at least 0.02 V), settling 34.4 ns to 43.1 ns
+(at most 70 ns), f0 50.8 MHz to 55.3 MHz and slew rate 85.2 V/us to 91.0 V/us. The nominal
+linearity and pedestal testbenches there gave 0.049 %, 0.048 mV for the held steps and 0.106 mV
+for the single pixels.
+
+What the run changed
+~~~~~~~~~~~~~~~~~~~~
+
+- **Pedestal.** The held steps read at most 0.133 mV over every sample (0.488 mV before), and the
+  single pixels at most 0.228 mV (sample 13 at ff_hot), against 1 mV. Both rows run without
+  samples in CI.
+- **Nonlinearity.** At most 0.084 % (0.154 % before), because the next reset edge no longer moves
+  the follower's current through nbias.
+- **Pair margin at the low-supply crossing.** The worst sample keeps 132 mV, where it kept 27 mV.
+  The fold margin gives up what the pair gains away from ss_cold (worst 75 mV at tt and 80 mV at
+  ff_hot, 115 mV and 219 mV before) and keeps 48 mV at ss_cold (35 mV before).
+- **Settling at ss_cold.** The worst sample settles in 60.3 ns (59.5 ns before); the row keeps its
+  30 samples in CI.
+- **Clamp reclose at ss_cold.** The worst sample is 7.82 ns against 8 ns (7.95 ns before); the row
+  clamp_reclose_mismatch keeps its 30 samples at ss_cold.
+
+The other rows stay more than a fifth of their limit away in their worst sample (or, for the
+headroom rows, more than 20 mV), and run without samples in CI as before: bias_unit (6.31 uA
+against 5 uA), preamp_pair_headroom (0.281 V), preamp_tail_headroom (0.292 V),
+follower_linearity (0.132 mV against 0.225 mV), clamp_path (229 ohm against 490 ohm),
+clamp_after_sample (1.40 ns against 1 ns), nonlinearity, pedestal and pedestal_single_pixel.
 
 Not run
 -------

@@ -8,6 +8,11 @@ instead of 363 Ω, rescale the reference R3 and M6 so that the fold current stay
 and lengthen M10 from 2 um to 2.4 um. The fold sources keep at least 39 mV above the bench's
 allowance at ss_cold over 30 mismatch samples, where they had none before.
 
+M10 is no longer the LVT diode of this note: it is now a regular-Vt diode of W 40 um and L 1 um,
+whose threshold tracks the cascodes' and leaves the pair more headroom at ff, 85 C and 1.71 V (note
+Pedestal of a single pixel at the top of the reset range). The figures below are those of the design
+this note describes.
+
 Cause
 -----
 

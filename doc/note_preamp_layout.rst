@@ -27,8 +27,8 @@ labelled on their trunks, but vss on its spine and vdd on its track beside R1 to
      - contents
      - ring
    * - 1 (bottom)
-     - sink M19, tail M3, mirror M14/M15, bias legs M7, M11, M16, pd inverter M21, degeneration
-       R4, R5
+     - sink M19, tail M3, mirror M14/M15, bias legs M7, M11, M16, the tail and sink's local diode
+       M24 and its pd clamp M25, pd inverter M21, degeneration R4, R5
      - p tap, vss
    * - 2
      - NMOS cascodes M12/M13, nulling resistor R6, nbf filter R7 and C3, nbr filter R8 and C5,
@@ -39,7 +39,8 @@ labelled on their trunks, but vss on its spine and vdd on its track beside R1 to
        output capacitor C6
      - thick-oxide p tap, vss
    * - 4
-     - PMOS cascodes M8/M9, second stage M18, bias diodes M10, M17, pd devices M20, M22
+     - PMOS cascodes M8/M9, second stage M18, bias diode M10, bias legs M17, M23, pd devices
+       M20, M22
      - n-well with n tap, vdd
    * - 5 (top)
      - fold sources M4/M5 and the fold reference M6; beside the ring their degeneration R1, R3, R2
@@ -51,7 +52,8 @@ bias nets. The two filtered bias nets get more:
 - nbf (gates of M19 and M3) runs between a vss and a vdd track in both channels it uses.
 - nbr (gates of the bias legs M7 and M11) is the top track of those channels, above the vdd track.
   Row 1 has no vdd device, so its vdd track carries no pin and only shields nbf from nbr.
-- On the trunks nbf sits between vss and vdd, and nbr between vdd and nbias.
+- On the trunks nbf sits between vss and vdd, and nbr, nbl (the local diode that R7 filters into
+  nbf) and nbias follow vdd in that order.
 
 This was needed for settling, see the note on the nbf settling tail.
 
@@ -153,9 +155,9 @@ The cell follows the reworked schematic (commit 40152a1). The devices that chang
    * - M6 (pfet_01v8, L = 1 um)
      - W = 43 um
      - 2 fingers of 21.5 um, so the fold row keeps its 25 um height
-   * - M10 (pfet_01v8_lvt)
-     - W = 2 um, L = 2.4 um
-     - one finger in row 4
+   * - M10 (pfet_01v8)
+     - W = 40 um, L = 1 um
+     - 4 fingers of 10 um in row 4
    * - R6 (res_high_po)
      - W = 1 um, L = 1.3 um
      - one unit in row 2, beside the NMOS cascodes

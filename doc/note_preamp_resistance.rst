@@ -39,11 +39,10 @@ Method
 Results
 -------
 
-``make resistance`` on commit 2e39212, the drawn cell with the reworked sizes. The layout script
-changed only in its comments after it, and a rerun on commit 3befb57 gave the same drops, strap
-currents and ring resistances to the last digit. Every drop at tt is
-below 2 mV in the wiring network, the largest being 1.25 mV at M4. The power-down devices M20 to
-M22 carry no current in operation and are left out of the table.
+``make resistance`` on commit d7deb9d, the drawn cell with the regular-Vt cascode-bias diode M10 and
+the local bias leg M23, M24 of the tail and sink. Every drop at tt is below 2 mV in the wiring
+network, the largest being 1.37 mV at M14. The power-down devices M20 to M22 and M25 carry no
+current in operation and are left out of the table.
 
 .. list-table::
    :header-rows: 1
@@ -58,97 +57,111 @@ M22 carry no current in operation and are left out of the table.
      - drop at ff_hot (mV)
    * - M3
      -
-     - 413
-     - 0.60
-     - 1.51
-     - 600
-     - 0.88
+     - 386
+     - 0.57
+     - 1.42
+     - 562
+     - 0.84
    * - M4
      - R1
-     - 393
+     - 392
      - 1.25
-     - 2.47
-     - 595
-     - 1.88
+     - 2.46
+     - 588
+     - 1.87
    * - M5
      - R2
-     - 394
+     - 392
      - 1.11
-     - 2.35
-     - 596
-     - 1.68
+     - 2.34
+     - 590
+     - 1.67
    * - M6
      - R3
      - 25
      - 0.50
      - 1.52
      - 38
-     - 0.74
+     - 0.75
    * - M7
      -
      - 25
-     - 0.40
-     - 0.85
+     - 0.42
+     - 0.89
      - 38
-     - 0.61
+     - 0.63
    * - M10
      -
      - 10
-     - 0.95
-     - 3.17
+     - 0.90
+     - 1.31
      - 15
-     - 1.37
+     - 1.29
    * - M11
      -
      - 10
-     - 0.38
-     - 1.29
+     - 0.40
+     - 1.33
      - 15
-     - 0.58
+     - 0.60
    * - M14
      - R4
-     - 187
-     - 1.21
-     - 4.11
-     - 295
-     - 1.90
+     - 199
+     - 1.37
+     - 4.48
+     - 308
+     - 2.10
    * - M15
      - R5
-     - 187
-     - 1.20
-     - 4.10
-     - 295
-     - 1.88
+     - 199
+     - 1.35
+     - 4.46
+     - 308
+     - 2.08
    * - M16
      -
      - 10
-     - 0.46
-     - 1.29
+     - 0.47
+     - 1.33
      - 15
-     - 0.70
+     - 0.72
    * - M17
      -
      - 10
-     - 0.92
-     - 3.02
+     - 0.89
+     - 3.00
      - 15
-     - 1.33
+     - 1.28
    * - M18
      -
-     - 476
-     - 1.19
-     - 2.59
-     - 678
-     - 1.71
+     - 447
+     - 1.14
+     - 2.50
+     - 637
+     - 1.64
    * - M19
      -
-     - 437
-     - 0.56
-     - 1.42
-     - 634
-     - 0.81
+     - 408
+     - 0.54
+     - 1.33
+     - 593
+     - 0.79
+   * - M23
+     -
+     - 39
+     - 0.91
+     - 2.04
+     - 59
+     - 1.32
+   * - M24
+     -
+     - 39
+     - 0.47
+     - 1.23
+     - 59
+     - 0.71
 
-The wiring from the tail M3 to the pair's sources drops 1.23 mV at tt and 1.79 mV at ff_hot. The
+The wiring from the tail M3 to the pair's sources drops 1.17 mV at tt and 1.71 mV at ff_hot. The
 tail is no supply and has no limit here, but the drop takes that much from the tail headroom.
 
 The most loaded straps at ff_hot are below a tenth of their limit:
@@ -164,28 +177,28 @@ The most loaded straps at ff_hot are below a tenth of their limit:
      - limit (mA/um)
    * - vss spine, metal4, into row 1
      - 3.0
-     - 1.89
+     - 1.90
      - 0.63
      - 6.8
    * - vdd track under the fold row, metal3
      - 4.0
-     - 1.52
+     - 1.53
      - 0.38
      - 6.8
    * - vss track under row 1, metal3
      - 3.0
-     - 1.12
-     - 0.37
+     - 1.09
+     - 0.36
      - 6.8
    * - vdd track under row 4, metal3
      - 1.5
-     - 0.31
+     - 0.30
      - 0.20
      - 6.8
    * - vss tracks under rows 2 and 3, metal3
      - 0.8
-     - 0.08
-     - 0.10
+     - 0.09
+     - 0.11
      - 6.8
 
 The vias were not checked cut by cut in the script. The most loaded joints are those of R1 and R2,

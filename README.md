@@ -25,8 +25,13 @@ at tt with the drawn array (model testbench), so the CDS gain from the input to 
 clamp is still closed, so hold is reset to the clamp level in every pixel and keeps no memory of
 the previous one. Once the sample switch is open, the clamp closes again within 8 ns, before the
 next reset edge, so x never follows the next reset step above vdd (doc/note_hold_leakage.rst,
-doc/note_cds_reclose.rst). The preamplifier's closed-loop bandwidth is set by settling and slew at
-the slow corner; the white noise after CDS grows with it (doc/note_preamp_noise.rst).
+doc/note_cds_reclose.rst). The preamp's tail and sink take their bias from a diode of their own, so
+the kick of each reset edge stays off nbias, which the follower's sink shares, and its cascode bias
+tracks the cascodes' threshold, so the input pair keeps its headroom at the top of the input range
+at ff, 85 C and 1.71 V; a single pixel at a 1.1 V or 0.9 V reset between 1.0 V pixels reads
+within PEDSINGLE of its neighbours (row pedestal_single_pixel, doc/note_pedestal_single_pixel.rst).
+The preamplifier's closed-loop bandwidth is set by settling and slew at the slow corner; the white
+noise after CDS grows with it (doc/note_preamp_noise.rst).
 
 ## Results
 
@@ -125,7 +130,7 @@ missed stretch rows.
 | block | source | layout | contents |
 |---|---|---|---|
 | bias | xschem/bias.sch | | constant-gm beta multiplier (res_high_po), start-up disabled by pd, power-down switches |
-| preamp | xschem/preamp.sch | layout/preamp.tcl | preamp_ota (native nfet_03v3_nvt pair into a folded cascode with lightly degenerated fold sources, PMOS second stage, Miller capacitors with nulling resistor, 1.2 pF MIM from out to vss, filtered bias) and preamp_feedback (Rf, Rg as 2 x 2 series units of one res_high_po_1p41 unit, interleaved), with the feedback tap fb and the inverting input inn as separate pins that the top level joins |
+| preamp | xschem/preamp.sch | layout/preamp.tcl | preamp_ota (native nfet_03v3_nvt pair into a folded cascode with lightly degenerated fold sources, PMOS second stage, Miller capacitors with nulling resistor, 1.2 pF MIM from out to vss, tail and sink on a filtered local bias diode fed from pbias) and preamp_feedback (Rf, Rg as 2 x 2 series units of one res_high_po_1p41 unit, interleaved), with the feedback tap fb and the inverting input inn as separate pins that the top level joins |
 | cds | xschem/cds.sch | layout/cds.tcl | clamp and sample pairs (LVT transmission gates; Cc of eight and Ch of two 0.5 pF MIM units in one common-centroid array with a ring of dummies), one starved phase driver each, and the open detector that closes the clamp again after ts |
 | follower | xschem/follower.sch | | nfet_01v8_lvt source follower with its body on its source, 300 uA nfet_01v8 sink |
 | sequencer | rtl/sequencer.sv | flow/ (OpenROAD, sky130hd) | the kit's clock-gate cell at the clk pin, release synchroniser and 5-bit counter that raise ready on the 32nd clk edge after pd falls (doc/note_sequencer.rst) |
@@ -182,7 +187,7 @@ computed by `altcor/measure.py`, which the decks run as their post script.
 |---|---|---|
 | channel | the 40-pixel pattern with the worst steps and seeded random levels | pixel_errors, cds_gain |
 | linearity | 16 signal levels at 0.9 V and at 1.1 V reset | nonlinearity_pct |
-| pedestal | 150 mV signal, reset 0.95 V to 1.05 V and back | pedestal_mv |
+| pedestal | 150 mV signal, reset held 0.95 V to 1.05 V and back (the same at 300 mV), then single pixels at 1.1 V and 0.9 V between 1.0 V pixels | pedestal_mv (held steps), pedestal_single_mv (single pixels), pedestal_full_scale_mv |
 | offset | three dark pixels, 30 mismatch samples a corner | dark_out_mv |
 | wakeup | the pattern with pd held low and with pd released at 1 us, with the sequencer and clk toggling | wake_us, ready_cycles, ready_us, out_error_at_ready_mv |
 | supply | the pattern running, then power-down with in at 1.1 V and clk and the phases toggling in a second transient with tighter time-step control, with the sequencer | active_ma, pd_ua |

@@ -22,7 +22,9 @@ main figure is the input-referred noise after CDS, 175 uV rms at typical and 204
 ```
 
 The preamp is a native-pair folded cascode with a PMOS second stage and Miller compensation, in a
-non-inverting gain of 2 with res_high_po feedback. The clamp and sample pairs are LVT transmission
+non-inverting gain of 2 with res_high_po feedback. Its tail and sink take their bias from a local
+diode fed from pbias, so the kick of each reset edge stays off nbias, which the cds drivers and the
+follower share. The clamp and sample pairs are LVT transmission
 gates driven by starved phase drivers. The clamp capacitor Cc (eight 0.5 pF MIM units) is clamped
 to vclamp at the reset level, and the sample switch then carries the signal level onto Ch (two
 units). The held value is vclamp + k (pre(ts) - pre(tc)), with k = Cc / (Cc + Ch + Cx) of about
