@@ -38,8 +38,8 @@ testbench were run once, outside CI, at these crossings:
 The corners are defined in crossings/crossings.toml, which includes the channel's configuration,
 and `make -j2 crossings` runs the testbenches and writes build/crossings/BENCH.txt.
 
-The section After the preamp rework holds the run on the present design; the sections before it
-hold the runs on earlier designs and the fixes that they led to.
+The section After the cascode and tail bias change holds the run on the present design; the
+sections before it hold the runs on earlier designs and the fixes that they led to.
 
 First run
 ---------
@@ -461,3 +461,198 @@ other crossings; at ff, 85 C, 1.71 V with resistors and capacitors high they rea
   the samples differ, not traced further. The gap at ff_hot_rc_high
   (1.16 ns against 1 ns) runs without samples; doc/mismatch.rst gives its spread at ff_hot.
 - The noise after CDS holds at every crossing; it is highest at ff_hot_low_supply, 199.3 uV.
+
+
+After the cascode and tail bias change
+--------------------------------------
+
+Run `make crossings CROSSING_SAMPLES="-j 2"` with the circuits and testbenches of commit d7deb9d
+(crossings/crossings.toml unchanged): the cascode-bias diode M10 a regular-Vt device, and the tail
+and sink on a local diode fed from pbias (note Pedestal of a single pixel at the top of the reset
+range). The startup testbench was run again alone with `make build/crossings/startup.txt`, because
+two make runs had written its file at once. The rows that CI samples were sampled at each
+crossing, 30 samples each, and the cds testbench's samples give the ranges of its three figures.
+The channel, linearity and pedestal testbenches ran at ff_hot_rc_high as before (`signoff sim
+crossings/crossings.toml channel linearity pedestal --corner ff_hot_rc_high -j 3`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - ss_cold_rc_low
+     - ss_cold
+     - ff_hot_low_supply
+     - ff_hot_rc_high
+   * - bias unit (uA)
+     - 5 to 20
+     - 10.98
+     - 6.94
+     - 14.68
+     - 9.20
+   * - bias start (ns)
+     -
+     - 100
+     - 39
+     - 94
+     - 26
+   * - preamp f0 (MHz)
+     - at least 30
+     - 63.1 (60.3 to 66.6)
+     - 37.7 (36.0 to 40.0)
+     - 52.6 (50.8 to 55.3)
+     - 31.2 (29.9 to 33.1)
+   * - preamp settling (ns)
+     - at most 70
+     - 33.7 (31.0 to 40.3)
+     - 52.7 (48.7 to 60.3)
+     - 37.2 (34.4 to 43.1)
+     - 56.2 (52.1 to 64.8)
+   * - preamp slew (V/us)
+     - at least 50
+     - 97.1 (93.8 to 99.2)
+     - 59.0 (55.4 to 60.5)
+     - 87.5 (85.2 to 91.0)
+     - 63.5 (60.0 to 65.1)
+   * - preamp pair margin (V)
+     - at least 0
+     - 0.342 (0.328 to 0.349)
+     - 0.296 (0.283 to 0.303)
+     - 0.147 (0.132 to 0.154)
+     - 0.236 (0.221 to 0.245)
+   * - preamp tail margin (V)
+     - at least 0
+     - 0.266 (0.263 to 0.274)
+     - 0.295 (0.292 to 0.302)
+     - 0.404 (0.400 to 0.412)
+     - 0.465 (0.462 to 0.473)
+   * - preamp fold margin (V)
+     - at least 0.02
+     - 0.037 (0.027 to 0.047)
+     - 0.058 (0.048 to 0.067)
+     - 0.092 (0.080 to 0.102)
+     - 0.125 (0.117 to 0.136)
+   * - preamp closed-loop gain
+     -
+     - 1.9993 (1.9698 to 2.0253)
+     - 1.9993 (1.9700 to 2.0250)
+     - 1.9984 (1.9681 to 2.0249)
+     - 1.9997 (1.9716 to 2.0241)
+   * - preamp density at 10 MHz (nV/rtHz)
+     -
+     - 8.85 (8.75 to 9.10)
+     - 9.54 (9.37 to 9.76)
+     - 11.16 (11.07 to 11.43)
+     - 12.29 (12.05 to 12.63)
+   * - clamp path (ohm)
+     - at most 490
+     - 227 (225 to 229)
+     - 227 (225 to 229)
+     - 203 (203 to 204)
+     - 201 (200 to 202)
+   * - clamp after sample (ns)
+     - at least 1
+     - 3.46 (3.17 to 3.89)
+     - 3.14 (2.73 to 3.64)
+     - 2.06 (1.87 to 2.34)
+     - 1.16 (0.93 to 1.41)
+   * - clamp reclose (ns)
+     - at most 8
+     - 6.93 (6.66 to 7.32)
+     - 7.40 (7.08 to 7.82)
+     - 4.65 (4.48 to 4.90)
+     - 4.34 (4.14 to 4.56)
+   * - follower deviation (mV)
+     - at most 0.225
+     - 0.099
+     - 0.053
+     - 0.108
+     - 0.066
+   * - start-up (us)
+     - at most 5
+     - 0.30
+     - 0.40
+     - 0.23
+     - 0.25
+   * - model noise_uv (uV)
+     - at most 250
+     - 167.6
+     - 152.9
+     - 197.0
+     - 179.2
+   * - model tail beyond 10 GHz (%)
+     - at most 10
+     - 0.45
+     - 0.31
+     - 0.47
+     - 0.32
+   * - model noise_hold_uv (uV)
+     -
+     - 100.2
+     - 92.0
+     - 138.2
+     - 124.7
+   * - model f0 (MHz)
+     - 30 to 48
+     - 53.3
+     - 31.7
+     - 45.7
+     - 26.9
+   * - model gain error (%)
+     - at most 1
+     - 0.57
+     - 0.47
+     - 0.43
+     - 0.41
+   * - pixel errors, worst pixel (mV)
+     - 0, at most 0.9
+     -
+     -
+     -
+     - 0, 0.137
+   * - nonlinearity (%)
+     - at most 0.2
+     -
+     -
+     -
+     - 0.030
+   * - pedestal, held steps (mV)
+     - at most 1
+     -
+     -
+     -
+     - 0.018
+   * - pedestal, single pixels (mV)
+     - at most 1
+     -
+     -
+     -
+     - 0.052
+
+The low-supply rows also run at 1.71 V at each of the other crossings; at ff, 85 C, 1.71 V with
+resistors and capacitors high they read f0 29.6 MHz to 32.6 MHz, settling 54.6 ns to 65.0 ns, the
+pair margin 0.064 V to 0.085 V and the fold margin 0.116 V to 0.137 V over 30 samples, and the
+nonlinearity 0.031 %, the held pedestal 0.032 mV and the single-pixel pedestal 0.075 mV.
+
+- The preamp's f0 at ff_hot_rc_high reads 29.9 MHz in one sample of 30 at 1.89 V (30.6 MHz at
+  worst before) and 29.6 MHz in one sample at 1.71 V (29.5 MHz before). The tail and sink now run
+  7 % below the unit ratio, which keeps the model's f0 at ff_hot 0.9 MHz under its 48 MHz and costs
+  about 2 % of f0 here. Every sample's step settles within 65 ns. This stays in signoff/pending as
+  crossing_f0_rc_high.
+- The model's f0 leaves its window at the same two crossings as before: 53.3 MHz at
+  ss_cold_rc_low and 26.9 MHz at ff_hot_rc_high. At ss_cold_rc_low the noise is 167.6 uV against
+  250 uV; at ff_hot_rc_high the channel has no pixel error, its worst pixel is 0.137 mV against
+  0.9 mV, and the nonlinearity and both pedestals hold at 1.89 V and 1.71 V. Listed in
+  signoff/pending as crossing_model_f0.
+- The pair margin at ff_hot_low_supply is 0.132 V in the worst sample (0.027 V before), and the
+  closed-loop gain there 1.998. The fold margin is lowest at ss_cold_rc_low, 27 mV in the worst
+  sample against the row's 20 mV (88 mV before); at ss_cold it keeps 48 mV (35 mV before). The
+  likely reason, not traced further: low resistors raise the bias current, and the old LVT diode,
+  deep in strong inversion, lowered f1 as its current rose, while the regular-Vt diode near the
+  cascodes' density follows them instead.
+- The gap between the sample switch opening and the clamp closing, which row clamp_after_sample
+  holds without samples, reads 0.93 ns in its worst sample at ff_hot_rc_high against 1 ns (1.16 ns
+  nominal, as before). The cds and its testbench are unchanged by this run's design change; the
+  samples at the crossings come from the cds testbench's sampled reclose row. Listed in
+  signoff/pending as crossing_gap_rc_high.
+- The noise after CDS holds at every crossing; it is highest at ff_hot_low_supply, 197.0 uV.
