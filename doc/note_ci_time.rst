@@ -358,3 +358,13 @@ every configuration, with the same figures as the run on commit 16cef8a. Its sim
 124.7 minutes (wakeup 27.6, offset 20.3, cds 15.3, preamp 11.1, supply 6.1), and with both flow runs
 and the DRC, LVS and extraction to about 128 minutes, against 150. The two runs differ by the
 machine's speed, not by the project.
+
+The pedestal testbench now runs 6.7 us instead of 5.1 us, for eight added pixels (single pixels at
+a 1.1 V and a 0.9 V reset). The fresh-clone `.ci/run` on commit 6040f02 took 1668 s and ended
+SIGNOFF PASS for every configuration, but a `make records` run shared the machine with it for the
+whole run, two simulations at a time. Its simulations summed to 166.3 minutes (wakeup 39.3, cds
+25.9, offset 22.2, planted fault no_startup 14.4, preamp 13.6, linearity 10.8, channel 10.5, startup
+10.2, pedestal 9.4, supply 7.3), over the 150 allowed. The benches that did not change ran 1.1 to 1.7
+times as long as on commit e94511a, which shows the load rather than the project; pedestal's four
+runs took 9.4 minutes under that load, against 6.9 to 8.0 minutes idle before. A run on an idle
+machine was not made, and the row ci_time in signoff/pending stays until one is.

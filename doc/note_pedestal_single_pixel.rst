@@ -69,4 +69,58 @@ track nbl.
 Results
 -------
 
-RESULTS
+Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on commit 6040f02,
+extracted preamp and cds, schematic bias and follower; the ranges are from `make mismatch` on the
+circuits of commit d7deb9d (record Mismatch, section After the cascode and tail bias change), and
+ff_hot_rc_high from the crossings run (record Crossings of the operating ranges, same section).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (mV), at most 1
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff, 85 C, 1.71 V
+     - ff_hot_rc_high
+   * - single pixels, pedestal_single_mv
+     - 0.045
+     - 0.049
+     - 0.063
+     - 0.106
+     - 0.052
+   * - over 30 mismatch samples
+     - 0.043 to 0.109
+     - 0.042 to 0.131
+     - 0.053 to 0.228
+     -
+     -
+   * - held steps, pedestal_mv
+     - 0.008
+     - 0.014
+     - 0.006
+     - 0.048
+     - 0.018
+   * - held steps, before (commit 16cef8a)
+     - 0.362
+     - 0.442
+     - 0.262
+     - 0.613
+     -
+
+The held steps fell as far as the single pixels: the kick on nbias, which moved out with the
+reset step before the next sample, was most of the channel's pedestal. For the same reason
+nonlinearity fell to 0.032 / 0.045 / 0.049 % (0.110 / 0.141 / 0.071 % before) and the worst pixel
+of the 40-pixel pattern to 0.134 / 0.188 / 0.191 mV (0.455 / 0.531 / 0.368 mV), all at tt /
+ss_cold / ff_hot in the same run. cds_pedestal, the cds configuration's locked row, reads
+microvolts now, and its testbench and the pedestal testbench list their figures as printed, so
+that signoff takes them in mV.
+
+Other figures of the same run against the run on commit 16cef8a: noise after CDS 173.7 / 152.9 /
+200.7 uV (175.3 / 153.6 / 203.7); the model's f0 38.0 / 31.7 / 47.1 MHz (39.3 / 32.6 / 47.8);
+model_gain 0.50 / 0.47 / 0.53 % (0.23 / 0.17 / 0.32 %), because the transistors' CDS gain no
+longer carries the follower's current step, which the model does not have; the preamp's worst
+settling at ss_cold 60.3 ns and slew 55.4 V/us over 30 samples; the fold margin at ss_cold 48 mV in
+the worst sample; active current at tt 1.673 mA (1.664 mA).
+
+The pedestal testbench runs 6.7 us instead of 5.1 us for the eight added pixels.

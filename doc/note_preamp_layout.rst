@@ -3,8 +3,9 @@ Preamplifier layout
 
 The cell preamp is drawn by one Magic script, ``layout/preamp.tcl``, from the PDK's device
 generators and explicit wires, and ``make layout`` writes it to ``build/layout/preamp.gds``. It is
-183 um wide and 210 um high and carries the sizes of the reworked schematic (see the note on the
-preamp's noise above the loop's bandwidth). The feedback tap ``fb`` and the inverting input ``inn`` are separate ports, which the
+184 um wide and 213 um high and carries the sizes of the schematic (see the notes on the preamp's
+noise above the loop's bandwidth and on the pedestal of a single pixel at the top of the reset
+range). The feedback tap ``fb`` and the inverting input ``inn`` are separate ports, which the
 top level joins, so a testbench can break the loop of the extracted cell (design review R16).
 
 .. image:: preamp_layout.png

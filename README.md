@@ -21,7 +21,7 @@ The subtraction is a correlated clamp and sample. The clamp capacitor Cc is clam
 the reset level and then, through the sample switch, carries the signal level onto the hold
 capacitor Ch. The held value is vclamp + k (pre(ts) - pre(tc)) with k = Cc / (Cc + Ch + Cx), 0.766
 at tt with the drawn array (model testbench), so the CDS gain from the input to out is about
-2 x 0.766 x 0.984 = 1.508; the channel testbench measured 1.503 at tt (extracted, run below), 0.23 % lower (row model_gain). The sample phase starts while the
+2 x 0.766 x 0.984 = 1.507; the channel testbench measured 1.500 at tt (extracted, run below), 0.50 % lower (row model_gain). The sample phase starts while the
 clamp is still closed, so hold is reset to the clamp level in every pixel and keeps no memory of
 the previous one. Once the sample switch is open, the clamp closes again within 8 ns, before the
 next reset edge, so x never follows the next reset step above vdd (doc/note_hold_leakage.rst,
@@ -29,7 +29,7 @@ doc/note_cds_reclose.rst). The preamp's tail and sink take their bias from a dio
 the kick of each reset edge stays off nbias, which the follower's sink shares, and its cascode bias
 tracks the cascodes' threshold, so the input pair keeps its headroom at the top of the input range
 at ff, 85 C and 1.71 V; a single pixel at a 1.1 V or 0.9 V reset between 1.0 V pixels reads
-within PEDSINGLE of its neighbours (row pedestal_single_pixel, doc/note_pedestal_single_pixel.rst).
+within 0.063 mV of its neighbours at the three corners and 0.106 mV at ff, 85 C and 1.71 V (row pedestal_single_pixel, doc/note_pedestal_single_pixel.rst).
 The preamplifier's closed-loop bandwidth is set by settling and slew at the slow corner; the white
 noise after CDS grows with it (doc/note_preamp_noise.rst).
 
@@ -43,7 +43,7 @@ from the extracted preamp and cds. The datasheet (doc/datasheet.md) lists every 
 measures and where its figure comes from.
 
 The table below is written by `python3 doc/datasheet_table.py --by-corner` from the run `signoff
-run signoff/altcor.toml` in the fresh-clone `.ci/run` on commit 16cef8a, which ended SIGNOFF PASS.
+run signoff/altcor.toml` in the fresh-clone `.ci/run` on commit 6040f02, which ended SIGNOFF PASS.
 signoff prints "met on the schematic" for every row of this configuration, also where a cell is
 extracted, and the table shortens it to "met". A range is over 30 mismatch samples.
 
@@ -51,46 +51,48 @@ extracted, and the table shortens it to "met". A range is over 30 mismatch sampl
 |---|---|---|---|---|---|---|---|
 | function_tt | channel.pixel_errors | at most 0 | 0 |  |  |  | met |
 | function | channel.pixel_errors | at most 0 | 0 | 0 | 0 |  | met |
-| noise | model.noise_uv | at most 250 uV | 175.3 | 153.6 | 203.7 |  | met |
-| nonlinearity | linearity.nonlinearity_pct | at most 0.2 % | 0.11 | 0.1412 | 0.07052 |  | met |
-| pedestal | pedestal.pedestal_mv | at most 1 mV | 0.3622 | 0.4416 | 0.2618 |  | met |
-| dark_offset | offset.dark_out_mv | at most 6.666 mV | 1.046 | 1.117 | 0.9846 |  | met |
-| wakeup | wakeup.wake_us | at most 5 us | 0.645 | 0.845 | 0.645 |  | met |
-| active_current | supply.active_ma | at most 2.2 mA | 1.664 |  |  |  | met |
-| pd_current | supply.pd_ua | at most 2 uA |  |  | 0.1599 |  | met |
-| model_gain | model.gain_error_pct | at most 1 % | 0.2336 | 0.1652 | 0.3247 |  | met |
-| noise_stretch | model.noise_uv | at most 100 uV | 175.3 | 153.6 | 203.7 |  | missed (stretch) |
-| dynamic_range_stretch | model.dr_db | at least 69.5 dB | 64.67 | 65.82 | 63.36 |  | missed (stretch) |
-| stability | stability.phase_margin_deg | at least 60 deg | 80.95 | 82.17 | 80.52 |  | met |
-| startup | startup.start_us | at most 5 us | 0.3738 | 0.5482 | 0.2578 |  | met |
+| noise | model.noise_uv | at most 250 uV | 173.7 | 152.9 | 200.7 |  | met |
+| nonlinearity | linearity.nonlinearity_pct | at most 0.2 % | 0.03157 | 0.04548 | 0.04871 |  | met |
+| pedestal | pedestal.pedestal_mv | at most 1 mV | 0.008392 | 0.01404 | 0.006243 |  | met |
+| dark_offset | offset.dark_out_mv | at most 6.666 mV | 1.132 | 1.201 | 1.071 |  | met |
+| wakeup | wakeup.wake_us | at most 5 us | 0.445 | 0.645 | 0.445 |  | met |
+| active_current | supply.active_ma | at most 2.2 mA | 1.673 |  |  |  | met |
+| pd_current | supply.pd_ua | at most 2 uA |  |  | 0.1606 |  | met |
+| model_gain | model.gain_error_pct | at most 1 % | 0.5014 | 0.4748 | 0.5259 |  | met |
+| noise_stretch | model.noise_uv | at most 100 uV | 173.7 | 152.9 | 200.7 |  | missed (stretch) |
+| dynamic_range_stretch | model.dr_db | at least 69.5 dB | 64.74 | 65.85 | 63.49 |  | missed (stretch) |
+| stability | stability.phase_margin_deg | at least 60 deg | 80.38 | 81.77 | 79.49 |  | met |
+| startup | startup.start_us | at most 5 us | 0.2723 | 0.3976 | 0.1935 |  | met |
 | logic_bench | logic.failures | at most 0 | 0 |  |  |  | met |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 |  |  |  | met |
 | flow_route | flow.route_violations | at most 0 | 0 |  |  |  | met |
 | flow_setup | flow.setup_slack_ns | at least 0 ns | 156.4 |  |  |  | met |
 | flow_hold | flow.hold_slack_ns | at least 0 ns | 0.156 |  |  |  | met |
-| worst_pixel | channel.pixel_residual_mv | at most 0.9 mV | 0.4545 | 0.5309 | 0.3677 |  | met |
-| preamp_bandwidth | preamp.preamp_f0_mhz | at least 30 MHz | 44.18 to 48.44 | 36.85 to 40.89 | 53.17 to 57.05 |  | met |
-| preamp_settling | preamp.settle_ns | at most 70 ns | 43.88 to 47.87 | 52.7 to 59.54 | 38.23 to 42.47 |  | met |
-| preamp_slew | preamp.slew_v_per_us | at least 50 V/us | 79.77 to 83.19 | 55.74 to 61.02 | 86.16 to 93.43 |  | met |
-| preamp_pair_headroom | preamp.pair_margin_v | at least 0 V | 0.2558 | 0.3027 | 0.1853 |  | met |
-| preamp_tail_headroom | preamp.tail_margin_v | at least 0 V | 0.3466 | 0.291 | 0.3969 |  | met |
-| fold_margin | preamp.fold_margin_v | at least 0.02 V | 0.1154 to 0.1537 | 0.03546 to 0.07445 | 0.219 to 0.2556 |  | met |
+| worst_pixel | channel.pixel_residual_mv | at most 0.9 mV | 0.1339 | 0.1879 | 0.1913 |  | met |
+| preamp_bandwidth | preamp.preamp_f0_mhz | at least 30 MHz | 42.74 to 47.41 | 35.96 to 40.05 | 52.47 to 57.64 |  | met |
+| preamp_settling | preamp.settle_ns | at most 70 ns | 39.55 to 51 | 48.7 to 60.32 | 33.1 to 43.75 |  | met |
+| preamp_slew | preamp.slew_v_per_us | at least 50 V/us | 75.9 to 81.34 | 55.44 to 60.46 | 87.89 to 93.92 |  | met |
+| preamp_pair_headroom | preamp.pair_margin_v | at least 0 V | 0.2952 | 0.2965 | 0.3088 |  | met |
+| preamp_tail_headroom | preamp.tail_margin_v | at least 0 V | 0.3563 | 0.2948 | 0.4187 |  | met |
+| fold_margin | preamp.fold_margin_v | at least 0.02 V | 0.07509 to 0.09577 | 0.04793 to 0.06721 | 0.08031 to 0.1008 |  | met |
 | clamp_path | cds.r_clamp_ohm | at most 490 ohm | 210.5 | 226.6 | 201.5 |  | met |
-| clamp_after_sample | cds.gap_ns | at least 1 ns | 2.087 | 3.136 | 1.558 |  | met |
-| clamp_reclose | cds.reclose_ns | at most 8 ns | 5.325 | 7.4 | 4.024 |  | met |
-| clamp_reclose_mismatch | cds.reclose_ns | at most 8 ns |  | 7.069 to 7.95 |  |  | met |
+| clamp_after_sample | cds.gap_ns | at least 1 ns | 2.087 | 3.138 | 1.558 |  | met |
+| clamp_reclose | cds.reclose_ns | at most 8 ns | 5.325 | 7.401 | 4.025 |  | met |
+| clamp_reclose_mismatch | cds.reclose_ns | at most 8 ns |  | 7.083 to 7.823 |  |  | met |
 | bias_unit | bias.unit_ua | 5 to 20 uA | 9.846 | 6.938 | 14.89 |  | met |
 | follower_linearity | follower.follower_inl_mv | at most 0.225 mV | 0.07687 | 0.0533 | 0.1227 |  | met |
-| model_f0 | model.f0_mhz | 30 to 48 MHz | 39.26 | 32.6 | 47.75 |  | met |
-| active_current_corners | supply.active_ma | at most 2.2 mA | 1.664 | 1.211 | 2.481 |  | missed (stretch) |
-| pd_current_corners | supply.pd_ua | at most 2 uA | 0.04193 | 0.2225 | 0.1599 |  | met (stretch) |
+| model_f0 | model.f0_mhz | 30 to 48 MHz | 38.02 | 31.7 | 47.1 |  | met |
+| pedestal_single_pixel | pedestal.pedestal_single_mv | at most 1 mV | 0.04519 | 0.04865 | 0.06297 |  | met |
+| active_current_corners | supply.active_ma | at most 2.2 mA | 1.673 | 1.219 | 2.488 |  | missed (stretch) |
+| pd_current_corners | supply.pd_ua | at most 2 uA | 0.04214 | 0.2226 | 0.1606 |  | met (stretch) |
 | ready_edge | wakeup.ready_cycles | 32 to 32 | 32 | 32 | 32 |  | met |
-| ready_after_wake | wakeup.out_error_at_ready_mv | at most 1 mV | 0.0003675 | 0.0003259 | 0.0004226 |  | met |
-| preamp_pair_headroom_low_supply | preamp.pair_margin_v | at least 0 V |  |  | 0.02733 to 0.05161 | vdd = 1.71 | met |
-| fold_margin_low_supply | preamp.fold_margin_v | at least 0.02 V |  |  | 0.2111 to 0.2464 | vdd = 1.71 | met |
-| preamp_settling_low_supply | preamp.settle_ns | at most 70 ns |  |  | 45.88 to 54.03 | vdd = 1.71 | met |
-| nonlinearity_low_supply | linearity.nonlinearity_pct | at most 0.2 % |  |  | 0.07416 | vdd = 1.71 | met |
-| pedestal_low_supply | pedestal.pedestal_mv | at most 1 mV |  |  | 0.6131 | vdd = 1.71 | met |
+| ready_after_wake | wakeup.out_error_at_ready_mv | at most 1 mV | 0.0001378 | 4.668e-05 | 0.000228 |  | met |
+| preamp_pair_headroom_low_supply | preamp.pair_margin_v | at least 0 V |  |  | 0.1319 to 0.154 | vdd = 1.71 | met |
+| fold_margin_low_supply | preamp.fold_margin_v | at least 0.02 V |  |  | 0.07965 to 0.1024 | vdd = 1.71 | met |
+| preamp_settling_low_supply | preamp.settle_ns | at most 70 ns |  |  | 34.41 to 43.1 | vdd = 1.71 | met |
+| nonlinearity_low_supply | linearity.nonlinearity_pct | at most 0.2 % |  |  | 0.04944 | vdd = 1.71 | met |
+| pedestal_low_supply | pedestal.pedestal_mv | at most 1 mV |  |  | 0.04786 | vdd = 1.71 | met |
+| pedestal_single_pixel_low_supply | pedestal.pedestal_single_mv | at most 1 mV |  |  | 0.106 | vdd = 1.71 | met |
 
 The noise row's figure is the converged integral (model, on the extracted preamp and cds, in the
 same run); its margin to the 250 uV limit is 74.7 / 96.4 / 46.3 uV at tt / ss_cold / ff_hot, with
@@ -101,11 +103,11 @@ cell:
 
 | configuration | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 81.6 | 82.8 | 81.2 | `signoff run signoff/preamp.toml`, commit 16cef8a |
-| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | 0.132 | 0.155 | 0.088 | `signoff run signoff/cds.toml`, commit 16cef8a |
+| signoff/preamp.toml | preamp_loop.phase_margin_deg, loaded by cds in either state | at least 60 deg | 81.0 | 82.4 | 80.1 | `signoff run signoff/preamp.toml`, commit 6040f02 |
+| signoff/cds.toml | cds_pedestal.pedestal_mv, 200 mV reset step at pre | at most 1 mV | 0.014 | 0.017 | 0.001 | `signoff run signoff/cds.toml`, commit 6040f02 |
 
 Both end SIGNOFF PASS, with no DRC error in the kit's KLayout deck and Magic's full rules and an
-LVS match (preamp 38444 um2, cds 19797 um2), in the same fresh-clone run.
+LVS match (preamp 39130 um2, cds 19797 um2), in the same fresh-clone run.
 
 The noise after CDS is a model estimate from .noise, integrated to convergence with its tail
 beyond 10 GHz under 0.5 % of the variance (the datasheet's Noise section gives its readings, and
@@ -120,10 +122,12 @@ drawn cell's supply resistance (`make resistance`, outside CI) in doc/note_pream
 Away from the three corners: doc/crossings.rst records each block's testbench and the model at
 the crossings of the operating ranges (`make crossings`), and doc/mismatch.rst the block,
 linearity and pedestal testbenches with 30 mismatch samples at each corner (`make mismatch`). Both
-run outside CI, and both were rerun on the reworked and redrawn preamp. Still open, and listed in
-`signoff/pending`: the preamp's f0 at ff, 85 C, 1.71 V with resistors and capacitors high (one
-sample of 30 at 29.5 MHz), the model's f0 outside its window at two crossings, and the three
-missed stretch rows.
+run outside CI, and both were rerun on the preamp with its regular-Vt cascode-bias diode and the
+local bias of its tail and sink. Still open, and listed in `signoff/pending`: the preamp's f0 at
+ff, 85 C with resistors and capacitors high (one sample of 30 below 30 MHz at 1.89 V and one at
+1.71 V), the model's f0 outside its window at two crossings, the cds gap at that crossing (0.93 ns
+in one sample against 1 ns), the CI run time on an idle machine, and the three missed stretch
+rows.
 
 ## Blocks
 
@@ -232,18 +236,19 @@ OPEN.
 `make test`. Icarus, Yosys and OpenROAD with its flow scripts (`$FLOW_HOME`, default
 /opt/orfs/flow) come with the machine, like the tools above.
 A whole `.ci/run` in a fresh clone (git clone, ../shared beside it, an empty HOME and an environment
-holding only PATH, Python packages already installed) took 1334 s (22.2 minutes) on an 8-core
-machine with no other simulation running, on commit e94511a, and ended SIGNOFF PASS for all three
-configurations with the figures of the table above, against the 30 minutes that CI allows there. The
-runs of `signoff run` in it, each simulation from its deck's writing to its log's last line summed
-over every testbench, sample, corner and planted fault, plus the flow and the DRC, LVS and
-extraction, came to about 126 minutes, and with the flow that `make` runs for the sequencer's
-netlist to about 128 minutes, against 150 minutes, so that a 2-core machine can finish within its
-120-minute limit. The longest are wakeup (three runs, about 28 minutes), offset (90 samples, about
-20 minutes), cds (33 runs, about 15 minutes) and preamp (123 runs, about 11 minutes). The margin
-depends on the machine. The run on commit 16cef8a took 1660 s on a machine that ran the same
-testbenches about 1.2 times slower, and summed to about 154 minutes. doc/note_ci_time.rst gives how
-the benches were shortened and the figures that show their rows unchanged.
+holding only PATH, Python packages already installed) took 1668 s (27.8 minutes) on an 8-core
+machine on commit 6040f02 and ended SIGNOFF PASS for all three configurations with the figures of
+the tables above, against the 30 minutes that CI allows there. A `make records` run shared the
+machine for the whole of it, two simulations at a time, and the runs of `signoff run` in it, each
+simulation from its deck's writing to its log's last line summed over every testbench, sample,
+corner and planted fault, came to 166 minutes, over the 150 minutes that let a 2-core machine finish
+within its 120-minute limit. The same sum on an idle machine was not measured on this commit; on
+commit e94511a it was 124.7 minutes, and the only testbench that grew since is pedestal, by its
+eight added pixels (9.4 minutes here for its four runs, against 6.9 to 8.0 minutes before). The
+longest are wakeup (three runs, 39 minutes here), cds (33 runs, 26 minutes), offset (90 samples,
+22 minutes) and preamp (123 runs, 14 minutes). This stays in signoff/pending as ci_time until a
+run on an idle machine measures it. doc/note_ci_time.rst gives how the benches were shortened and
+the figures that show their rows unchanged.
 
 ## Planted faults
 

@@ -5,7 +5,7 @@ sensor, a SKY130 hard macro. It takes the sensor output directly, amplifies it b
 reset level from the signal level on a clamp capacitor, holds the difference and buffers it for the
 next stage. It runs at 5 MS/s on 1.71 V to 1.89 V from -20 C to 85 C. A power-down pin turns every
 current off, and a small sequencer raises ready 32 pixel clocks after power-down is released. Its
-main figure is the input-referred noise after CDS, 175 uV rms at typical and 204 uV rms at worst
+main figure is the input-referred noise after CDS, 174 uV rms at typical and 201 uV rms at worst
 (ff_hot), against 250 uV (model estimate on the extracted core, see Noise).
 
 ## Block diagram
@@ -76,7 +76,7 @@ edges.
 | CCD charge transfer, with feedthrough | 95 ns to 100 ns |
 | out, sampled by the next stage | 245 ns (out moves after ts as the clamp closes again and the next reset passes) |
 | ready after pd falls | 32 rising clk edges (33 in the setup window) |
-| out within 1 mV of a channel never powered down, after pd falls | 0.645 us to 0.845 us (row wakeup, at most 5 us) |
+| out within 1 mV of a channel never powered down, after pd falls | 0.445 us to 0.645 us (row wakeup, at most 5 us) |
 
 out is valid at one instant, 245 ns from the start of its pixel, and every figure of out in this
 datasheet is taken there. After ts it moves by a few millivolts, first as the clamp closes again and
@@ -93,52 +93,54 @@ extracted preamp and cds, or from a schematic. The table is written by doc/datas
 signoff's values.csv and table.md of the run named below, which ended SIGNOFF PASS. The noise
 row's margin to its 250 uV limit is in the Noise section.
 
-Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on commit 16cef8a. A range is over mismatch samples or over the row's own cases.
+Figures from `signoff run signoff/altcor.toml` in the fresh-clone .ci/run on commit 6040f02. A range is over mismatch samples or over the row's own cases.
 
 | row | what | limit | typ (tt) | min | max | over | source | status |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | pixels of the 40-pixel pattern more than 2 mV off the best-fit line, or all 40 when the fitted CDS gain is outside 1.0 to 2.0 (transistors) | at most 0 | 0 | 0 | 0 | tt | transistors: extracted preamp and cds, schematic bias and follower | met |
 | function | the same pattern at every corner (transistors) | at most 0 | 0 | 0 | 0 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
-| noise | input-referred noise after CDS, model estimate from the extracted core's .noise | at most 250 uV | 175.3 | 153.6 | 203.7 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
-| nonlinearity | of output full scale from a best-fit line over the 300 mV input range (transistors) | at most 0.2 % | 0.11 | 0.07052 | 0.1412 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
-| pedestal | output change for a 100 mV reset-pedestal step at mid-scale signal (transistors) | at most 1 mV | 0.3622 | 0.2618 | 0.4416 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
-| dark_offset | sigma of the untrimmed dark output over mismatch; 3 sigma at most 20 mV (transistors) | at most 6.666 mV | 1.046 | 0.9846 | 1.117 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
-| wakeup | output within 1 mV of a run without power-down, after power-down release (transistors) | at most 5 us | 0.645 | 0.645 | 0.845 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
-| active_current | supply current while running the pixel pattern (transistors) | at most 2.2 mA | 1.664 | 1.664 | 1.664 | tt | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
-| pd_current | supply current in power-down, with in at 1.1 V and clk and the phases toggling (transistors) | at most 2 uA |  | 0.1599 | 0.1599 | ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
-| model_gain | model CDS gain against the transistors for a sampled input | at most 1 % | 0.2336 | 0.1652 | 0.3247 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
-| noise_stretch (stretch) | input-referred noise after CDS (model) | at most 100 uV | 175.3 | 153.6 | 203.7 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | missed (stretch) |
-| dynamic_range_stretch (stretch) | 300 mV over the input-referred noise (model) | at least 69.5 dB | 64.67 | 63.36 | 65.82 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | missed (stretch) |
-| stability | preamplifier loop, loaded by the clamp and sample pairs in either state (transistors) | at least 60 deg | 80.95 | 80.52 | 82.17 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
-| startup | time to 90 % of the final bias current after supply ramps and power-down release; a dead core gives no figure (transistors) | at most 5 us | 0.3738 | 0.2578 | 0.5482 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| noise | input-referred noise after CDS, model estimate from the extracted core's .noise | at most 250 uV | 173.7 | 152.9 | 200.7 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
+| nonlinearity | of output full scale from a best-fit line over the 300 mV input range (transistors) | at most 0.2 % | 0.03157 | 0.03157 | 0.04871 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| pedestal | output change for a 100 mV reset-pedestal step at mid-scale signal (transistors) | at most 1 mV | 0.008392 | 0.006243 | 0.01404 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| dark_offset | sigma of the untrimmed dark output over mismatch; 3 sigma at most 20 mV (transistors) | at most 6.666 mV | 1.132 | 1.071 | 1.201 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| wakeup | output within 1 mV of a run without power-down, after power-down release (transistors) | at most 5 us | 0.445 | 0.445 | 0.645 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
+| active_current | supply current while running the pixel pattern (transistors) | at most 2.2 mA | 1.673 | 1.673 | 1.673 | tt | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
+| pd_current | supply current in power-down, with in at 1.1 V and clk and the phases toggling (transistors) | at most 2 uA |  | 0.1606 | 0.1606 | ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
+| model_gain | model CDS gain against the transistors for a sampled input | at most 1 % | 0.5014 | 0.4748 | 0.5259 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
+| noise_stretch (stretch) | input-referred noise after CDS (model) | at most 100 uV | 173.7 | 152.9 | 200.7 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | missed (stretch) |
+| dynamic_range_stretch (stretch) | 300 mV over the input-referred noise (model) | at least 69.5 dB | 64.74 | 63.49 | 65.85 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | missed (stretch) |
+| stability | preamplifier loop, loaded by the clamp and sample pairs in either state (transistors) | at least 60 deg | 80.38 | 79.49 | 81.77 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| startup | time to 90 % of the final bias current after supply ramps and power-down release; a dead core gives no figure (transistors) | at most 5 us | 0.2723 | 0.1935 | 0.3976 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
 | logic_bench | self-checking sequencer bench, failed checks | at most 0 | 0 | 0 | 0 | tt | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset | at most 0 | 0 | 0 | 0 | tt | RTL in Icarus | met |
 | flow_route | violations after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 | 0 | 0 | tt | routed standard cells, OpenSTA | met |
 | flow_setup | worst setup slack over the slow and fast corners, 5 % derate | at least 0 ns | 156.4 | 156.4 | 156.4 | tt | routed standard cells, OpenSTA | met |
 | flow_hold | worst hold slack over the slow and fast corners, 5 % derate | at least 0 ns | 0.156 | 0.156 | 0.156 | tt | routed standard cells, OpenSTA | met |
-| worst_pixel | worst pixel of the 40-pixel pattern off a plane fitted in signal and reset level, 0.2 % of the output full scale: 0.6 mV of nonlinearity and 0.3 mV of memory (extracted preamp and cds) | at most 0.9 mV | 0.4545 | 0.3677 | 0.5309 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
-| preamp_bandwidth | closed-loop f0 of the preamp, needed for settling on ss_cold (extracted preamp) | at least 30 MHz | 44.18 to 48.44 | 36.85 | 57.05 | tt, ss_cold, ff_hot | extracted preamp | met |
-| preamp_settling | a 1.0 V step at pre settles to 0.3 mV before the clamp instant (extracted preamp) | at most 70 ns | 43.88 to 47.87 | 38.23 | 59.54 | tt, ss_cold, ff_hot | extracted preamp | met |
-| preamp_slew | slew rate at pre (extracted preamp) | at least 50 V/us | 79.77 to 83.19 | 55.74 | 93.43 | tt, ss_cold, ff_hot | extracted preamp | met |
-| preamp_pair_headroom | Vds - Vdsat of the input pair from node voltages, the smaller at in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V | 0.2558 | 0.1853 | 0.3027 | tt, ss_cold, ff_hot | extracted preamp | met |
-| preamp_tail_headroom | Vds - Vdsat of the input pair's tail from node voltages, the smaller at in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V | 0.3466 | 0.291 | 0.3969 | tt, ss_cold, ff_hot | extracted preamp | met |
-| fold_margin | Vsd - Vdsat of the fold sources M4 and M5 from node voltages, the smaller at in = 0.6 V and 1.1 V, over mismatch (extracted preamp) | at least 0.02 V | 0.1154 to 0.1537 | 0.03546 | 0.2556 | tt, ss_cold, ff_hot | extracted preamp | met |
+| worst_pixel | worst pixel of the 40-pixel pattern off a plane fitted in signal and reset level, 0.2 % of the output full scale: 0.6 mV of nonlinearity and 0.3 mV of memory (extracted preamp and cds) | at most 0.9 mV | 0.1339 | 0.1339 | 0.1913 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| preamp_bandwidth | closed-loop f0 of the preamp, needed for settling on ss_cold (extracted preamp) | at least 30 MHz | 42.74 to 47.41 | 35.96 | 57.64 | tt, ss_cold, ff_hot | extracted preamp | met |
+| preamp_settling | a 1.0 V step at pre settles to 0.3 mV before the clamp instant (extracted preamp) | at most 70 ns | 39.55 to 51 | 33.1 | 60.32 | tt, ss_cold, ff_hot | extracted preamp | met |
+| preamp_slew | slew rate at pre (extracted preamp) | at least 50 V/us | 75.9 to 81.34 | 55.44 | 93.92 | tt, ss_cold, ff_hot | extracted preamp | met |
+| preamp_pair_headroom | Vds - Vdsat of the input pair from node voltages, the smaller at in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V | 0.2952 | 0.2952 | 0.3088 | tt, ss_cold, ff_hot | extracted preamp | met |
+| preamp_tail_headroom | Vds - Vdsat of the input pair's tail from node voltages, the smaller at in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V | 0.3563 | 0.2948 | 0.4187 | tt, ss_cold, ff_hot | extracted preamp | met |
+| fold_margin | Vsd - Vdsat of the fold sources M4 and M5 from node voltages, the smaller at in = 0.6 V and 1.1 V, over mismatch (extracted preamp) | at least 0.02 V | 0.07509 to 0.09577 | 0.04793 | 0.1008 | tt, ss_cold, ff_hot | extracted preamp | met |
 | clamp_path | clamp switch from x to vclamp at 1.30 V and 1.45 V; with the 10 ohm source the path stays below 500 ohm (extracted cds) | at most 490 ohm | 210.5 | 201.5 | 226.6 | tt, ss_cold, ff_hot | extracted cds | met |
-| clamp_after_sample | the clamp closes again only after the sample switch is fully open, so hold is not pulled to vclamp (extracted cds) | at least 1 ns | 2.087 | 1.558 | 3.136 | tt, ss_cold, ff_hot | extracted cds | met |
-| clamp_reclose | from ts to the clamp closed again, before the next reset edge 10 ns later lifts x through Cc (extracted cds) | at most 8 ns | 5.325 | 4.024 | 7.4 | tt, ss_cold, ff_hot | extracted cds | met |
-| clamp_reclose_mismatch | from ts to the clamp closed again, over mismatch at ss_cold (extracted cds) | at most 8 ns |  | 7.069 | 7.95 | ss_cold | extracted cds | met |
+| clamp_after_sample | the clamp closes again only after the sample switch is fully open, so hold is not pulled to vclamp (extracted cds) | at least 1 ns | 2.087 | 1.558 | 3.138 | tt, ss_cold, ff_hot | extracted cds | met |
+| clamp_reclose | from ts to the clamp closed again, before the next reset edge 10 ns later lifts x through Cc (extracted cds) | at most 8 ns | 5.325 | 4.025 | 7.401 | tt, ss_cold, ff_hot | extracted cds | met |
+| clamp_reclose_mismatch | from ts to the clamp closed again, over mismatch at ss_cold (extracted cds) | at most 8 ns |  | 7.083 | 7.823 | ss_cold | extracted cds | met |
 | bias_unit | one 10 uA unit mirrored from nbias, within half to twice its design value (schematic) | 5 to 20 uA | 9.846 | 6.938 | 14.89 | tt, ss_cold, ff_hot | schematic | met |
 | follower_linearity | follower deviation from a straight line over hold 0.98 V to 1.45 V, its 0.05 % share of the nonlinearity budget (schematic) | at most 0.225 mV | 0.07687 | 0.0533 | 0.1227 | tt, ss_cold, ff_hot | schematic | met |
-| model_f0 | the model's closed-loop f0 of the preamp, with cds in the sample state: settling needs 30 MHz, the noise budget allows 48 MHz (extracted preamp) | 30 to 48 MHz | 39.26 | 32.6 | 47.75 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
-| active_current_corners (stretch) | supply current running the pixel pattern, every corner (extracted preamp and cds, routed sequencer as standard cells) | at most 2.2 mA | 1.664 | 1.211 | 2.481 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | missed (stretch) |
-| pd_current_corners (stretch) | supply current in power-down with clk and the phases toggling, every corner (extracted preamp and cds, routed sequencer as standard cells) | at most 2 uA | 0.04193 | 0.04193 | 0.2225 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met (stretch) |
+| model_f0 | the model's closed-loop f0 of the preamp, with cds in the sample state: settling needs 30 MHz, the noise budget allows 48 MHz (extracted preamp) | 30 to 48 MHz | 38.02 | 31.7 | 47.1 | tt, ss_cold, ff_hot | model, on the extracted preamp and cds | met |
+| pedestal_single_pixel | output change between a single pixel at a 1.1 V or 0.9 V reset and its 1.0 V neighbours, at mid-scale signal (extracted preamp and cds) | at most 1 mV | 0.04519 | 0.04519 | 0.06297 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower | met |
+| active_current_corners (stretch) | supply current running the pixel pattern, every corner (extracted preamp and cds, routed sequencer as standard cells) | at most 2.2 mA | 1.673 | 1.219 | 2.488 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | missed (stretch) |
+| pd_current_corners (stretch) | supply current in power-down with clk and the phases toggling, every corner (extracted preamp and cds, routed sequencer as standard cells) | at most 2 uA | 0.04214 | 0.04214 | 0.2226 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met (stretch) |
 | ready_edge | rising clk edges from pd release to ready (routed sequencer, transistors) | 32 to 32 | 32 | 32 | 32 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
-| ready_after_wake | worst sampled out from ready on, off the run without power-down (transistors) | at most 1 mV | 0.0003675 | 0.0003259 | 0.0004226 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
-| preamp_pair_headroom_low_supply | Vds - Vdsat of the input pair at ff, 85 C and 1.71 V, in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V |  | 0.02733 | 0.05161 | ff_hot, vdd = 1.71 | extracted preamp | met |
-| fold_margin_low_supply | Vsd - Vdsat of the fold sources at ff, 85 C and 1.71 V, in = 0.6 V and 1.1 V, over mismatch (extracted preamp) | at least 0.02 V |  | 0.2111 | 0.2464 | ff_hot, vdd = 1.71 | extracted preamp | met |
-| preamp_settling_low_supply | a 1.0 V step at pre settles to 0.3 mV at ff, 85 C and 1.71 V, over mismatch (extracted preamp) | at most 70 ns |  | 45.88 | 54.03 | ff_hot, vdd = 1.71 | extracted preamp | met |
-| nonlinearity_low_supply | nonlinearity at ff, 85 C and 1.71 V, of output full scale from a best-fit line (extracted preamp and cds) | at most 0.2 % |  | 0.07416 | 0.07416 | ff_hot, vdd = 1.71 | transistors: extracted preamp and cds, schematic bias and follower | met |
-| pedestal_low_supply | output change for a 100 mV reset step at mid-scale signal at ff, 85 C and 1.71 V (extracted preamp and cds) | at most 1 mV |  | 0.6131 | 0.6131 | ff_hot, vdd = 1.71 | transistors: extracted preamp and cds, schematic bias and follower | met |
+| ready_after_wake | worst sampled out from ready on, off the run without power-down (transistors) | at most 1 mV | 0.0001378 | 4.668e-05 | 0.000228 | tt, ss_cold, ff_hot | transistors: extracted preamp and cds, schematic bias and follower, routed sequencer as standard cells | met |
+| preamp_pair_headroom_low_supply | Vds - Vdsat of the input pair at ff, 85 C and 1.71 V, in = 0.6 V and 1.1 V (extracted preamp) | at least 0 V |  | 0.1319 | 0.154 | ff_hot, vdd = 1.71 | extracted preamp | met |
+| fold_margin_low_supply | Vsd - Vdsat of the fold sources at ff, 85 C and 1.71 V, in = 0.6 V and 1.1 V, over mismatch (extracted preamp) | at least 0.02 V |  | 0.07965 | 0.1024 | ff_hot, vdd = 1.71 | extracted preamp | met |
+| preamp_settling_low_supply | a 1.0 V step at pre settles to 0.3 mV at ff, 85 C and 1.71 V, over mismatch (extracted preamp) | at most 70 ns |  | 34.41 | 43.1 | ff_hot, vdd = 1.71 | extracted preamp | met |
+| nonlinearity_low_supply | nonlinearity at ff, 85 C and 1.71 V, of output full scale from a best-fit line (extracted preamp and cds) | at most 0.2 % |  | 0.04944 | 0.04944 | ff_hot, vdd = 1.71 | transistors: extracted preamp and cds, schematic bias and follower | met |
+| pedestal_low_supply | output change for a 100 mV reset step at mid-scale signal at ff, 85 C and 1.71 V (extracted preamp and cds) | at most 1 mV |  | 0.04786 | 0.04786 | ff_hot, vdd = 1.71 | transistors: extracted preamp and cds, schematic bias and follower | met |
+| pedestal_single_pixel_low_supply | output change between a single pixel at a 1.1 V or 0.9 V reset and its 1.0 V neighbours, at mid-scale signal, at ff, 85 C and 1.71 V (extracted preamp and cds) | at most 1 mV |  | 0.106 | 0.106 | ff_hot, vdd = 1.71 | transistors: extracted preamp and cds, schematic bias and follower | met |
 
 The noise and dynamic-range rows are estimates from .noise (see Noise). The active current is
 held to 2.2 mA at typical by the specification and printed at every corner by a stretch row. The
@@ -171,26 +173,26 @@ variance above 3·f0.
 
 | figure (model, extracted preamp and cds) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| noise after CDS, noise_uv (uV rms), the figure that row noise holds | 175.3 | 153.6 | 203.7 |
-| margin to the limit of 250 uV (uV) | 74.7 | 96.4 | 46.3 |
-| tail beyond 10 GHz, tail_pct (% of the variance) | 0.38 | 0.32 | 0.45 |
-| through the sample network to hold, noise_hold_uv (uV rms) | 111.0 | 91.1 | 135.0 |
-| share of the variance above 3·f0 (%) | 58 | 60 | 57 |
+| noise after CDS, noise_uv (uV rms), the figure that row noise holds | 173.7 | 152.9 | 200.7 |
+| margin to the limit of 250 uV (uV) | 76.3 | 97.1 | 49.3 |
+| tail beyond 10 GHz, tail_pct (% of the variance) | 0.37 | 0.31 | 0.45 |
+| through the sample network to hold, noise_hold_uv (uV rms) | 112.0 | 92.0 | 135.2 |
+| share of the variance above 3·f0 (%) | 58 | 60 | 56 |
 | kT/C part, referred to the input by G·k (uV rms) | 42.0 | 36.1 | 49.2 |
-| dynamic range (dB) | 64.7 | 65.8 | 63.4 |
-| closed-loop f0 (MHz) | 39.3 | 32.6 | 47.8 |
+| dynamic range (dB) | 64.7 | 65.9 | 63.5 |
+| closed-loop f0 (MHz) | 38.0 | 31.7 | 47.1 |
 | the cell signed off before the rework, this reading (uV rms) | 237.3 | 213.5 | 267.4 |
 | the cell signed off before the rework, the earlier reading stopped at 1 GHz (uV rms) | 205.7 | 199.2 | 216.7 |
 
 The first eight lines are from `signoff sim records/records.toml model --corner C` in the `make
-records` run that wrote doc/records/, with the circuits and testbenches of commit a3eb045, on the
-reworked and redrawn preamp; the CI run
+records` run that wrote doc/records/, with the circuits and testbenches of commit d7deb9d, the
+preamp with its regular-Vt cascode-bias diode and the local bias of its tail and sink; the CI run
 gives the same noise_uv (electrical table). The last two are from `signoff sim signoff/altcor.toml
 model` at each corner on commit 1ba7137, the preamp as signed off before its rework. The earlier
 reading stopped the integral at 1 GHz, where the weighted density is still on a plateau, and
 referred the density through the simulated response, which above 1 GHz is set by parasitic
 feedthrough and not by the amplifier, so it read low. The rework loads the preamp's output with
-1.2 pF of MIM (note on the preamp noise above the loop's bandwidth). f0 at ff_hot is 0.25 MHz under
+1.2 pF of MIM (note on the preamp noise above the loop's bandwidth). f0 at ff_hot is 0.9 MHz under
 the project's 48 MHz, the bound of the noise budget.
 
 More than half of the variance lies above 3·f0, where the loop no longer holds down the output
@@ -214,8 +216,8 @@ f² below 1/(2πΔt) and removes the flicker at the low frequencies that a frame
 ## Curves
 
 The curves are drawn by doc/plots.py (matplotlib) from the records that `make records` writes to
-doc/records/ with altcor/records.py, from runs with the circuits and testbenches of commit a3eb045
-(the reworked and redrawn preamp). The wake-up waveform is read from
+doc/records/ with altcor/records.py, from runs with the circuits and testbenches of commit d7deb9d
+(the preamp with its regular-Vt cascode-bias diode and the local bias of its tail and sink). The wake-up waveform is read from
 the run folder and not committed.
 
 ![CDS transfer against frequency](plot_cds_transfer.png)
@@ -223,7 +225,7 @@ the run folder and not committed.
 CDS transfer from a sine on the reset level to out, the model's |1 - exp(-j2πfΔt)| times the gain
 and the closed-loop pole at each corner, with five points from the transistors at tt (extracted
 preamp and cds, `signoff sim records/records.toml cds_transfer --corner tt`). The points fit the
-model with an effective Δt of 98.30 ns, within 0.57 %. The transfer peaks at odd multiples of
+model with an effective Δt of 98.35 ns, within 0.58 %. The transfer peaks at odd multiples of
 5 MHz and is zero at DC and at multiples of 10 MHz. The output is sampled once a pixel, as the
 channel's next stage reads it; a held output watched continuously would carry the hold's sinc as
 well.
@@ -242,13 +244,11 @@ Output against the signal below the reset level, at 0.9 V and 1.1 V reset (trans
 ![Wake-up](plot_wakeup.png)
 
 Wake-up at tt (transistors with the sequencer, `signoff sim records/records.toml wakeup --corner
-tt`): pd falls at 1 us, out follows the channel that was never powered down within 1 mV from 0.645
-us after the release, and ready rises 32 clk edges (6.30 us) after it. That record was made with the
-synthesised sequencer. The wakeup testbench on the routed sequencer gives the same three figures at
-tt (`signoff sim signoff/altcor.toml wakeup --corner tt` on commit 80f6faf).
+tt`, with the routed sequencer): pd falls at 1 us, out follows the channel that was never powered
+down within 1 mV from 0.445 us after the release, and ready rises 32 clk edges (6.30 us) after it.
 
 ![Preamp layout](preamp_layout.png)
 
 ![CDS layout](cds_layout.png)
 
-The drawn preamp (38444 um2, about 183 um x 210 um) and cds (19797 um2), rendered from the GDS by doc/render_layout.py.
+The drawn preamp (39130 um2, about 184 um x 213 um) and cds (19797 um2), rendered from the GDS by doc/render_layout.py.
