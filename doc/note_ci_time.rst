@@ -366,5 +366,15 @@ whole run, two simulations at a time. Its simulations summed to 166.3 minutes (w
 25.9, offset 22.2, planted fault no_startup 14.4, preamp 13.6, linearity 10.8, channel 10.5, startup
 10.2, pedestal 9.4, supply 7.3), over the 150 allowed. The benches that did not change ran 1.1 to 1.7
 times as long as on commit e94511a, which shows the load rather than the project; pedestal's four
-runs took 9.4 minutes under that load, against 6.9 to 8.0 minutes idle before. A run on an idle
-machine was not made, and the row ci_time in signoff/pending stays until one is.
+runs took 9.4 minutes under that load, against 6.9 to 8.0 minutes idle before.
+
+The fresh-clone `.ci/run` on commit 673ad80, which changes only documents and signoff/pending after
+6040f02, then ran alone on the same 8-core machine: 1531 s, SIGNOFF PASS for every configuration,
+and its simulations summed to 151.4 minutes (wakeup 33.5, offset 24.1, cds 19.3, preamp 13.3,
+linearity 10.9, channel 10.8, planted fault no_startup 10.6, startup 10.5, pedestal 9.7, supply
+6.5). With the flow runs and the DRC, LVS and extraction that is about 154.6 minutes, over the 150
+allowed. The testbenches that did not change ran about 1.2 times slower than on commit e94511a
+(wakeup 33.5 against 27.6 minutes, offset 24.1 against 20.3, cds 19.3 against 15.3), as the run on
+commit 16cef8a did, so the machine's speed explains most of it, and the pedestal testbench's eight
+pixels add about 2 minutes. No testbench was shortened here; the row ci_time stays in
+signoff/pending.

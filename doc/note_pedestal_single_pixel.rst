@@ -34,9 +34,10 @@ Two parts add, because the step is a single pixel.
    shared gate bias nbf through their gate-drain capacitance, by an amount that grows with the
    step at in and pre. nbf was filtered from nbias through R7, so the kick spread onto nbias, which
    also biases the follower's sink; out moved with the follower's current and was still 0.26 mV
-   lower at 245 ns behind a 1.1 V reset than behind a 1.0 V one (0.24 mV at ff_hot to 0.38 mV at
-   ss_cold). With the preamp on a bias cell of its own, in a copy of the deck, this shift fell to
-   0.055 mV of the opposite sign, which is what the cds itself leaves on hold.
+   lower at 245 ns behind a 1.1 V reset than behind a 1.0 V one at ff, 85 C, 1.71 V (copies of the
+   pedestal deck with a short pattern and its nodes written out, extracted preamp and cds). With
+   the preamp on a bias cell of its own, in such a copy, this shift fell to 0.055 mV of the
+   opposite sign, carried by hold; that part was not traced further.
 
 The held steps of the old pattern missed both parts: they never reach 1.1 V, and only the pixel
 before each step carries the shift of the next reset.
@@ -47,22 +48,28 @@ Fix
 - M10 is a regular-Vt PMOS, W 40 um, L 1 um, four fingers, near the current density of the LVT
   cascodes. vdd − f1 is now the difference of the two flavours' thresholds, 0.27 V to 0.32 V over
   tt, ss_cold, ff_hot and ff, 85 C, 1.71 V (0.23 V at ss, 85 C, 1.71 V and 0.37 V at ff, −20 C,
-  1.71 V), where it was 0.26 V to 0.45 V. At ff, 85 C and 1.71 V the pair's figure at in = 1.1 V
-  rises from 0.042 V to 0.147 V and the gain there to 1.997; the fold sources keep about 0.1 V
-  above their allowance there and more than before at ss_cold.
+  1.71 V), where it was 0.26 V to 0.45 V (schematic DC sweeps, decks outside the project). At ff,
+  85 C and 1.71 V the pair's figure at in = 1.1 V rises from 0.042 V to 0.147 V and the gain there
+  to 1.997 on the same sweeps; on the extracted cell the pair keeps 0.132 V to 0.154 V and the fold
+  sources 0.080 V to 0.102 V there over 30 samples (CI run below), and the fold sources 48 mV at
+  ss_cold in the worst sample, more than before.
 - The tail M3 and the sink M19 take their bias from a diode of their own, M24, fed from pbias by
   M23, with a pd clamp M25; R7 and C3 filter it to nbf as before. nbias now biases only the fold
   and cascode legs through R8, the cds drivers and the follower, and no longer sees the kick.
 - M23 and M24 are four units (40 uA). A first cut with two units (20 uA) left nbl so high in
-  impedance that the kick took about 30 ns to clear at ss_cold, and the preamp testbench's rising
+  impedance that the kick took about 30 ns to clear at ss_cold (a copy of the slowest sample's deck
+  with its bias nodes written out), and the preamp testbench's rising
   step settled in up to 74.7 ns over 30 mismatch samples, against 70 ns; with four units the same
   samples settle in at most 60.3 ns.
 - M24's units are each 7 % wider than the bias cell's nbias diode, so the tail and sink run 7 %
   below the unit ratio. The higher f1 raised the native pair's gm at ff_hot through its drain
   voltage, and with the unit ratio the model's f0 read 48.69 MHz at ff_hot against its 48 MHz
-  window; it now reads 47.08 MHz there and 31.70 MHz at ss_cold.
+  window (model on the extracted cell of the first cut, a run outside CI); it now reads 47.10 MHz
+  there and 31.70 MHz at ss_cold (CI run below).
 
-The preamp's current rises by about 40 uA, the local bias leg. The layout script places M23 and
+The local leg takes 40 uA, and the tail and sink run about 56 uA below their earlier currents at
+tt (operating point of the resistance extraction, note Preamplifier supply resistance); the
+channel's active current at tt reads 1.673 mA, against 1.664 mA before. The layout script places M23 and
 M10 in the row of the PMOS cascodes, M24 and M25 in the row of the bias legs, and R7 on the new
 track nbl.
 

@@ -126,7 +126,7 @@ run outside CI, and both were rerun on the preamp with its regular-Vt cascode-bi
 local bias of its tail and sink. Still open, and listed in `signoff/pending`: the preamp's f0 at
 ff, 85 C with resistors and capacitors high (one sample of 30 below 30 MHz at 1.89 V and one at
 1.71 V), the model's f0 outside its window at two crossings, the cds gap at that crossing (0.93 ns
-in one sample against 1 ns), the CI run time on an idle machine, and the three missed stretch
+in one sample against 1 ns), the CI run time (about 155 minutes summed against 150), and the three missed stretch
 rows.
 
 ## Blocks
@@ -236,19 +236,18 @@ OPEN.
 `make test`. Icarus, Yosys and OpenROAD with its flow scripts (`$FLOW_HOME`, default
 /opt/orfs/flow) come with the machine, like the tools above.
 A whole `.ci/run` in a fresh clone (git clone, ../shared beside it, an empty HOME and an environment
-holding only PATH, Python packages already installed) took 1668 s (27.8 minutes) on an 8-core
-machine on commit 6040f02 and ended SIGNOFF PASS for all three configurations with the figures of
-the tables above, against the 30 minutes that CI allows there. A `make records` run shared the
-machine for the whole of it, two simulations at a time, and the runs of `signoff run` in it, each
-simulation from its deck's writing to its log's last line summed over every testbench, sample,
-corner and planted fault, came to 166 minutes, over the 150 minutes that let a 2-core machine finish
-within its 120-minute limit. The same sum on an idle machine was not measured on this commit; on
-commit e94511a it was 124.7 minutes, and the only testbench that grew since is pedestal, by its
-eight added pixels (9.4 minutes here for its four runs, against 6.9 to 8.0 minutes before). The
-longest are wakeup (three runs, 39 minutes here), cds (33 runs, 26 minutes), offset (90 samples,
-22 minutes) and preamp (123 runs, 14 minutes). This stays in signoff/pending as ci_time until a
-run on an idle machine measures it. doc/note_ci_time.rst gives how the benches were shortened and
-the figures that show their rows unchanged.
+holding only PATH, Python packages already installed) took 1531 s (25.5 minutes) on an idle 8-core
+machine on commit 673ad80 and ended SIGNOFF PASS for all three configurations, against the 30
+minutes that CI allows there; the tables above come from the run on commit 6040f02, whose circuits
+and testbenches are the same. The runs of `signoff run` in it, each simulation from its deck's
+writing to its log's last line summed over every testbench, sample, corner and planted fault,
+came to 151.4 minutes, and with the flow runs and the DRC, LVS and extraction to about 155 minutes,
+over the 150 minutes that let a 2-core machine finish within its 120-minute limit. That machine ran
+the unchanged testbenches about 1.2 times slower than the run on commit e94511a, which summed to
+about 128 minutes. The longest are wakeup (three runs, 33.5 minutes), offset (90 samples, 24.1
+minutes), cds (33 runs, 19.3 minutes) and preamp (123 runs, 13.3 minutes). This stays in
+signoff/pending as ci_time. doc/note_ci_time.rst gives how the benches were shortened and the
+figures that show their rows unchanged.
 
 ## Planted faults
 
